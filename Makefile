@@ -1,0 +1,71 @@
+CELLS := fscl_buf_1
+
+PYTHON ?= python3
+VENV := .venv
+Z3 := $(VENV)/bin/z3
+FSCLGEN := target/release/fsclgen
+HEADROOM := target/release/headroom
+TEMPLATE := template/fscl_sg13g2.toml
+RULES := tech/sg13g2_rules.toml
+
+# solver effort per cell, the same in CI and locally
+RLIMIT := 200000000
+SEED := 1
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/fscl_site.lef
+
+.PHONY: all tools cells views headroom test check signoff clean
+.DELETE_ON_ERROR:
+
+all: tools cells headroom
+
+tools: $(Z3) $(FSCLGEN)
+
+$(Z3): requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(Z3) -version
+	touch $@
+
+$(FSCLGEN) $(HEADROOM): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
+	cargo build --release --locked
+
+build/cdl/%.cdl: cells/%/%.sch cells/%/%.sym scripts/netlist_cdl.sh
+	scripts/netlist_cdl.sh $* build/cdl
+
+build/gds/%.gds build/lef/%.lef: build/cdl/%.cdl $(TEMPLATE) $(RULES) $(FSCLGEN) $(Z3)
+	@mkdir -p build/gds build/lef build/smt
+	$(FSCLGEN) cell $* --cdl build/cdl/$*.cdl --template $(TEMPLATE) --rules $(RULES) \
+	    --z3 $(Z3) --rlimit $(RLIMIT) --seed $(SEED) \
+	    --gds build/gds/$*.gds --lef build/lef/$*.lef --smt build/smt/$*.smt2
+
+build/lef/fscl_site.lef: $(TEMPLATE) $(RULES) $(FSCLGEN)
+	@mkdir -p build/lef
+	$(FSCLGEN) site --template $(TEMPLATE) --rules $(RULES) --lef $@
+
+cells: $(GDS) $(LEF)
+
+# copies the rebuilt abstracts over the committed ones, for a commit
+views: cells
+	mkdir -p views/lef
+	cp $(LEF) views/lef/
+
+headroom: $(HEADROOM)
+	cells/headroom/run.sh
+
+test: tools cells
+	cargo test --release --locked
+	tests/fsclgen.sh
+	tests/devcmp.sh
+
+signoff: cells
+	signoff run signoff/ipfold.toml
+
+check: test signoff
+
+clean:
+	rm -rf build target

@@ -1,0 +1,54 @@
+//! A single device drawn alone, with its own implant, well and thick
+//! oxide, the way the kit's PCell draws it. It exists so that the
+//! generator's device drawing can be compared with the PCell.
+
+use fsclcore::rules::Rules;
+use fsclcore::{err, Result};
+
+use crate::draw::{draw_finger, Cell, FingerShape};
+
+pub fn draw(kind: &str, w: i64, l: i64, ng: i64, rules: &Rules) -> Result<Cell> {
+    let pmos = match kind {
+        "nmos_hv" => false,
+        "pmos_hv" => true,
+        _ => return err(format!("device kind {kind} is not nmos_hv or pmos_hv")),
+    };
+    if ng < 1 || w <= 0 || l <= 0 || w % ng != 0 {
+        return err(format!("device w={w} nm l={l} nm ng={ng} cannot be drawn"));
+    }
+    let finger_w = w / ng;
+    let sd_end = rules.nm("Cnt.c") + rules.nm("Cnt.a") + rules.nm("Cnt.f");
+    let shared = 2 * (rules.nm("Cnt.f") + rules.nm("Cnt.a") / 2);
+    let mut cell = Cell { name: kind.to_string(), ..Default::default() };
+    for i in 0..ng {
+        draw_finger(
+            &mut cell,
+            &FingerShape {
+                x: sd_end + i * (l + shared),
+                y: 0,
+                w: finger_w,
+                l,
+                shared_left: i > 0,
+                shared_right: i + 1 < ng,
+                left_net: None,
+                right_net: None,
+            },
+            rules,
+        );
+    }
+    let length = 2 * sd_end + ng * l + (ng - 1) * shared;
+    let cap = rules.nm("Gat.c") + rules.nm("TGO.c");
+    if pmos {
+        let well = rules.nm("NW.c1");
+        cell.rect("ThickGateOx.drawing", -well, -well, length + well, finger_w + well, None);
+        cell.rect("NWell.drawing", -well, -well, length + well, finger_w + well, None);
+        let (side, end) = (rules.nm("pSD.c"), rules.nm("pSD.i1"));
+        cell.rect("pSD.drawing", -side, -end, length + side, finger_w + end, None);
+    } else {
+        let side = rules.nm("TGO.a");
+        cell.rect("ThickGateOx.drawing", -side, -cap, length + side, finger_w + cap, None);
+    }
+    cell.width = length;
+    cell.height = finger_w;
+    Ok(cell)
+}

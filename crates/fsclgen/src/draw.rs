@@ -1,0 +1,344 @@
+//! Shapes of a cell, drawn from the solver's model and the rule values.
+
+use std::collections::BTreeMap;
+
+use fsclcore::rules::Rules;
+use fsclcore::template::Template;
+use fsclcore::{err, Result, GRID_NM};
+
+use crate::encode::{gate_span, joins, object_base, Placement};
+use crate::problem::{Problem, Row, Terminal, VBN, VBP, VDD, VSS};
+use crate::solve::Model;
+
+#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Rect {
+    pub layer: &'static str,
+    pub x0: i64,
+    pub y0: i64,
+    pub x1: i64,
+    pub y1: i64,
+    /// net of a metal shape, by name
+    pub net: Option<String>,
+}
+
+#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Label {
+    pub layer: &'static str,
+    pub x: i64,
+    pub y: i64,
+    pub text: String,
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct Cell {
+    pub name: String,
+    pub width: i64,
+    pub height: i64,
+    pub rects: Vec<Rect>,
+    pub labels: Vec<Label>,
+    pub ports: Vec<String>,
+}
+
+impl Cell {
+    pub fn rect(&mut self, layer: &'static str, x0: i64, y0: i64, x1: i64, y1: i64, net: Option<&str>) {
+        self.rects.push(Rect {
+            layer,
+            x0: x0.min(x1),
+            y0: y0.min(y1),
+            x1: x0.max(x1),
+            y1: y0.max(y1),
+            net: net.map(str::to_string),
+        });
+    }
+
+    fn finish(&mut self) {
+        self.rects.sort();
+        self.rects.dedup();
+        self.labels.sort();
+        self.labels.dedup();
+    }
+}
+
+/// Contact positions along a column of height `span`, as the kit's PCells
+/// place them: the first and last at the Activ enclosure, evenly spread.
+pub fn contact_offsets(span: i64, rules: &Rules) -> Vec<i64> {
+    let cont = rules.nm("Cnt.a");
+    let enclosure = rules.nm("Cnt.c");
+    let room = span - 2 * enclosure - cont;
+    if room < 0 {
+        return Vec::new();
+    }
+    let count = room / (cont + rules.nm("Cnt.b")) + 1;
+    if count == 1 {
+        return vec![enclosure + snap(room / 2)];
+    }
+    (0..count).map(|i| enclosure + snap(room * i / (count - 1))).collect()
+}
+
+fn snap(nm: i64) -> i64 {
+    nm - nm.rem_euclid(GRID_NM)
+}
+
+/// One finger's diffusion, gate over Activ, contact columns and Metal1
+/// strips. `x` is the left gate edge and `y` the bottom of its Activ; an
+/// end on a shared side stops at the middle of the shared contact column.
+pub struct FingerShape<'a> {
+    pub x: i64,
+    pub y: i64,
+    pub w: i64,
+    pub l: i64,
+    pub shared_left: bool,
+    pub shared_right: bool,
+    pub left_net: Option<&'a str>,
+    pub right_net: Option<&'a str>,
+}
+
+pub fn draw_finger(cell: &mut Cell, f: &FingerShape, rules: &Rules) {
+    let sd_end = rules.nm("Cnt.c") + rules.nm("Cnt.a") + rules.nm("Cnt.f");
+    let sd_half = rules.nm("Cnt.f") + rules.nm("Cnt.a") / 2;
+    let left = if f.shared_left { f.x - sd_half } else { f.x - sd_end };
+    let right = if f.shared_right { f.x + f.l + sd_half } else { f.x + f.l + sd_end };
+    cell.rect("Activ.drawing", left, f.y, right, f.y + f.w, None);
+    let cap = rules.nm("Gat.c");
+    cell.rect("GatPoly.drawing", f.x, f.y - cap, f.x + f.l, f.y + f.w + cap, None);
+    let half = rules.nm("Cnt.a") / 2;
+    for (centre, net) in [(f.x - sd_half, f.left_net), (f.x + f.l + sd_half, f.right_net)] {
+        for offset in contact_offsets(f.w, rules) {
+            let y = f.y + offset;
+            cell.rect("Cont.drawing", centre - half, y, centre + half, y + 2 * half, None);
+        }
+        cell.rect("Metal1.drawing", centre - half, f.y, centre + half, f.y + f.w, net);
+    }
+}
+
+/// Draws the whole cell from a placement and the routing problem's model.
+pub fn draw(
+    problem: &Problem,
+    placed: &Placement,
+    width_sites: i64,
+    model: &Model,
+    template: &Template,
+    rules: &Rules,
+    contact: (i64, i64),
+) -> Result<Cell> {
+    let geo = &problem.geometry;
+    let width = width_sites * template.site_width;
+    let height = template.height;
+    let mut cell = Cell {
+        name: problem.cell.clone(),
+        width,
+        height,
+        ports: problem.ports.clone(),
+        ..Default::default()
+    };
+    let name = |net: usize| problem.nets[net].as_str();
+
+    // fingers from their units: x of each gate, and drain on the left
+    let mut unit_x = Vec::new();
+    for u in 0..problem.units.len() {
+        unit_x.push(model.int(&format!("u_{u}"))? * GRID_NM);
+    }
+    let mut x = Vec::new();
+    let mut flip = Vec::new();
+    let mut shared_left = Vec::new();
+    let mut shared_right = Vec::new();
+    for finger in &problem.fingers {
+        let unit = &problem.units[finger.unit];
+        let mirror = placed.mirror[finger.unit];
+        x.push(unit_x[finger.unit] + finger.index * (unit.l + 2 * geo.sd_half));
+        flip.push((finger.index % 2 == 0) == mirror);
+        let touches = |other: usize, right: bool| {
+            let (a, b) = if right { (finger.unit, other) } else { (other, finger.unit) };
+            problem.units[other].row == unit.row
+                && unit_x[b] - unit_x[a] == gate_span(problem, &problem.units[a]) + 2 * geo.sd_half
+        };
+        let all = 0..problem.units.len();
+        shared_left.push(finger.index > 0 || all.clone().any(|o| o != finger.unit && touches(o, false)));
+        shared_right.push(finger.index + 1 < unit.ng || all.clone().any(|o| o != finger.unit && touches(o, true)));
+    }
+    let cont = rules.nm("Cnt.a");
+    let poly_enclosure = rules.nm("Cnt.d");
+    for (f, finger) in problem.fingers.iter().enumerate() {
+        let y = match finger.row {
+            Row::N => template.nmos.hi - finger.w,
+            Row::P => template.pmos.lo,
+        };
+        let (left, right) = if flip[f] { (finger.drain, finger.source) } else { (finger.source, finger.drain) };
+        draw_finger(
+            &mut cell,
+            &FingerShape {
+                x: x[f],
+                y,
+                w: finger.w,
+                l: finger.l,
+                shared_left: shared_left[f],
+                shared_right: shared_right[f],
+                left_net: Some(name(left)),
+                right_net: Some(name(right)),
+            },
+            rules,
+        );
+
+        // gate poly out to its contact
+        let centre = match (finger.bias_side, finger.row) {
+            (true, Row::N) => template.vbn,
+            (true, Row::P) => template.vbp,
+            (false, Row::N) => contact.0,
+            (false, Row::P) => contact.1,
+        };
+        let head = (centre - cont / 2 - poly_enclosure, centre + cont / 2 + poly_enclosure);
+        let cap = rules.nm("Gat.c");
+        let (y0, y1) = (head.0.min(y - cap), head.1.max(y + finger.w + cap));
+        cell.rect("GatPoly.drawing", x[f], y0, x[f] + finger.l, y1, None);
+        let gx = x[f] + finger.l / 2;
+        cell.rect("Cont.drawing", gx - cont / 2, centre - cont / 2, gx + cont / 2, centre + cont / 2, None);
+        cell.rect(
+            "Metal1.drawing",
+            gx - geo.pad_half,
+            centre - template.pad_height / 2,
+            gx + geo.pad_half,
+            centre + template.pad_height / 2,
+            Some(name(finger.gate)),
+        );
+        if finger.bias_side {
+            via(&mut cell, rules, gx, centre, name(finger.gate));
+        }
+    }
+
+    // strips to the rails, risers and vias to the tracks
+    let mut track_x: BTreeMap<usize, Vec<i64>> = BTreeMap::new();
+    for (index, object) in problem.objects.iter().enumerate() {
+        let f = object.finger;
+        let finger = &problem.fingers[f];
+        let ox = match object.terminal {
+            Terminal::Gate => x[f] + finger.l / 2,
+            Terminal::Source if flip[f] => x[f] + finger.l + geo.sd_half,
+            Terminal::Source => x[f] - geo.sd_half,
+            Terminal::Drain if flip[f] => x[f] - geo.sd_half,
+            Terminal::Drain => x[f] + finger.l + geo.sd_half,
+        };
+        let (lo, hi) = object_base(problem, object, template, contact);
+        let net = name(object.net);
+        if object.anchored {
+            cell.rect("Metal1.drawing", ox - cont / 2, lo, ox + cont / 2, hi, Some(net));
+        }
+        let joined = match joins(problem, index) {
+            None => false,
+            Some(j) if j == "true" => true,
+            Some(j) => model.bool(&j)?,
+        };
+        if joined {
+            let y = template.track_y(model.int(&format!("t_{}", object.net))?);
+            let (a, b) = (lo.min(y), hi.max(y));
+            cell.rect("Metal1.drawing", ox - cont / 2, a, ox + cont / 2, b, Some(net));
+            via(&mut cell, rules, ox, y, net);
+            track_x.entry(object.net).or_default().push(ox);
+        }
+    }
+    for (net, xs) in &track_x {
+        let y = template.track_y(model.int(&format!("t_{net}"))?);
+        let (mut a, mut b) = (xs.iter().min().unwrap() - geo.m2_end, xs.iter().max().unwrap() + geo.m2_end);
+        let short = geo.m2_min_len - (b - a);
+        if short > 0 {
+            let grow = snap((short + 2 * GRID_NM - 1) / 2 + GRID_NM);
+            a -= grow;
+            b += grow;
+        }
+        if a < geo.m2_space / 2 || b > width - geo.m2_space / 2 {
+            return err(format!("{}: track of {} leaves the cell", problem.cell, name(*net)));
+        }
+        let half = template.track_width / 2;
+        cell.rect("Metal2.drawing", a, y - half, b, y + half, Some(name(*net)));
+    }
+
+    // rails, taps, bias lines
+    let half_rail = template.rail_width / 2;
+    cell.rect("Metal1.drawing", 0, -half_rail, width, template.rail_band, Some(VSS));
+    cell.rect("Metal1.drawing", 0, height - template.rail_band, width, height + half_rail, Some(VDD));
+    cell.rect("Metal1.pin", 0, -half_rail, width, half_rail, Some(VSS));
+    cell.rect("Metal1.pin", 0, height - half_rail, width, height + half_rail, Some(VDD));
+    for (tap, end) in [(template.ptap, template.ptap_end), (template.ntap, template.ntap_end)] {
+        cell.rect("Activ.drawing", end, tap.lo, width - end, tap.hi, None);
+        let enclosure = rules.nm("Cnt.c");
+        let mut column = template.site_width / 2;
+        while column + cont / 2 + enclosure <= width - end {
+            if column - cont / 2 - enclosure >= end {
+                let y = tap.lo + (tap.len() - cont) / 2;
+                cell.rect("Cont.drawing", column - cont / 2, y, column + cont / 2, y + cont, None);
+            }
+            column += template.site_width;
+        }
+    }
+    for (line, net) in [(template.vbn, VBN), (template.vbp, VBP)] {
+        let half = template.bias_width / 2;
+        cell.rect("Metal2.drawing", 0, line - half, width, line + half, Some(net));
+        cell.rect("Metal2.pin", 0, line - half, width, line + half, Some(net));
+        cell.labels.push(Label { layer: "Metal2.text", x: width / 2, y: line, text: net.into() });
+    }
+
+    // wells, implant, thick oxide, boundary
+    cell.rect("NWell.drawing", 0, template.nwell.lo, width, template.nwell.hi, None);
+    cell.rect("pSD.drawing", 0, template.psd_ptap.lo, width, template.psd_ptap.hi, None);
+    cell.rect("pSD.drawing", 0, template.psd_pmos.lo, width, template.psd_pmos.hi, None);
+    cell.rect("ThickGateOx.drawing", 0, 0, width, height, None);
+    cell.rect("prBoundary.boundary", 0, 0, width, height, None);
+
+    // labels: ports, and the inner nets that the upset study names
+    cell.labels.push(Label { layer: "Metal1.text", x: width / 2, y: 0, text: VSS.into() });
+    cell.labels.push(Label { layer: "Metal1.text", x: width / 2, y: height, text: VDD.into() });
+    for (net, net_name) in problem.nets.iter().enumerate() {
+        if [VDD, VSS, VBN, VBP].contains(&net_name.as_str()) {
+            continue;
+        }
+        let Some(spot) = label_spot(problem, net, &x, &flip, template, contact) else {
+            if problem.ports.contains(net_name) {
+                return err(format!("{}: port {net_name} has no metal", problem.cell));
+            }
+            continue;
+        };
+        cell.labels.push(Label { layer: "Metal1.text", x: spot.0, y: spot.1, text: net_name.clone() });
+        if problem.ports.contains(net_name) {
+            let r = spot.2;
+            cell.rect("Metal1.pin", r.0, r.1, r.2, r.3, Some(net_name));
+        }
+    }
+    cell.finish();
+    Ok(cell)
+}
+
+fn via(cell: &mut Cell, rules: &Rules, x: i64, y: i64, net: &str) {
+    let half = rules.nm("V1.a") / 2;
+    let (w, h) = (half + rules.nm("V1.c"), half + rules.nm("V1.c1"));
+    cell.rect("Via1.drawing", x - half, y - half, x + half, y + half, None);
+    cell.rect("Metal1.drawing", x - w, y - h, x + w, y + h, Some(net));
+    let m2 = half + rules.nm("M2.c1");
+    cell.rect("Metal2.drawing", x - m2, y - half - rules.nm("M2.c"), x + m2, y + half + rules.nm("M2.c"), Some(net));
+}
+
+/// Where a net's label goes: the middle of its first gate pad, or else of
+/// its first diffusion strip. Gives the label point and the pin box.
+fn label_spot(
+    problem: &Problem,
+    net: usize,
+    x: &[i64],
+    flip: &[bool],
+    template: &Template,
+    contact: (i64, i64),
+) -> Option<(i64, i64, (i64, i64, i64, i64))> {
+    let geo = &problem.geometry;
+    let mut objects: Vec<_> = problem.objects.iter().filter(|o| o.net == net).collect();
+    objects.sort_by_key(|o| (o.terminal != Terminal::Gate, o.finger));
+    let object = objects.first()?;
+    let f = object.finger;
+    let finger = &problem.fingers[f];
+    let (lo, hi) = object_base(problem, object, template, contact);
+    let (ox, half) = match object.terminal {
+        Terminal::Gate => (x[f] + finger.l / 2, geo.pad_half),
+        Terminal::Source if flip[f] => (x[f] + finger.l + geo.sd_half, geo.metal_half),
+        Terminal::Source => (x[f] - geo.sd_half, geo.metal_half),
+        Terminal::Drain if flip[f] => (x[f] - geo.sd_half, geo.metal_half),
+        Terminal::Drain => (x[f] + finger.l + geo.sd_half, geo.metal_half),
+    };
+    let mid = snap((lo + hi) / 2);
+    Some((ox, mid, (ox - half, lo, ox + half, hi)))
+}

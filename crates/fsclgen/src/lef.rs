@@ -1,0 +1,110 @@
+//! LEF abstracts written from the same shapes as the GDS.
+
+use std::collections::BTreeMap;
+use std::fmt::Write;
+
+use fsclcore::template::Template;
+
+use crate::draw::Cell;
+use crate::problem::{VBN, VBP, VDD, VSS};
+
+const HEADER: &str = "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n";
+
+fn um(nm: i64) -> String {
+    let text = format!("{:.3}", nm as f64 / 1000.0);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+fn metal(layer: &str) -> Option<&'static str> {
+    match layer {
+        "Metal1.drawing" => Some("Metal1"),
+        "Metal2.drawing" => Some("Metal2"),
+        _ => None,
+    }
+}
+
+pub fn site(template: &Template, generator_line: &str) -> String {
+    format!(
+        "# {generator_line}\n{HEADER}\nSITE {name}\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {w} BY {h} ;\nEND {name}\n\nEND LIBRARY\n",
+        name = template.site_name,
+        w = um(template.site_width),
+        h = um(template.height)
+    )
+}
+
+/// `inputs` are the ports that reach only gates.
+pub fn macro_text(cell: &Cell, template: &Template, inputs: &[String], generator_line: &str) -> String {
+    let mut by_net: BTreeMap<&str, Vec<(&'static str, String)>> = BTreeMap::new();
+    let mut obstructions: Vec<(&'static str, String)> = Vec::new();
+    for r in &cell.rects {
+        let Some(layer) = metal(r.layer) else { continue };
+        let rect = format!("RECT {} {} {} {} ;", um(r.x0), um(r.y0), um(r.x1), um(r.y1));
+        match r.net.as_deref() {
+            Some(net) if cell.ports.iter().any(|p| p == net) => by_net.entry(net).or_default().push((layer, rect)),
+            _ => obstructions.push((layer, rect)),
+        }
+    }
+
+    let mut s = String::new();
+    let _ = write!(s, "# {generator_line}\n{HEADER}\n");
+    let _ = writeln!(s, "MACRO {}", cell.name);
+    let _ = writeln!(s, "  CLASS CORE ;");
+    let _ = writeln!(s, "  ORIGIN 0 0 ;");
+    let _ = writeln!(s, "  FOREIGN {} 0 0 ;", cell.name);
+    let _ = writeln!(s, "  SIZE {} BY {} ;", um(cell.width), um(cell.height));
+    let _ = writeln!(s, "  SYMMETRY X Y ;");
+    let _ = writeln!(s, "  SITE {} ;", template.site_name);
+    for port in &cell.ports {
+        let (direction, usage) = match port.as_str() {
+            VDD => ("INOUT", "POWER"),
+            VSS => ("INOUT", "GROUND"),
+            VBN | VBP => ("INPUT", "ANALOG"),
+            p if inputs.iter().any(|i| i == p) => ("INPUT", "SIGNAL"),
+            _ => ("OUTPUT", "SIGNAL"),
+        };
+        let _ = writeln!(s, "  PIN {port}");
+        let _ = writeln!(s, "    DIRECTION {direction} ;");
+        let _ = writeln!(s, "    USE {usage} ;");
+        if usage == "POWER" || usage == "GROUND" {
+            let _ = writeln!(s, "    SHAPE ABUTMENT ;");
+        }
+        let _ = writeln!(s, "    PORT");
+        write_layers(&mut s, by_net.get(port.as_str()).map(Vec::as_slice).unwrap_or(&[]), "      ");
+        let _ = writeln!(s, "    END");
+        let _ = writeln!(s, "  END {port}");
+    }
+    if !obstructions.is_empty() {
+        let _ = writeln!(s, "  OBS");
+        write_layers(&mut s, &obstructions, "    ");
+        let _ = writeln!(s, "  END");
+    }
+    let _ = writeln!(s, "END {}", cell.name);
+    let _ = writeln!(s, "\nEND LIBRARY");
+    s
+}
+
+fn write_layers(s: &mut String, rects: &[(&'static str, String)], indent: &str) {
+    for layer in ["Metal1", "Metal2"] {
+        let mine: Vec<&String> = rects.iter().filter(|(l, _)| *l == layer).map(|(_, r)| r).collect();
+        if mine.is_empty() {
+            continue;
+        }
+        let _ = writeln!(s, "{indent}LAYER {layer} ;");
+        for rect in mine {
+            let _ = writeln!(s, "{indent}  {rect}");
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::um;
+
+    #[test]
+    fn lengths_in_um() {
+        assert_eq!(um(7560), "7.56");
+        assert_eq!(um(-240), "-0.24");
+        assert_eq!(um(0), "0");
+        assert_eq!(um(1005), "1.005");
+    }
+}

@@ -1,0 +1,38 @@
+//! Headroom calculation of the FSCL supply candidates.
+//!
+//! The decks in cells/headroom build a three-level gate, its level shifters, the buffer that
+//! drives them and the bias diodes from the kit's devices, and print the PSP operating point of
+//! every device. This crate writes one deck per candidate and corner (`headroom setup`), then
+//! reads what ngspice printed and decides pass or fail (`headroom check`).
+//!
+//! # Deck output
+//!
+//! ngspice prints other lines before and after, which are ignored. The block that is read starts
+//! with exactly one header line and ends with a line `end`. Every line between them must have one
+//! of these forms, with values in volts:
+//!
+//! ```text
+//! headroom candidate=hv corner=slow
+//! dev xg1.xtail vds=0.587717 vdss=0.29508
+//! level vh=2.57752
+//! swing y=0.468014
+//! node xg1.n3=0.587717
+//! end
+//! ```
+//!
+//! PMOS values are printed as magnitudes. `node` lines are informational. Every device of
+//! [`check::DEVICES`], every swing of [`check::SWINGS`] and every level of [`check::LEVELS`] must
+//! appear exactly once, and no other device, swing or level may. A missing header, a missing
+//! `end`, an unknown or repeated name, a line of any other form or a value that is not a finite
+//! number makes the run fail.
+//!
+//! # Pass rule
+//!
+//! A corner passes when every device keeps Vds at least 50 mV above vdss and every swing is at
+//! least 0.35 V. Values are compared in whole microvolts, so a margin of exactly 50 mV passes. A
+//! candidate passes when every corner of [`plan::corners`] passes.
+
+pub mod check;
+pub mod output;
+pub mod plan;
+pub mod sizes;

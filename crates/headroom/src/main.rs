@@ -1,0 +1,241 @@
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use headroom::check::{level_problems, CornerResult, MARGIN_LIMIT_UV, SWING_LIMIT_UV};
+use headroom::output::RunOutput;
+use headroom::plan::{self, runs};
+use headroom::sizes::Sizes;
+
+const USAGE: &str = "usage:
+  headroom setup --sizes SIZES.toml --cells CELLS_DIR --out RUN_DIR
+  headroom check --sizes SIZES.toml --out RUN_DIR [--require CANDIDATE]...
+
+setup writes RUN_DIR/<candidate>_<corner>/deck.cir for every run and prints the run folders.
+check reads out.txt of every run folder, prints every device's margin and a summary, and exits
+non-zero on any missing or garbled output, on recorded levels that differ from the runs, and when
+a required candidate fails.";
+
+struct Args {
+    sizes: PathBuf,
+    cells: Option<PathBuf>,
+    out: PathBuf,
+    require: Vec<String>,
+}
+
+fn parse_args(args: &[String]) -> Result<Args, String> {
+    let mut sizes = None;
+    let mut cells = None;
+    let mut out = None;
+    let mut require = Vec::new();
+    let mut it = args.iter();
+    while let Some(flag) = it.next() {
+        let value = it.next().ok_or_else(|| format!("{flag} needs a value"))?;
+        match flag.as_str() {
+            "--sizes" => sizes = Some(PathBuf::from(value)),
+            "--cells" => cells = Some(PathBuf::from(value)),
+            "--out" => out = Some(PathBuf::from(value)),
+            "--require" => {
+                if plan::candidate(value).is_none() {
+                    return Err(format!("unknown candidate {value}"));
+                }
+                require.push(value.clone());
+            }
+            _ => return Err(format!("unknown option {flag}")),
+        }
+    }
+    Ok(Args {
+        sizes: sizes.ok_or("--sizes is required")?,
+        cells,
+        out: out.ok_or("--out is required")?,
+        require,
+    })
+}
+
+fn read_sizes(path: &Path) -> Result<Sizes, String> {
+    let text = fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    Sizes::parse(&text).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+fn setup(args: &Args) -> Result<(), String> {
+    let sizes = read_sizes(&args.sizes)?;
+    let cells = args.cells.as_ref().ok_or("--cells is required")?;
+    let cells = cells.canonicalize().map_err(|e| format!("{}: {e}", cells.display()))?;
+    for run in runs() {
+        let folder = args.out.join(run.folder());
+        fs::create_dir_all(&folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+        // a stale result must never be read as this run's
+        let out = folder.join("out.txt");
+        if out.exists() {
+            fs::remove_file(&out).map_err(|e| format!("{}: {e}", out.display()))?;
+        }
+        let deck = folder.join("deck.cir");
+        fs::write(&deck, run.deck(&sizes, &cells)).map_err(|e| format!("{}: {e}", deck.display()))?;
+        println!("{}", folder.display());
+    }
+    Ok(())
+}
+
+fn millivolts(uv: i64) -> String {
+    format!("{:.1}", uv as f64 / 1000.0)
+}
+
+fn print_corner(result: &CornerResult) {
+    println!("{} {}", result.candidate, result.corner);
+    println!("  {:<16} {:>9} {:>9} {:>10}", "device", "vds V", "vdss V", "margin mV");
+    for m in &result.margins {
+        let flag = if m.pass() { "" } else { "  below 50 mV" };
+        println!(
+            "  {:<16} {:>9.4} {:>9.4} {:>10}{flag}",
+            m.name,
+            m.vds,
+            m.vdss,
+            millivolts(m.margin_uv)
+        );
+    }
+    for s in &result.swings {
+        let flag = if s.pass() { "" } else { "  below 0.35 V" };
+        println!("  swing {:<10} {:.4} V{flag}", s.name, s.swing_uv as f64 / 1e6);
+    }
+    println!("  levels vh {:.4} V, vl {:.4} V", result.levels.vh, result.levels.vl);
+    println!();
+}
+
+fn check(args: &Args) -> Result<bool, String> {
+    let sizes = read_sizes(&args.sizes)?;
+    let mut ok = true;
+    let mut results = Vec::new();
+    let mut errors: BTreeMap<String, Vec<String>> = BTreeMap::new();
+
+    for run in runs() {
+        let path = args.out.join(run.folder()).join("out.txt");
+        let outcome = fs::read_to_string(&path)
+            .map_err(|e| format!("{}: {e}", path.display()))
+            .and_then(|text| RunOutput::parse(&text).map_err(|e| format!("{}: {e}", path.display())))
+            .and_then(|out| {
+                if out.candidate != run.candidate.name || out.corner != run.corner.name {
+                    return Err(format!(
+                        "{}: the block is for {} {}",
+                        path.display(),
+                        out.candidate,
+                        out.corner
+                    ));
+                }
+                CornerResult::evaluate(&out)
+            });
+        match outcome {
+            Ok(result) => {
+                print_corner(&result);
+                results.push(result);
+            }
+            Err(e) => {
+                println!("{} {}: ERROR {e}\n", run.candidate.name, run.corner.name);
+                errors.entry(run.candidate.name.to_string()).or_default().push(e);
+                ok = false;
+            }
+        }
+    }
+
+    println!(
+        "Pass rule: every device at least {} mV above vdss, every swing at least {} V.\n",
+        MARGIN_LIMIT_UV / 1000,
+        SWING_LIMIT_UV as f64 / 1e6
+    );
+    println!("| candidate | corner | worst device | margin (mV) | least swing (V) | result |");
+    println!("|---|---|---|---|---|---|");
+    for r in &results {
+        let worst = r.worst();
+        let swing = r.least_swing();
+        println!(
+            "| {} | {} | {} | {} | {:.3} ({}) | {} |",
+            r.candidate,
+            r.corner,
+            worst.name,
+            millivolts(worst.margin_uv),
+            swing.swing_uv as f64 / 1e6,
+            swing.name,
+            if r.pass() { "pass" } else { "FAIL" }
+        );
+    }
+    println!();
+
+    let mut passing = Vec::new();
+    for candidate in plan::CANDIDATES {
+        let own: Vec<&CornerResult> =
+            results.iter().filter(|r| r.candidate == candidate.name).collect();
+        let failed_runs = errors.get(candidate.name).map_or(0, Vec::len);
+        let pass = failed_runs == 0 && own.iter().all(|r| r.pass());
+        let worst = own
+            .iter()
+            .map(|r| (r, r.worst()))
+            .min_by_key(|(_, m)| m.margin_uv);
+        let swing = own
+            .iter()
+            .map(|r| (r, r.least_swing()))
+            .min_by_key(|(_, s)| s.swing_uv);
+        let mut line = format!("candidate {}: {}", candidate.name, if pass { "PASS" } else { "FAIL" });
+        if let Some((r, m)) = worst {
+            line += &format!(", worst margin {} mV ({} at {})", millivolts(m.margin_uv), m.name, r.corner);
+        }
+        if let Some((r, s)) = swing {
+            line += &format!(", least swing {:.3} V ({} at {})", s.swing_uv as f64 / 1e6, s.name, r.corner);
+        }
+        if failed_runs > 0 {
+            line += &format!(", {failed_runs} runs unreadable");
+        }
+        println!("{line}");
+        if pass {
+            passing.push(candidate.name);
+        } else if args.require.iter().any(|c| c == candidate.name) {
+            ok = false;
+        }
+    }
+
+    for problem in level_problems(&sizes, &results) {
+        println!("levels: {problem}");
+        ok = false;
+    }
+
+    if passing.contains(&sizes.candidate.as_str()) {
+        println!("choice: {} (the candidate of sizes.toml passes)", sizes.candidate);
+    } else {
+        println!("choice: none, the candidate of sizes.toml ({}) does not pass", sizes.candidate);
+        ok = false;
+    }
+    Ok(ok)
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let Some((command, rest)) = args.split_first() else {
+        eprintln!("{USAGE}");
+        return ExitCode::from(2);
+    };
+    let parsed = match parse_args(rest) {
+        Ok(parsed) => parsed,
+        Err(e) => {
+            eprintln!("headroom: {e}\n{USAGE}");
+            return ExitCode::from(2);
+        }
+    };
+    let outcome = match command.as_str() {
+        "setup" => setup(&parsed).map(|()| true),
+        "check" => check(&parsed),
+        _ => {
+            eprintln!("{USAGE}");
+            return ExitCode::from(2);
+        }
+    };
+    match outcome {
+        Ok(true) => ExitCode::SUCCESS,
+        Ok(false) => {
+            println!("headroom: FAIL");
+            ExitCode::FAILURE
+        }
+        Err(e) => {
+            eprintln!("headroom: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}

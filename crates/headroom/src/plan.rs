@@ -1,0 +1,152 @@
+use std::path::Path;
+
+use crate::sizes::Sizes;
+
+/// A supply candidate: the kit's device family and its typical, slow and fast supplies.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Candidate {
+    pub name: &'static str,
+    pub typ: f64,
+    pub slow: f64,
+    pub fast: f64,
+}
+
+pub const CANDIDATES: [Candidate; 2] = [
+    Candidate { name: "hv", typ: 3.3, slow: 3.0, fast: 3.6 },
+    Candidate { name: "lv", typ: 1.2, slow: 1.08, fast: 1.32 },
+];
+
+pub fn candidate(name: &str) -> Option<Candidate> {
+    CANDIDATES.iter().copied().find(|c| c.name == name)
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Supply {
+    Typ,
+    Slow,
+    Fast,
+}
+
+/// A corner: MOS and resistor sections of the kit's corner libraries, supply and temperature.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub mos: &'static str,
+    pub res: &'static str,
+    pub supply: Supply,
+    pub temp: i32,
+}
+
+/// Typical, slow and fast, then both skewed MOS corners with both resistor extremes, each at the
+/// typical, the slow (hot) and the fast (cold) supply and temperature.
+pub fn corners() -> Vec<Corner> {
+    let mut list = vec![
+        Corner { name: "typ".into(), mos: "tt", res: "typ", supply: Supply::Typ, temp: 25 },
+        Corner { name: "slow".into(), mos: "ss", res: "wcs", supply: Supply::Slow, temp: 125 },
+        Corner { name: "fast".into(), mos: "ff", res: "bcs", supply: Supply::Fast, temp: -40 },
+    ];
+    for mos in ["sf", "fs"] {
+        for res in ["wcs", "bcs"] {
+            for (suffix, supply, temp) in
+                [("", Supply::Typ, 25), ("_hot", Supply::Slow, 125), ("_cold", Supply::Fast, -40)]
+            {
+                list.push(Corner { name: format!("{mos}_{res}{suffix}"), mos, res, supply, temp });
+            }
+        }
+    }
+    list
+}
+
+/// One ngspice run of the plan.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Run {
+    pub candidate: Candidate,
+    pub corner: Corner,
+}
+
+impl Run {
+    pub fn folder(&self) -> String {
+        format!("{}_{}", self.candidate.name, self.corner.name)
+    }
+
+    pub fn vdd(&self) -> f64 {
+        match self.corner.supply {
+            Supply::Typ => self.candidate.typ,
+            Supply::Slow => self.candidate.slow,
+            Supply::Fast => self.candidate.fast,
+        }
+    }
+
+    /// The top deck. The circuit itself is in the cells folder and is included from there.
+    pub fn deck(&self, sizes: &Sizes, cells: &Path) -> String {
+        let name = self.candidate.name;
+        let corner = &self.corner;
+        let mut lines = vec![
+            format!("* headroom deck for {name} at {}, written by headroom setup", corner.name),
+            format!(".lib cornerMOS{name}.lib mos_{}", corner.mos),
+            format!(".lib cornerRES.lib res_{}", corner.res),
+            format!(".temp {}", corner.temp),
+            format!(".param vdd={}", self.vdd()),
+        ];
+        lines.extend(sizes.params());
+        lines.push(".control".into());
+        lines.push(format!("set corner = {}", corner.name));
+        lines.push(".endc".into());
+        for file in [
+            format!("{name}.cir"),
+            format!("res_{}.cir", sizes.resistor.kind),
+            "gate.cir".to_string(),
+            "control.cir".to_string(),
+        ] {
+            lines.push(format!(".include {}", cells.join(file).display()));
+        }
+        lines.push(".end".into());
+        lines.join("\n") + "\n"
+    }
+}
+
+/// Every candidate at every corner.
+pub fn runs() -> Vec<Run> {
+    CANDIDATES
+        .iter()
+        .flat_map(|c| corners().into_iter().map(move |corner| Run { candidate: *c, corner }))
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn corner_set() {
+        let names: Vec<String> = corners().into_iter().map(|c| c.name).collect();
+        assert_eq!(names.len(), 15);
+        assert_eq!(&names[..4], &["typ", "slow", "fast", "sf_wcs"]);
+        assert!(names.contains(&"fs_bcs_cold".to_string()));
+        assert_eq!(runs().len(), 30);
+    }
+
+    #[test]
+    fn slow_hv_deck() {
+        let text = std::fs::read_to_string(concat!(
+            env!("CARGO_MANIFEST_DIR"),
+            "/../../tests/cases/headroom/sizes.toml"
+        ))
+        .unwrap();
+        let sizes = Sizes::parse(&text).unwrap();
+        let run = runs().into_iter().find(|r| r.folder() == "hv_slow").unwrap();
+        let deck = run.deck(&sizes, Path::new("/cells"));
+        assert!(deck.starts_with("* headroom deck for hv at slow"));
+        assert!(deck.contains(".lib cornerMOShv.lib mos_ss\n.lib cornerRES.lib res_wcs\n.temp 125\n.param vdd=3\n"));
+        assert!(deck.contains(".include /cells/res_rhigh.cir\n"));
+        assert!(deck.ends_with(".include /cells/control.cir\n.end\n"));
+    }
+
+    #[test]
+    fn lv_supplies() {
+        let run = runs().into_iter().find(|r| r.folder() == "lv_fs_wcs_hot").unwrap();
+        assert_eq!(run.vdd(), 1.08);
+        assert_eq!(run.corner.temp, 125);
+        assert_eq!(run.corner.mos, "fs");
+    }
+}

@@ -1,0 +1,231 @@
+use serde::Deserialize;
+
+use crate::plan;
+
+/// Largest difference between the feed current that the mirror ratio gives and `ifeed`, as a
+/// share of `ifeed`.
+pub const FEED_TOLERANCE: f64 = 0.01;
+
+#[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Device {
+    pub w: f64,
+    pub l: f64,
+    pub ng: u32,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Resistor {
+    pub kind: String,
+    pub w: f64,
+    pub l: f64,
+    pub ng: u32,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Levels {
+    pub vh: f64,
+    pub vl: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LevelTable {
+    pub typ: Levels,
+    pub slow: Levels,
+}
+
+/// Contents of cells/headroom/sizes.toml. Lengths in um, currents in A, levels in V.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Sizes {
+    pub candidate: String,
+    pub iee: f64,
+    pub isup: f64,
+    pub ifeed: f64,
+    pub qp: Device,
+    pub qb: Device,
+    pub pair: Device,
+    pub tail: Device,
+    pub follower: Device,
+    pub sink: Device,
+    pub feed: Device,
+    pub resistor: Resistor,
+    pub levels: LevelTable,
+}
+
+fn on_grid(value: f64) -> bool {
+    let hundredths = value * 100.0;
+    (hundredths - hundredths.round()).abs() < 1e-6
+}
+
+fn check_length(role: &str, key: &str, value: f64) -> Result<(), String> {
+    if !value.is_finite() || value <= 0.0 {
+        return Err(format!("{role}.{key} = {value} is not a positive length"));
+    }
+    if !on_grid(value) {
+        return Err(format!("{role}.{key} = {value} is not a multiple of 0.01 um"));
+    }
+    Ok(())
+}
+
+fn check_device(role: &str, device: &Device) -> Result<(), String> {
+    check_length(role, "w", device.w)?;
+    check_length(role, "l", device.l)?;
+    if device.ng == 0 {
+        return Err(format!("{role}.ng must be at least 1"));
+    }
+    Ok(())
+}
+
+fn check_current(key: &str, value: f64) -> Result<(), String> {
+    if !value.is_finite() || value <= 0.0 {
+        return Err(format!("{key} = {value} is not a positive current"));
+    }
+    Ok(())
+}
+
+impl Sizes {
+    pub fn parse(text: &str) -> Result<Sizes, String> {
+        let sizes: Sizes = toml::from_str(text).map_err(|e| format!("sizes: {e}"))?;
+        sizes.validate()?;
+        Ok(sizes)
+    }
+
+    pub fn devices(&self) -> [(&'static str, &Device); 7] {
+        [
+            ("qp", &self.qp),
+            ("qb", &self.qb),
+            ("pair", &self.pair),
+            ("tail", &self.tail),
+            ("follower", &self.follower),
+            ("sink", &self.sink),
+            ("feed", &self.feed),
+        ]
+    }
+
+    fn validate(&self) -> Result<(), String> {
+        if plan::candidate(&self.candidate).is_none() {
+            return Err(format!("sizes: unknown candidate {}", self.candidate));
+        }
+        for (role, device) in self.devices() {
+            check_device(role, device)?;
+        }
+
+        let resistor = &self.resistor;
+        if resistor.kind != "rhigh" && resistor.kind != "rppd" {
+            return Err(format!("resistor.kind {} is neither rhigh nor rppd", resistor.kind));
+        }
+        check_length("resistor", "w", resistor.w)?;
+        check_length("resistor", "l", resistor.l)?;
+        if resistor.ng != 1 {
+            return Err("resistor.ng must be 1, the resistor has a single body".to_string());
+        }
+
+        check_current("iee", self.iee)?;
+        check_current("isup", self.isup)?;
+        check_current("ifeed", self.ifeed)?;
+
+        // the feed is a mirror of Qp, so its current follows from the width ratio
+        if self.feed.l != self.qp.l {
+            return Err(format!("feed.l {} differs from qp.l {}", self.feed.l, self.qp.l));
+        }
+        let mirrored = self.isup * self.feed.w / self.qp.w;
+        if (mirrored - self.ifeed).abs() > FEED_TOLERANCE * self.ifeed {
+            return Err(format!(
+                "ifeed {:e} A differs from the mirrored {:e} A by more than 1%",
+                self.ifeed, mirrored
+            ));
+        }
+
+        for (corner, levels) in [("typ", self.levels.typ), ("slow", self.levels.slow)] {
+            if !levels.vh.is_finite() || !levels.vl.is_finite() || levels.vh <= levels.vl {
+                return Err(format!("levels.{corner}: vh must be a number above vl"));
+            }
+        }
+        Ok(())
+    }
+
+    /// `.param` lines for the deck, with lengths in um.
+    pub fn params(&self) -> Vec<String> {
+        let mut lines = vec![format!(
+            ".param iee={:e} isup={:e}",
+            self.iee, self.isup
+        )];
+        for (role, device) in self.devices() {
+            lines.push(format!(
+                ".param {role}_w={}u {role}_l={}u {role}_ng={}",
+                device.w, device.l, device.ng
+            ));
+        }
+        lines.push(format!(
+            ".param res_w={}u res_l={}u",
+            self.resistor.w, self.resistor.l
+        ));
+        lines
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case() -> String {
+        let path = concat!(env!("CARGO_MANIFEST_DIR"), "/../../tests/cases/headroom/sizes.toml");
+        std::fs::read_to_string(path).expect("sizes case")
+    }
+
+    #[test]
+    fn reads_the_case() {
+        let sizes = Sizes::parse(&case()).unwrap();
+        assert_eq!(sizes.candidate, "hv");
+        assert_eq!(sizes.qp, Device { w: 6.4, l: 0.4, ng: 2 });
+        assert_eq!(sizes.resistor.kind, "rhigh");
+        let params = sizes.params();
+        assert!(params.contains(&".param qp_w=6.4u qp_l=0.4u qp_ng=2".to_string()));
+        assert!(params.contains(&".param res_w=0.5u res_l=22.5u".to_string()));
+    }
+
+    #[test]
+    fn unknown_candidate_fails() {
+        let text = case().replace("candidate = \"hv\"", "candidate = \"nokit\"");
+        assert!(Sizes::parse(&text).unwrap_err().contains("unknown candidate nokit"));
+    }
+
+    #[test]
+    fn missing_key_fails() {
+        let text = case().replace("ifeed = 8e-6\n", "");
+        assert!(Sizes::parse(&text).is_err());
+    }
+
+    #[test]
+    fn unknown_key_fails() {
+        let text = case().replace("[qb]\n", "[qb]\nm = 2\n");
+        assert!(Sizes::parse(&text).is_err());
+    }
+
+    #[test]
+    fn width_off_grid_fails() {
+        let text = case().replace("w = 2.05", "w = 2.055");
+        assert!(Sizes::parse(&text).unwrap_err().contains("0.01 um"));
+    }
+
+    #[test]
+    fn feed_current_just_inside_and_just_outside() {
+        // qp 6.4 um at 25 uA mirrors 8.008 uA into a 2.05 um feed
+        let inside = case().replace("ifeed = 8e-6", "ifeed = 7.94e-6");
+        assert!(Sizes::parse(&inside).is_ok());
+        let outside = case().replace("ifeed = 8e-6", "ifeed = 7.92e-6");
+        assert!(Sizes::parse(&outside).unwrap_err().contains("1%"));
+    }
+
+    #[test]
+    fn resistor_kind_and_fingers() {
+        let kind = case().replace("kind = \"rhigh\"", "kind = \"rsil\"");
+        assert!(Sizes::parse(&kind).is_err());
+        let fingers = case().replace("l = 22.5\nng = 1", "l = 22.5\nng = 2");
+        assert!(Sizes::parse(&fingers).is_err());
+    }
+}

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan of ipfold was reviewed before the first cell was drawn, and the design was changed for each finding. This page is the project's own record of the findings of "Design review of the architecture" (R1 to R9) and of the five cases raised by a second review of the plan. Each row gives the case that fails, the fix, and the test or run that covers it. Where no test covers a finding yet, the row of signoff/pending that holds it is named, and that row stays until a test does.
+
+Several findings are covered by the headroom calculation in cells/headroom/. It is run by ``make headroom`` and its report is cells/headroom/report.md. The deck builds a three-level gate from real hv devices (output stage, a three-deep pair tree with one path on, the tail, and the two-tap shifter with its PMOS feed on VBP) and prints each device's Vds against its vdss and the swing of both outputs at every corner it runs. The report states the supply choice, the worst margin of each candidate and the Qp and Qb sizes that the cells use.
+
+Findings of the design review
+-----------------------------
+
+Severities are those of "Design review of the architecture". Figures in the failing cases come from the review's own ngspice runs on the kit's hv models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A source follower shifts by its own Vgs, at least 0.78 V at slow, but the second tree level must sit 0.36 to 0.67 V below the top gate. With the first plan's shifter the worst device margin of a three-level gate at slow was about -80 mV, so every three-level cell failed at slow.
+     - high
+     - Each shifted input uses a follower with two taps. The follower's source is the third-level tap, and a resistor of about 50 kOhm above it, fed by a PMOS current source on VBP, gives the second-level tap about 0.5 V higher.
+     - Headroom calculation, with the real shifter devices and the PMOS feed, at typical, slow and fast for both supply candidates.
+   * - R2
+     - The upset bench's charge check compared the measured charge with a formula built from the same pulse scaling that the planted fault halves. A halved pulse then passes the check, and every critical charge reads twice too high.
+     - high
+     - The integral of the injected current is compared, within 2%, with the charge that the bisection requests, computed apart from the pulse amplitude. One critical charge is checked by hand as C times dV.
+     - Not yet. Pending row ``ipfold:review:R2``, with the fault row ``ipfold:fault:pulse_charge_halved``.
+   * - R3
+     - The kit's fillers are on CoreSite, so any gap that placement leaves in an FSCL row cuts VBN and VBP. Cells past the gap have floating tails, the routed LVS sees each bias line in pieces, and a one-site gap also breaks NW.b and TGO.e.
+     - high
+     - Fillers of 1, 2, 4 and 8 sites (fscl_fill_1 to fscl_fill_8) carry the rails, both bias lines, NWell, pSD, ThickGateOx and taps, and are placed by filler_placement. fscl_biasend_1 is the endcap at both ends of every row.
+     - Not yet. Pending row ``ipfold:review:R3``, with the rows of the fillers, the end cell and the routed check.
+   * - R4
+     - ``signoff`` measures arcs single-ended on each output, at thresholds taken as shares of that pin's own swing. Differential slews and delays of fscl_buf_1 at slow differ from the single-ended ones by far more than the 5% that the arcs check allows, and a threshold at half of VDD is never crossed by an FSCL output.
+     - high
+     - Each output is characterised single-ended at thresholds taken from its own swing, with the levels of every pin given per corner through corner parameters. The differential delay is given in the datasheet only.
+     - Not yet. Pending row ``ipfold:review:R4``.
+   * - R5
+     - A strike on fscl_buf_1's tail node collapsed both outputs together, and the search settled on a sign change of under 1 mV. Runs that stopped with a time step too small were read as no flip, so the result was not monotonic in charge.
+     - high
+     - A flip follows the rule of case 1 below, which replaces the review's rule of half a swing past the opposite level. A common-mode collapse is reported as its own figure. A run that stops early fails. A coarse sweep of eight charges checks monotonicity before the bisection, and a node with no flip at the top charge is reported as above it.
+     - Not yet. Pending row ``ipfold:review:R5``.
+   * - R6
+     - Characterisation at 7 by 7 points and three corners and the whole upset matrix came to about 550 CPU-minutes, estimated from single timed runs, before the sign-off's own simulations. That is far past the CI time limit.
+     - high
+     - The CI budget is kept as counts. Grids are 5 by 5, one transient gives both edges and both outputs of an arc, CI gates typical and slow only, the fast corner runs at release, and CI makes one strike per output node of each cell. The whole upset matrix runs under ``make study``.
+     - .ci/run, which prints each stage's time and its counts of solver calls and ngspice runs.
+   * - R7
+     - A 4u/2u Qp is in triode at VH at slow, so the high output loses current, and a 1u/1u Qb gives a swing of only 0.333 V at fast.
+     - medium
+     - Qp and Qb are sized together under one constraint (Qp saturated at VH at slow, and the swing of both outputs at least the library's limit at every corner). The delay and area budgets follow from that sizing.
+     - Headroom calculation, which checks Qp at VH and the swing of both outputs at every corner it runs, and records the sizes.
+   * - R8
+     - An hv NMOS input pair comparing a 1.2 V CMOS input with VDDL/2 leaves its tail source with almost no Vds. Both outputs stay near VH, so there is no logic 0, and every pad input of the die depends on this converter. The input buffer of "Application and Analysis of CMOS FSCL for Mixed-Mode Analog/Digital ICs", section 4.4, is such a pair with one input held at a fixed bias.
+     - medium
+     - fscl_c2f_1 uses an hv PMOS input pair on a PMOS tail biased from VBP, folded into the library's output stage so that its outputs have the library's levels. The converter enters the headroom calculation at every corner.
+     - Not yet. Pending row ``ipfold:review:R8``.
+   * - R9
+     - With its gates at the FSCL levels and its drains on 1.2 V loads, both devices of an hv NMOS pair stay on and the pair steers only part of its tail. This case was reasoned from one run.
+     - medium
+     - fscl_f2c_1 takes its inputs through the shifter's third-level tap, steers an hv NMOS pair into a cross-coupled 1.2 V PMOS load on VDDL, and ends in 1.2 V inverters, as the output buffer of "Application and Analysis of CMOS FSCL for Mixed-Mode Analog/Digital ICs", section 4.3, ends in CMOS inverters. The 1.2 V PMOS sit in an NWell island of their own, outside ThickGateOx.
+     - Not yet. Pending row ``ipfold:review:R9``.
+
+Second review of the plan
+-------------------------
+
+A second review read the plan and its specification without simulating and raised five cases. Case 3 is taken into the headroom calculation. Cases 1, 2, 4 and 5 concern parts that are not built yet, so the rule that each part must follow is stated in the next section, and each case stands on signoff/pending until a test covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 26 24
+
+   * - Case
+     - Failing case
+     - Status
+     - Covered by
+   * - 1
+     - The first flip rule asks for the output to pass the opposite level by half a swing. A strike that fully inverts a differential output (-0.4 V where +0.4 V is normal) never meets it, so such a node reads as above the top charge. A latch that collapses and recovers inverted is both a flip and a common-mode event, and the kit's single-ended cells have no rule at all. The comparison with the kit's cells would then favour FSCL.
+     - Not built yet (upset study). Rule stated below.
+     - Pending row ``ipfold:review:case1``.
+   * - 2
+     - No strike lands on the shared bias. A strike on VBN, VBP or a mirror drain of fscl_bias_1 lowers the tail current of every cell of a block at once, and the diode needs tens of nanoseconds to restore it, so many latches can lose their state together while every cell alone looks robust.
+     - Not built yet (upset study, fscl_bias_1). Rule stated below.
+     - Pending row ``ipfold:review:case2``.
+   * - 3
+     - The headroom was run at ss and ff, where the PMOS and NMOS shifts partly cancel. With fast PMOS and slow NMOS, VH falls while every Vgs below it rises, which can take the tail out of saturation. The 50 kOhm resistor was run only at one extreme for each MOS corner, though it varies on its own.
+     - Taken into the headroom calculation, which also runs the sf and fs corners, each with both resistor extremes. The report gives their margins.
+     - Headroom calculation.
+   * - 4
+     - The Metal1 rails carry every cell's supply current all the time, while VBN and VBP are set at the bias cell. In a long row the rail drop at mid-row reaches tens of millivolts on each rail, which cuts the tail and Qp currents there and can take the swing under its limit. Cells are simulated alone, so no check sees it.
+     - Not built yet (routed block). Rule stated below.
+     - Pending row ``ipfold:review:case4``.
+   * - 5
+     - Blocks are timed for hold at typical and slow only. At the fast corner, path delays shrink more than the skew of routed clock wires, so a latch-to-latch path that holds at slow can race at fast, and no slower clock cures it.
+     - Not built yet (block timing, fast-corner Liberty). Rule stated below.
+     - Pending row ``ipfold:review:case5``.
+
+Rules for parts not built yet
+-----------------------------
+
+Flip rule of the upset study (case 1)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A flip is counted when an output stands on the wrong side of its threshold, by at least a stated share of its normal level, for at least 100 ps. For a differential FSCL output the threshold is a differential voltage of zero and the normal level is the stated swing. For example, with a swing of 0.4 V and a share of one half, an output that should read +0.4 V is flipped once it stays below -0.2 V for 100 ps. For the kit's single-ended cells the threshold is VDD/2 and the normal level is the distance from VDD/2 to the rail, and the same share and duration apply. The share is chosen once for both families and is printed with every result of the study.
+
+A latch whose stored state is inverted at the end of the run is always a flip, also when both outputs collapsed together on the way. An excursion in which both outputs collapse together and the state ends correct is a common-mode event, counted and reported as its own figure. The coarse sweep, the bisection, the confirmation runs and the report of nodes above the top charge all use this rule.
+
+Strikes on the bias (case 2)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The upset study holds a bias bench. The extracted fscl_bias_1, fed with the nominal IREF, drives a row of extracted cells that loads VBN and VBP as the largest block row of the die does, with the row's end cells and their decoupling and with fscl_dlat_1 latches holding both states. Strikes are injected on VBN, on VBP and on every inner node of fscl_bias_1, with the polarity that each node's diffusion collects, by the same charge sweep, search and charge check as every other node. A strike is an upset when any latch or output of the row flips under the rule of case 1. For each struck node the report gives the critical charge and the number of cells upset at the top charge, beside the cell results. The inner nodes of fscl_bias_1 are labelled on metal so that the bench can name them.
+
+Rail drop along a row (case 4)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The static drop of VDD and of VSS between the bias cell and any cell that it serves, with every cell drawing its DC supply current, must stay within a limit stated with the block flow. The power straps of every block are sized for that limit. The drop is checked on each routed block from its extracted rail resistance and the cells' supply currents. Every cell's levels and characterisation are also run with its rails offset by the limit (VSS raised and VDD lowered, with VBN and VBP referred to the bias cell's rails), and the cell must still meet the library's swing limit at every gating corner.
+
+Hold at the fast corner (case 5)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Every routed block of the die is timed by OpenSTA for hold at fast_3p6V_m40C, with that corner's Liberty and the block's extracted parasitics, besides setup and hold at typical and slow. A negative hold slack at any of these corners stops the release.

@@ -1,0 +1,55 @@
+# sizes of the hv candidate as first chosen, kept as a test case
+
+candidate = "hv"
+iee = 15e-6
+isup = 25e-6
+ifeed = 8e-6
+
+[qp]
+w = 6.4
+l = 0.4
+ng = 2
+
+[qb]
+w = 1.0
+l = 1.45
+ng = 1
+
+[pair]
+w = 2.0
+l = 0.45
+ng = 1
+
+[tail]
+w = 8.0
+l = 2.0
+ng = 4
+
+[follower]
+w = 4.0
+l = 2.0
+ng = 2
+
+[sink]
+w = 8.0
+l = 2.0
+ng = 4
+
+[feed]
+w = 2.05
+l = 0.4
+ng = 1
+
+[resistor]
+kind = "rhigh"
+w = 0.5
+l = 22.5
+ng = 1
+
+[levels.typ]
+vh = 2.561
+vl = 2.125
+
+[levels.slow]
+vh = 2.645
+vl = 2.154

@@ -1,0 +1,107 @@
+#!/usr/bin/env bash
+# Command-line cases of the generator: answers other than sat, bad inputs,
+# and its devices against the kit's PCells. Run from the repository root
+# after `make tools`.
+set -u
+
+out=build/tests/fsclgen
+rm -rf "$out"
+mkdir -p "$out"
+gen=target/release/fsclgen
+z3=.venv/bin/z3
+template=template/fscl_sg13g2.toml
+rules=tech/sg13g2_rules.toml
+cdl=tests/cases/fsclgen/buf_1.cdl
+passed=0
+failed=0
+
+pass() { passed=$((passed + 1)); echo "ok   $1"; }
+fail() { failed=$((failed + 1)); echo "FAIL $1"; }
+
+for tool in "$gen" "$z3"; do
+    if [ ! -x "$tool" ]; then
+        echo "fsclgen tests: $tool is missing"
+        echo "0 passed, 1 failed"
+        exit 1
+    fi
+done
+
+# expect_failure NAME PATTERN -- ARGS: fsclgen must exit non-zero, say
+# PATTERN and leave no GDS or LEF of the cell
+expect_failure() {
+    local name=$1 pattern=$2
+    shift 3
+    local dir=$out/$name
+    mkdir -p "$dir"
+    echo stale >"$dir/cell.gds"
+    echo stale >"$dir/cell.lef"
+    if "$gen" cell fscl_buf_1 --gds "$dir/cell.gds" --lef "$dir/cell.lef" --smt "$dir/cell.smt2" \
+        --z3 "$z3" --seed 1 "$@" >"$dir/log" 2>&1; then
+        fail "$name: exited 0"
+    elif ! grep -Eq "$pattern" "$dir/log"; then
+        fail "$name: no '$pattern' in $(cat "$dir/log")"
+    elif [ -e "$dir/cell.gds" ] || [ -e "$dir/cell.lef" ]; then
+        fail "$name: left a GDS or LEF behind"
+    else
+        pass "$name"
+    fi
+}
+
+# a single Metal2 track cannot join four nets
+sed 's/^count = 12$/count = 1/' "$template" >"$out/one_track.toml"
+expect_failure unsat "fscl_buf_1: solver answered unsat" -- \
+    --cdl "$cdl" --template "$out/one_track.toml" --rules "$rules" --rlimit 200000000
+
+expect_failure rlimit "fscl_buf_1: solver answered (unknown|\(error .*resource limit)" -- \
+    --cdl "$cdl" --template "$template" --rules "$rules" --rlimit 2000
+
+expect_failure garbled_cdl "fscl_buf_1: .*line 4: MM2: expected four terminals and a model" -- \
+    --cdl tests/cases/fsclgen/garbled.cdl --template "$template" --rules "$rules" --rlimit 200000000
+
+expect_failure missing_cdl "no such file|No such file" -- \
+    --cdl "$out/none.cdl" --template "$template" --rules "$rules" --rlimit 200000000
+
+grep -v '^pitch = ' "$template" >"$out/no_pitch.toml"
+expect_failure template_key "missing field .pitch." -- \
+    --cdl "$cdl" --template "$out/no_pitch.toml" --rules "$rules" --rlimit 200000000
+
+sed 's/^kit = "ihp-sg13g2"$/kit = "nokit"/' "$template" >"$out/nokit_template.toml"
+expect_failure nokit_template "kit nokit is not ihp-sg13g2" -- \
+    --cdl "$cdl" --template "$out/nokit_template.toml" --rules "$rules" --rlimit 200000000
+
+sed 's/^kit = "ihp-sg13g2"$/kit = "nokit"/' "$rules" >"$out/nokit_rules.toml"
+expect_failure nokit_rules "kit nokit is not ihp-sg13g2" -- \
+    --cdl "$cdl" --template "$template" --rules "$out/nokit_rules.toml" --rlimit 200000000
+
+# the test netlist places, routes and writes both views
+if "$gen" cell fscl_buf_1 --cdl "$cdl" --template "$template" --rules "$rules" --z3 "$z3" \
+    --rlimit 200000000 --seed 1 --gds "$out/buf.gds" --lef "$out/buf.lef" --smt "$out/buf.smt2" \
+    >"$out/buf.log" 2>&1 && [ -s "$out/buf.gds" ] && grep -q '^MACRO fscl_buf_1' "$out/buf.lef"; then
+    pass "sat"
+else
+    fail "sat: $(cat "$out/buf.log")"
+fi
+
+# generated devices against the SG13_dev PCells, layer by layer
+if [ -z "${PDK_ROOT:-}" ] || ! command -v klayout >/dev/null; then
+    fail "pcell: PDK_ROOT or klayout missing"
+else
+    export KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
+    for device in "nmos_hv nmosHV 2 0.45 1" "pmos_hv pmosHV 1 1.25 1" "nmos_hv nmosHV 8 2 4" "pmos_hv pmosHV 8 0.5 4"; do
+        set -- $device
+        name=$1_$3_$4_$5
+        mkdir -p "$out/tmp_$name"
+        if ! "$gen" device --kind "$1" --w "$3" --l "$4" --ng "$5" --rules "$rules" --out "$out/$name.gds" \
+            >"$out/$name.log" 2>&1; then
+            fail "pcell $name: $(cat "$out/$name.log")"
+        elif TMPDIR=$out/tmp_$name klayout -zz -rd gds="$out/$name.gds" -rd cell="$1" -rd pcell="$2" \
+            -rd w="$3u" -rd l="$4u" -rd ng="$5" -r scripts/compare_device.py >>"$out/$name.log" 2>&1; then
+            pass "pcell $name"
+        else
+            fail "pcell $name: $(cat "$out/$name.log")"
+        fi
+    done
+fi
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
