@@ -18,8 +18,9 @@ export PDK := ihp-sg13g2
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/fscl_site.lef
 
-.PHONY: all tools cells views headroom test check signoff clean
+.PHONY: all tools cells views headroom roles test check signoff clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: tools cells headroom
 
@@ -34,7 +35,10 @@ $(Z3): requirements.txt
 $(FSCLGEN) $(HEADROOM): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 	cargo build --release --locked
 
-build/cdl/%.cdl: cells/%/%.sch cells/%/%.sym scripts/netlist_cdl.sh
+# make replaces only the first % of a prerequisite, so the cell folder is
+# named through secondary expansion
+.SECONDEXPANSION:
+build/cdl/%.cdl: cells/$$*/$$*.sch cells/$$*/$$*.sym scripts/netlist_cdl.sh
 	scripts/netlist_cdl.sh $* build/cdl
 
 build/gds/%.gds build/lef/%.lef: build/cdl/%.cdl $(TEMPLATE) $(RULES) $(FSCLGEN) $(Z3)
@@ -57,8 +61,13 @@ views: cells
 headroom: $(HEADROOM)
 	cells/headroom/run.sh
 
-test: tools cells
-	cargo test --release --locked
+# every cell device against the headroom calculation's record of its role
+roles: $(HEADROOM) $(CELLS:%=build/cdl/%.cdl)
+	$(HEADROOM) roles --sizes cells/headroom/sizes.toml --template $(TEMPLATE) \
+	    --limits signoff/ipfold.limits.toml $(CELLS:%=--cdl build/cdl/%.cdl)
+
+test: tools cells roles
+	cargo test --release --locked --all-targets
 	tests/fsclgen.sh
 	tests/devcmp.sh
 

@@ -42,23 +42,23 @@ N 500 -60 530 -60 {lab=VSS}
 N 500 -30 500 0 {lab=VSS}
 N 100 0 500 0 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=QP1
-l=0.4u
-w=6.4u
-ng=2
+l=0.45u
+w=8u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -400 0 1 {name=QP2
-l=0.4u
-w=6.4u
-ng=2
+l=0.45u
+w=8u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 180 -270 0 0 {name=QB1
-l=1.45u
+l=1.5u
 w=1u
 ng=1
 m=1
@@ -66,7 +66,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 -270 0 1 {name=QB2
-l=1.45u
+l=1.5u
 w=1u
 ng=1
 m=1

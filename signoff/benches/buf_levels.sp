@@ -3,7 +3,7 @@ fscl_buf_1 output levels with the inputs at the corner's vh and vl
 * bias fixture: ideal references into diode devices of the mirror sizes
 Iee VDD VBN 15u
 XDN VBN VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=4 m=1
-XDP VBP VBP VDD VDD sg13_hv_pmos w=6.4u l=0.4u ng=2 m=1
+XDP VBP VBP VDD VDD sg13_hv_pmos w=8u l=0.45u ng=4 m=1
 Isup VBP VSS 25u
 
 VDD VDD 0 {vdd}

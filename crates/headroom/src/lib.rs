@@ -36,3 +36,4 @@ pub mod check;
 pub mod output;
 pub mod plan;
 pub mod sizes;
+pub mod roles;

@@ -5,23 +5,32 @@ use std::process::ExitCode;
 
 use headroom::check::{level_problems, CornerResult, MARGIN_LIMIT_UV, SWING_LIMIT_UV};
 use headroom::output::RunOutput;
+use fsclcore::template::Template;
 use headroom::plan::{self, runs};
+use headroom::roles::{cell_problems, limits_problems, record_problems};
 use headroom::sizes::Sizes;
 
 const USAGE: &str = "usage:
   headroom setup --sizes SIZES.toml --cells CELLS_DIR --out RUN_DIR
   headroom check --sizes SIZES.toml --out RUN_DIR [--require CANDIDATE]...
+  headroom roles --sizes SIZES.toml --template TEMPLATE.toml --limits LIMITS.toml --cdl FILE...
 
 setup writes RUN_DIR/<candidate>_<corner>/deck.cir for every run and prints the run folders.
 check reads out.txt of every run folder, prints every device's margin and a summary, and exits
 non-zero on any missing or garbled output, on recorded levels that differ from the runs, and when
-a required candidate fails.";
+a required candidate fails.
+roles checks every device of every subcircuit of the CDL files against the record of its role,
+every record against the template's rows, and the corner levels of the limits file against the
+recorded levels, and exits non-zero on any difference.";
 
 struct Args {
     sizes: PathBuf,
     cells: Option<PathBuf>,
-    out: PathBuf,
+    out: Option<PathBuf>,
     require: Vec<String>,
+    template: Option<PathBuf>,
+    limits: Option<PathBuf>,
+    cdl: Vec<PathBuf>,
 }
 
 fn parse_args(args: &[String]) -> Result<Args, String> {
@@ -29,6 +38,9 @@ fn parse_args(args: &[String]) -> Result<Args, String> {
     let mut cells = None;
     let mut out = None;
     let mut require = Vec::new();
+    let mut template = None;
+    let mut limits = None;
+    let mut cdl = Vec::new();
     let mut it = args.iter();
     while let Some(flag) = it.next() {
         let value = it.next().ok_or_else(|| format!("{flag} needs a value"))?;
@@ -36,6 +48,9 @@ fn parse_args(args: &[String]) -> Result<Args, String> {
             "--sizes" => sizes = Some(PathBuf::from(value)),
             "--cells" => cells = Some(PathBuf::from(value)),
             "--out" => out = Some(PathBuf::from(value)),
+            "--template" => template = Some(PathBuf::from(value)),
+            "--limits" => limits = Some(PathBuf::from(value)),
+            "--cdl" => cdl.push(PathBuf::from(value)),
             "--require" => {
                 if plan::candidate(value).is_none() {
                     return Err(format!("unknown candidate {value}"));
@@ -48,8 +63,11 @@ fn parse_args(args: &[String]) -> Result<Args, String> {
     Ok(Args {
         sizes: sizes.ok_or("--sizes is required")?,
         cells,
-        out: out.ok_or("--out is required")?,
+        out,
         require,
+        template,
+        limits,
+        cdl,
     })
 }
 
@@ -58,12 +76,17 @@ fn read_sizes(path: &Path) -> Result<Sizes, String> {
     Sizes::parse(&text).map_err(|e| format!("{}: {e}", path.display()))
 }
 
+fn out(args: &Args) -> Result<&Path, String> {
+    args.out.as_deref().ok_or_else(|| "--out is required".to_string())
+}
+
 fn setup(args: &Args) -> Result<(), String> {
     let sizes = read_sizes(&args.sizes)?;
+    let out = out(args)?;
     let cells = args.cells.as_ref().ok_or("--cells is required")?;
     let cells = cells.canonicalize().map_err(|e| format!("{}: {e}", cells.display()))?;
     for run in runs() {
-        let folder = args.out.join(run.folder());
+        let folder = out.join(run.folder());
         fs::create_dir_all(&folder).map_err(|e| format!("{}: {e}", folder.display()))?;
         // a stale result must never be read as this run's
         let out = folder.join("out.txt");
@@ -104,12 +127,13 @@ fn print_corner(result: &CornerResult) {
 
 fn check(args: &Args) -> Result<bool, String> {
     let sizes = read_sizes(&args.sizes)?;
+    let out = out(args)?;
     let mut ok = true;
     let mut results = Vec::new();
     let mut errors: BTreeMap<String, Vec<String>> = BTreeMap::new();
 
     for run in runs() {
-        let path = args.out.join(run.folder()).join("out.txt");
+        let path = out.join(run.folder()).join("out.txt");
         let outcome = fs::read_to_string(&path)
             .map_err(|e| format!("{}: {e}", path.display()))
             .and_then(|text| RunOutput::parse(&text).map_err(|e| format!("{}: {e}", path.display())))
@@ -206,6 +230,48 @@ fn check(args: &Args) -> Result<bool, String> {
     Ok(ok)
 }
 
+fn roles(args: &Args) -> Result<bool, String> {
+    let sizes = read_sizes(&args.sizes)?;
+    let template_path = args.template.as_ref().ok_or("--template is required")?;
+    let template = Template::load(template_path).map_err(|e| e.0)?;
+    let limits_path = args.limits.as_ref().ok_or("--limits is required")?;
+    let limits = fs::read_to_string(limits_path).map_err(|e| format!("{}: {e}", limits_path.display()))?;
+    if args.cdl.is_empty() {
+        return Err("--cdl is required".to_string());
+    }
+
+    let mut problems = record_problems(&sizes, &template);
+    problems.extend(
+        limits_problems(&limits, &sizes)
+            .map_err(|e| format!("{}: {e}", limits_path.display()))?
+            .into_iter()
+            .map(|p| format!("{}: {p}", limits_path.display())),
+    );
+    let mut devices = 0;
+    for path in &args.cdl {
+        let text = fsclcore::read_file(path).map_err(|e| e.0)?;
+        let cells = fsclcore::cdl::parse(&text).map_err(|e| format!("{}: {}", path.display(), e.0))?;
+        if cells.is_empty() {
+            return Err(format!("{}: no subcircuit", path.display()));
+        }
+        for cell in &cells {
+            devices += cell.devices.len();
+            problems.extend(cell_problems(cell, &sizes));
+        }
+    }
+    for problem in &problems {
+        println!("roles: {problem}");
+    }
+    println!(
+        "roles: {} devices in {} netlists against {}, {} problems",
+        devices,
+        args.cdl.len(),
+        args.sizes.display(),
+        problems.len()
+    );
+    Ok(problems.is_empty())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let Some((command, rest)) = args.split_first() else {
@@ -222,6 +288,7 @@ fn main() -> ExitCode {
     let outcome = match command.as_str() {
         "setup" => setup(&parsed).map(|()| true),
         "check" => check(&parsed),
+        "roles" => roles(&parsed),
         _ => {
             eprintln!("{USAGE}");
             return ExitCode::from(2);

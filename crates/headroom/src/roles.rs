@@ -1,0 +1,371 @@
+//! The cells' devices against the sizes that the headroom calculation records.
+//!
+//! Each device of a cell netlist takes a role from its connections, and its width, length and
+//! finger count must equal the record of that role exactly. The levels that the limits file gives
+//! each corner must lie within 1 mV of the recorded levels of the corner's process.
+
+use std::collections::BTreeMap;
+
+use fsclcore::cdl::{Kind, Mos, Subckt};
+use fsclcore::template::Template;
+use serde::Deserialize;
+
+use crate::check::{microvolts, LEVEL_TOLERANCE_UV};
+use crate::sizes::{Device, Levels, Sizes};
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Role {
+    Qp,
+    Qb,
+    Pair,
+    Tail,
+    Follower,
+    Sink,
+    Feed,
+}
+
+impl Role {
+    pub fn key(self) -> &'static str {
+        match self {
+            Role::Qp => "qp",
+            Role::Qb => "qb",
+            Role::Pair => "pair",
+            Role::Tail => "tail",
+            Role::Follower => "follower",
+            Role::Sink => "sink",
+            Role::Feed => "feed",
+        }
+    }
+
+    fn kind(self) -> Kind {
+        match self {
+            Role::Qp | Role::Qb | Role::Feed => Kind::PmosHv,
+            _ => Kind::NmosHv,
+        }
+    }
+
+    fn record(self, sizes: &Sizes) -> &Device {
+        match self {
+            Role::Qp => &sizes.qp,
+            Role::Qb => &sizes.qb,
+            Role::Pair => &sizes.pair,
+            Role::Tail => &sizes.tail,
+            Role::Follower => &sizes.follower,
+            Role::Sink => &sizes.sink,
+            Role::Feed => &sizes.feed,
+        }
+    }
+}
+
+pub const ROLES: [Role; 7] =
+    [Role::Qp, Role::Qb, Role::Pair, Role::Tail, Role::Follower, Role::Sink, Role::Feed];
+
+/// The role of one device, from the nets on its terminals.
+///
+/// PMOS: gate on VSS is the level-setting load (Qb). Gate on VBP with the source on VDD is a
+/// current source, Qp when its drain is a port of the cell and the shifter's feed when it is not.
+/// NMOS: drain on VDD is a shifter follower. Gate on VBN with the source on VSS is a sink when its
+/// drain carries a follower's source, and a tail otherwise. Every other NMOS whose gate is not a
+/// bias line is a pair device.
+pub fn role(cell: &Subckt, device: &Mos) -> Result<Role, String> {
+    let no_role = || {
+        Err(format!(
+            "{}: {} ({} d={} g={} s={}) has no role",
+            cell.name,
+            device.name,
+            device.kind.model(),
+            device.drain,
+            device.gate,
+            device.source
+        ))
+    };
+    match device.kind {
+        Kind::PmosHv => {
+            if device.gate == "VSS" {
+                Ok(Role::Qb)
+            } else if device.gate == "VBP" && device.source == "VDD" {
+                if cell.ports.iter().any(|p| *p == device.drain) {
+                    Ok(Role::Qp)
+                } else {
+                    Ok(Role::Feed)
+                }
+            } else {
+                no_role()
+            }
+        }
+        Kind::NmosHv => {
+            if device.drain == "VDD" && device.gate != "VBN" {
+                Ok(Role::Follower)
+            } else if device.gate == "VBN" && device.source == "VSS" {
+                let follows = cell
+                    .devices
+                    .iter()
+                    .any(|d| d.kind == Kind::NmosHv && d.drain == "VDD" && d.source == device.drain);
+                Ok(if follows { Role::Sink } else { Role::Tail })
+            } else if device.gate == "VBN" || device.gate == "VBP" || device.source == "VSS" {
+                no_role()
+            } else {
+                Ok(Role::Pair)
+            }
+        }
+    }
+}
+
+fn nm(um: f64) -> i64 {
+    (um * 1000.0).round() as i64
+}
+
+/// Every device of a cell against the record, one message per difference.
+pub fn cell_problems(cell: &Subckt, sizes: &Sizes) -> Vec<String> {
+    let mut problems = Vec::new();
+    for device in &cell.devices {
+        let role = match role(cell, device) {
+            Ok(role) => role,
+            Err(e) => {
+                problems.push(e);
+                continue;
+            }
+        };
+        let record = role.record(sizes);
+        let (w, l) = (nm(record.w), nm(record.l));
+        let ng = i64::from(record.ng);
+        if device.w != w || device.l != l || device.ng != ng {
+            problems.push(format!(
+                "{}: {} ({}) is w={} nm l={} nm ng={}, the record has w={w} nm l={l} nm ng={ng}",
+                cell.name,
+                device.name,
+                role.key(),
+                device.w,
+                device.l,
+                device.ng
+            ));
+        }
+    }
+    problems
+}
+
+/// Every recorded role must be drawable: its fingers fit the template's row of its kind.
+pub fn record_problems(sizes: &Sizes, template: &Template) -> Vec<String> {
+    let mut problems = Vec::new();
+    for role in ROLES {
+        let record = role.record(sizes);
+        let finger = nm(record.w) / i64::from(record.ng);
+        let (row, height) = match role.kind() {
+            Kind::NmosHv => ("NMOS", template.nmos.len()),
+            Kind::PmosHv => ("PMOS", template.pmos.len()),
+        };
+        if finger > height {
+            problems.push(format!(
+                "{}: fingers of {finger} nm do not fit the {row} row of {height} nm",
+                role.key()
+            ));
+        }
+    }
+    problems
+}
+
+#[derive(Debug, Deserialize)]
+struct LimitsCorner {
+    name: String,
+    process: String,
+    #[serde(default)]
+    params: BTreeMap<String, toml::Value>,
+}
+
+#[derive(Debug, Deserialize)]
+struct Limits {
+    #[serde(default)]
+    corner: Vec<LimitsCorner>,
+}
+
+/// The corner parameters vh and vl of a limits file against the recorded levels, by process.
+pub fn limits_problems(limits_text: &str, sizes: &Sizes) -> Result<Vec<String>, String> {
+    let limits: Limits = toml::from_str(limits_text).map_err(|e| format!("limits: {e}"))?;
+    if limits.corner.is_empty() {
+        return Err("limits: no [[corner]]".to_string());
+    }
+    let mut problems = Vec::new();
+    for corner in &limits.corner {
+        let recorded: Levels = match corner.process.as_str() {
+            "tt" => sizes.levels.typ,
+            "ss" => sizes.levels.slow,
+            other => {
+                problems.push(format!("corner {}: no recorded levels for process {other}", corner.name));
+                continue;
+            }
+        };
+        for (key, want) in [("vh", recorded.vh), ("vl", recorded.vl)] {
+            let given = match corner.params.get(key) {
+                Some(toml::Value::Float(v)) => *v,
+                Some(toml::Value::Integer(v)) => *v as f64,
+                Some(other) => {
+                    problems.push(format!("corner {}: {key} = {other} is not a number", corner.name));
+                    continue;
+                }
+                None => {
+                    problems.push(format!("corner {}: no parameter {key}", corner.name));
+                    continue;
+                }
+            };
+            if (microvolts(given) - microvolts(want)).abs() > LEVEL_TOLERANCE_UV {
+                problems.push(format!(
+                    "corner {}: {key} = {given} V, the record has {want} V",
+                    corner.name
+                ));
+            }
+        }
+    }
+    Ok(problems)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use fsclcore::cdl;
+
+    fn case(name: &str) -> String {
+        let path = format!("{}/../../tests/cases/roles/{name}", env!("CARGO_MANIFEST_DIR"));
+        std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"))
+    }
+
+    fn sizes() -> Sizes {
+        Sizes::parse(&case("sizes.toml")).unwrap()
+    }
+
+    fn cells(text: &str) -> Vec<Subckt> {
+        cdl::parse(text).unwrap()
+    }
+
+    fn template() -> Template {
+        let path = format!("{}/../../template/fscl_sg13g2.toml", env!("CARGO_MANIFEST_DIR"));
+        Template::parse(&std::fs::read_to_string(path).unwrap()).unwrap()
+    }
+
+    #[test]
+    fn the_cases_pass() {
+        for cell in cells(&case("cells.cdl")) {
+            assert_eq!(cell_problems(&cell, &sizes()), Vec::<String>::new(), "{}", cell.name);
+        }
+        assert!(record_problems(&sizes(), &template()).is_empty());
+        assert_eq!(limits_problems(&case("limits.toml"), &sizes()).unwrap(), Vec::<String>::new());
+    }
+
+    #[test]
+    fn every_role_is_found() {
+        let all = cells(&case("cells.cdl"));
+        let mut seen: Vec<Role> = Vec::new();
+        for cell in &all {
+            for device in &cell.devices {
+                seen.push(role(cell, device).unwrap());
+            }
+        }
+        for r in ROLES {
+            assert!(seen.contains(&r), "no device of role {}", r.key());
+        }
+        let shift = all.iter().find(|c| c.name == "shift_case").unwrap();
+        let by_name = |n: &str| role(shift, shift.devices.iter().find(|d| d.name == n).unwrap()).unwrap();
+        assert_eq!(by_name("XMS"), Role::Sink);
+        assert_eq!(by_name("XMT"), Role::Tail);
+        assert_eq!(by_name("XQF"), Role::Feed);
+        assert_eq!(by_name("XMF"), Role::Follower);
+    }
+
+    fn buffer_with(from: &str, to: &str) -> Subckt {
+        let text = case("cells.cdl");
+        assert!(text.contains(from), "{from} is not in the case");
+        cells(&text.replacen(from, to, 1)).remove(0)
+    }
+
+    #[test]
+    fn width_and_length_5_nm_past() {
+        let wide = buffer_with("XQP1 Y VBP VDD VDD sg13_hv_pmos w=8u", "XQP1 Y VBP VDD VDD sg13_hv_pmos w=8.02u");
+        let problems = cell_problems(&wide, &sizes());
+        assert_eq!(problems.len(), 1, "{problems:?}");
+        assert!(problems[0].contains("XQP1 (qp) is w=8020 nm"));
+
+        // 5 nm more width on each of four fingers would not split evenly, so one finger case
+        let wide_qb = buffer_with("XQB1 VSS VSS Y VDD sg13_hv_pmos w=1u", "XQB1 VSS VSS Y VDD sg13_hv_pmos w=1.005u");
+        assert!(cell_problems(&wide_qb, &sizes())[0].contains("XQB1 (qb) is w=1005 nm"));
+        let narrow_qb = buffer_with("XQB1 VSS VSS Y VDD sg13_hv_pmos w=1u", "XQB1 VSS VSS Y VDD sg13_hv_pmos w=0.995u");
+        assert!(cell_problems(&narrow_qb, &sizes())[0].contains("w=995 nm"));
+
+        let long = buffer_with("l=0.45u w=2u ng=1 m=1\nXM2", "l=0.455u w=2u ng=1 m=1\nXM2");
+        let problems = cell_problems(&long, &sizes());
+        assert_eq!(problems.len(), 1, "{problems:?}");
+        assert!(problems[0].contains("(pair) is w=2000 nm l=455 nm"));
+        let short = buffer_with("l=0.45u w=2u ng=1 m=1\nXM2", "l=0.445u w=2u ng=1 m=1\nXM2");
+        assert!(cell_problems(&short, &sizes())[0].contains("l=445 nm"));
+    }
+
+    #[test]
+    fn finger_count_differs() {
+        let fingers = buffer_with("w=8u l=2u ng=4", "w=8u l=2u ng=2");
+        assert!(cell_problems(&fingers, &sizes())[0].contains("(tail) is w=8000 nm l=2000 nm ng=2"));
+    }
+
+    #[test]
+    fn device_with_no_role() {
+        let inverter = buffer_with("XM1 Y_N A tail VSS", "XM1 Y_N A VSS VSS");
+        let problems = cell_problems(&inverter, &sizes());
+        assert!(problems.iter().any(|p| p.contains("XM1") && p.contains("has no role")), "{problems:?}");
+        let pmos = buffer_with("XQB2 VSS VSS Y_N VDD", "XQB2 VSS A Y_N VDD");
+        assert!(cell_problems(&pmos, &sizes()).iter().any(|p| p.contains("has no role")));
+    }
+
+    #[test]
+    fn missing_and_garbled_records_fail() {
+        let text = case("sizes.toml");
+        let missing = text.replace("[qb]\nw = 1.0\nl = 1.5\nng = 1\n", "");
+        assert_ne!(missing, text);
+        assert!(Sizes::parse(&missing).unwrap_err().contains("qb"));
+        let garbled = text.replace("[qb]\nw = 1.0", "[qb]\nw = one");
+        assert!(Sizes::parse(&garbled).is_err());
+        assert!(Sizes::parse("candidate = \"hv\"\n[qp\n").is_err());
+        assert!(Sizes::parse("").is_err());
+    }
+
+    #[test]
+    fn finger_too_wide_for_its_row() {
+        let mut wide = sizes();
+        wide.qp = Device { w: 8.0, l: 0.45, ng: 2 };
+        let problems = record_problems(&wide, &template());
+        assert_eq!(problems.len(), 1);
+        assert!(problems[0].starts_with("qp: fingers of 4000 nm"));
+        let mut tail = sizes();
+        tail.tail = Device { w: 8.2, l: 2.0, ng: 4 };
+        assert!(record_problems(&tail, &template())[0].contains("NMOS row"));
+    }
+
+    #[test]
+    fn levels_within_and_past_1_mv_in_both_directions() {
+        let text = case("limits.toml");
+        // the case records typ vh 2.584 V
+        for (given, fails) in [("2.5855", true), ("2.5825", true), ("2.5849", false), ("2.5831", false)] {
+            let changed = text.replace("vh = 2.584", &format!("vh = {given}"));
+            assert_ne!(changed, text);
+            let problems = limits_problems(&changed, &sizes()).unwrap();
+            assert_eq!(!problems.is_empty(), fails, "{given}: {problems:?}");
+        }
+        for (given, fails) in [("2.1715", true), ("2.1685", true), ("2.1709", false)] {
+            let changed = text.replace("vl = 2.170", &format!("vl = {given}"));
+            let problems = limits_problems(&changed, &sizes()).unwrap();
+            assert_eq!(!problems.is_empty(), fails, "{given}: {problems:?}");
+            if fails {
+                assert!(problems[0].contains("slow_3p0V_125C: vl"));
+            }
+        }
+    }
+
+    #[test]
+    fn limits_that_cannot_be_judged_fail() {
+        let text = case("limits.toml");
+        let no_vl = text.replace(", vl = 2.137", "");
+        assert!(limits_problems(&no_vl, &sizes()).unwrap()[0].contains("no parameter vl"));
+        let word = text.replace("vl = 2.137", "vl = \"low\"");
+        assert!(limits_problems(&word, &sizes()).unwrap()[0].contains("not a number"));
+        let fast = text.replace("process = \"ss\"", "process = \"ff\"");
+        assert!(limits_problems(&fast, &sizes()).unwrap()[0].contains("process ff"));
+        assert!(limits_problems("kind = \"cells\"\n", &sizes()).is_err());
+        assert!(limits_problems("[[corner]\nname = ", &sizes()).is_err());
+    }
+}

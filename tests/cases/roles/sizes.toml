@@ -1,0 +1,55 @@
+# A record of sizes for the role check tests, equal to cells/headroom/sizes.toml when it was written.
+
+candidate = "hv"
+iee = 15e-6
+isup = 25e-6
+ifeed = 8e-6
+
+[qp]
+w = 8.0
+l = 0.45
+ng = 4
+
+[qb]
+w = 1.0
+l = 1.5
+ng = 1
+
+[pair]
+w = 2.0
+l = 0.45
+ng = 1
+
+[tail]
+w = 8.0
+l = 2.0
+ng = 4
+
+[follower]
+w = 2.0
+l = 1.5
+ng = 1
+
+[sink]
+w = 8.0
+l = 2.0
+ng = 4
+
+[feed]
+w = 2.56
+l = 0.45
+ng = 2
+
+[resistor]
+kind = "rhigh"
+w = 0.5
+l = 23.5
+ng = 1
+
+[levels.typ]
+vh = 2.584
+vl = 2.137
+
+[levels.slow]
+vh = 2.670
+vl = 2.170
