@@ -28,42 +28,42 @@ Severities are those of "Design review of the architecture". Figures in the fail
      - The upset bench's charge check compared the measured charge with a formula built from the same pulse scaling that the planted fault halves. A halved pulse then passes the check, and every critical charge reads twice too high.
      - high
      - The integral of the injected current is compared, within 2%, with the charge that the bisection requests, computed apart from the pulse amplitude. One critical charge is checked by hand as C times dV.
-     - Not yet. Pending row ``ipfold:review:R2``, with the fault row ``ipfold:fault:pulse_charge_halved``.
+     - Not yet. Pending row ``plan:review:R2``, with the fault row ``plan:fault:pulse_charge_halved``.
    * - R3
      - The kit's fillers are on CoreSite, so any gap that placement leaves in an FSCL row cuts VBN and VBP. Cells past the gap have floating tails, the routed LVS sees each bias line in pieces, and a one-site gap also breaks NW.b and TGO.e.
      - high
      - Fillers of 1, 2, 4 and 8 sites (fscl_fill_1 to fscl_fill_8) carry the rails, both bias lines, NWell, pSD, ThickGateOx and taps, and are placed by filler_placement. fscl_biasend_1 is the endcap at both ends of every row.
-     - Not yet. Pending row ``ipfold:review:R3``, with the rows of the fillers, the end cell and the routed check.
+     - Not yet. Pending row ``plan:review:R3``, with the rows of the fillers, the end cell and the routed check.
    * - R4
      - ``signoff`` measures arcs single-ended on each output, at thresholds taken as shares of that pin's own swing. Differential slews and delays of fscl_buf_1 at slow differ from the single-ended ones by far more than the 5% that the arcs check allows, and a threshold at half of VDD is never crossed by an FSCL output.
      - high
      - Each output is characterised single-ended at thresholds taken from its own swing, with the levels of every pin given per corner through corner parameters. The differential delay is given in the datasheet only.
-     - Not yet. Pending row ``ipfold:review:R4``.
+     - Not yet. Pending row ``plan:review:R4``.
    * - R5
      - A strike on fscl_buf_1's tail node collapsed both outputs together, and the search settled on a sign change of under 1 mV. Runs that stopped with a time step too small were read as no flip, so the result was not monotonic in charge.
      - high
      - A flip follows the rule of case 1 below, which replaces the review's rule of half a swing past the opposite level. A common-mode collapse is reported as its own figure. A run that stops early fails. A coarse sweep of eight charges checks monotonicity before the bisection, and a node with no flip at the top charge is reported as above it.
-     - Not yet. Pending row ``ipfold:review:R5``.
+     - Not yet. Pending row ``plan:review:R5``.
    * - R6
      - Characterisation at 7 by 7 points and three corners and the whole upset matrix came to about 550 CPU-minutes, estimated from single timed runs, before the sign-off's own simulations. That is far past the CI time limit.
      - high
      - The CI budget is kept as counts. Grids are 5 by 5, one transient gives both edges and both outputs of an arc, CI gates typical and slow only, the fast corner runs at release, and CI makes one strike per output node of each cell. The whole upset matrix runs under ``make study``.
-     - .ci/run, which prints each stage's time and its counts of solver calls and ngspice runs.
+     - .ci/run, which prints each stage's time and its counts of solver calls and ngspice runs, and fails when a count passes the count stated in it.
    * - R7
      - A 4u/2u Qp is in triode at VH at slow, so the high output loses current, and a 1u/1u Qb gives a swing of only 0.333 V at fast.
      - medium
      - Qp and Qb are sized together under one constraint (Qp saturated at VH at slow, and the swing of both outputs at least the library's limit at every corner). The delay and area budgets follow from that sizing.
-     - Headroom calculation, which checks Qp at VH and the swing of both outputs at every corner it runs, and records the sizes.
+     - Headroom calculation, which checks Qp at VH and the swing of both outputs at every corner it runs, and records the sizes. ``make roles`` (part of ``make check``) holds every device of every cell netlist to the recorded size of its role, and the corner levels of signoff/ipfold.limits.toml to the recorded levels within 1 mV, so the signed-off cells are the circuit that the calculation judged.
    * - R8
      - An hv NMOS input pair comparing a 1.2 V CMOS input with VDDL/2 leaves its tail source with almost no Vds. Both outputs stay near VH, so there is no logic 0, and every pad input of the die depends on this converter. The input buffer of "Application and Analysis of CMOS FSCL for Mixed-Mode Analog/Digital ICs", section 4.4, is such a pair with one input held at a fixed bias.
      - medium
      - fscl_c2f_1 uses an hv PMOS input pair on a PMOS tail biased from VBP, folded into the library's output stage so that its outputs have the library's levels. The converter enters the headroom calculation at every corner.
-     - Not yet. Pending row ``ipfold:review:R8``.
+     - Not yet. Pending row ``plan:review:R8``.
    * - R9
      - With its gates at the FSCL levels and its drains on 1.2 V loads, both devices of an hv NMOS pair stay on and the pair steers only part of its tail. This case was reasoned from one run.
      - medium
      - fscl_f2c_1 takes its inputs through the shifter's third-level tap, steers an hv NMOS pair into a cross-coupled 1.2 V PMOS load on VDDL, and ends in 1.2 V inverters, as the output buffer of "Application and Analysis of CMOS FSCL for Mixed-Mode Analog/Digital ICs", section 4.3, ends in CMOS inverters. The 1.2 V PMOS sit in an NWell island of their own, outside ThickGateOx.
-     - Not yet. Pending row ``ipfold:review:R9``.
+     - Not yet. Pending row ``plan:review:R9``.
 
 Second review of the plan
 -------------------------
@@ -81,23 +81,53 @@ A second review read the plan and its specification without simulating and raise
    * - 1
      - The first flip rule asks for the output to pass the opposite level by half a swing. A strike that fully inverts a differential output (-0.4 V where +0.4 V is normal) never meets it, so such a node reads as above the top charge. A latch that collapses and recovers inverted is both a flip and a common-mode event, and the kit's single-ended cells have no rule at all. The comparison with the kit's cells would then favour FSCL.
      - Not built yet (upset study). Rule stated below.
-     - Pending row ``ipfold:review:case1``.
+     - Pending row ``plan:review:case1``.
    * - 2
      - No strike lands on the shared bias. A strike on VBN, VBP or a mirror drain of fscl_bias_1 lowers the tail current of every cell of a block at once, and the diode needs tens of nanoseconds to restore it, so many latches can lose their state together while every cell alone looks robust.
      - Not built yet (upset study, fscl_bias_1). Rule stated below.
-     - Pending row ``ipfold:review:case2``.
+     - Pending row ``plan:review:case2``.
    * - 3
      - The headroom was run at ss and ff, where the PMOS and NMOS shifts partly cancel. With fast PMOS and slow NMOS, VH falls while every Vgs below it rises, which can take the tail out of saturation. The 50 kOhm resistor was run only at one extreme for each MOS corner, though it varies on its own.
-     - Taken into the headroom calculation, which also runs the sf and fs corners, each with both resistor extremes. The report gives their margins.
-     - Headroom calculation.
+     - Taken into the headroom calculation, which also runs the sf and fs corners, each with both resistor extremes, at the typical, hot and cold supply. On the recorded sizes no skewed corner is the worst one: their least margin is 80.5 mV (fs with bcs resistors, 3.0 V, 125 C) against 64.2 mV at slow.
+     - Headroom calculation, tied to the cells by ``make roles`` as for R7.
    * - 4
      - The Metal1 rails carry every cell's supply current all the time, while VBN and VBP are set at the bias cell. In a long row the rail drop at mid-row reaches tens of millivolts on each rail, which cuts the tail and Qp currents there and can take the swing under its limit. Cells are simulated alone, so no check sees it.
-     - Not built yet (routed block). Rule stated below.
-     - Pending row ``ipfold:review:case4``.
+     - Partly built. The levels bench of fscl_buf_1 runs a second pair of buffers with their rails offset by 3 mV against the bias references' rails, in all four sign combinations, and its swing and level rows are binding. The drop check on the routed block is not built yet. Rule stated below.
+     - Rows ``offset_y_swing`` to ``offset_yn_low_level`` of signoff/ipfold.limits.toml, and pending row ``plan:review:case4`` for the block check.
    * - 5
      - Blocks are timed for hold at typical and slow only. At the fast corner, path delays shrink more than the skew of routed clock wires, so a latch-to-latch path that holds at slow can race at fast, and no slower clock cures it.
      - Not built yet (block timing, fast-corner Liberty). Rule stated below.
-     - Pending row ``ipfold:review:case5``.
+     - Pending row ``plan:review:case5``.
+
+Review of the revised plan
+--------------------------
+
+A third review ran small decks on the revised plan and found four faults, each fixed in the plan before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - The block kind's clocks check holds clock pins to 150 ps at typical. An FSCL latch's G pin driven by fscl_buf_1 slews about 460 ps, and a larger drive sharpens it little, because the edge is set by the node's own capacitance over the tail current.
+     - The clock tree is built from FSCL buffers at the sharpest fanout, and the block configurations declare the tool's slower-variant case with the scale taken from the characterised slew of the tree's last stage.
+     - Not yet. Pending row ``plan:review:T1``.
+   * - T2
+     - After a large strike on VBN a latch can end its run balanced between its states, neither inverted nor correct, and the shifters' sinks on VBN open the latch to D.
+     - Bench latches hold D opposite to their state, a latch whose differential ends inside the flip threshold has lost its state, and each run lasts at least three recovery times of the bias lines.
+     - Not yet. Pending row ``plan:review:T2``.
+   * - T3
+     - With 5 mV on each rail in opposite signs the three-level swing at fast fell under 0.35 V and the Qp margin at slow under 50 mV.
+     - 3 mV per rail at 125 C, with the metal resistance raised for temperature, and the offset-rail levels checked in all four sign combinations.
+     - The offset rows of fscl_buf_1's levels bench, at 3 mV. On the extracted buffer with ideal bias references the least offset swing is 0.429 V at typical, and the swing falls under 0.35 V only past an offset of 19 mV (0.3494 V at 19 mV, 0.3539 V at 18 mV, from ``signoff sim signoff/ipfold.toml buf_levels --at drop=...``). Three-level cells and the block's drop check are pending (``plan:review:T3``).
+   * - T4
+     - The ir check puts a two-supply cell's whole power on its lower supply, so a bar tightened to 3 mV fails every block with a converter.
+     - The tool's bar is left as it is, and the drop against the bias cell is a check of the project's own on the pin voltages that the ir check writes.
+     - Not yet. Pending row ``plan:review:T4``.
 
 Rules for parts not built yet
 -----------------------------
