@@ -1,4 +1,6 @@
-CELLS := fscl_buf_1
+CELLS := fscl_buf_1 fscl_bias_1 fscl_biasend_1
+FILLERS := fscl_fill_1 fscl_fill_2 fscl_fill_4 fscl_fill_8
+ALL_CELLS := $(CELLS) $(FILLERS)
 
 PYTHON ?= python3
 VENV := .venv
@@ -15,8 +17,8 @@ SEED := 1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(CELLS:%=build/lef/%.lef) build/lef/fscl_site.lef
+GDS := $(ALL_CELLS:%=build/gds/%.gds)
+LEF := $(ALL_CELLS:%=build/lef/%.lef) build/lef/fscl_site.lef
 
 .PHONY: all tools cells views headroom roles test check signoff clean
 .DELETE_ON_ERROR:
@@ -39,13 +41,21 @@ $(FSCLGEN) $(HEADROOM): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -
 # named through secondary expansion
 .SECONDEXPANSION:
 build/cdl/%.cdl: cells/$$*/$$*.sch cells/$$*/$$*.sym scripts/netlist_cdl.sh
-	scripts/netlist_cdl.sh $* build/cdl
+	scripts/netlist_cdl.sh $* build/cdl $(if $(filter $*,$(FILLERS)),--no-devices)
 
-build/gds/%.gds build/lef/%.lef: build/cdl/%.cdl $(TEMPLATE) $(RULES) $(FSCLGEN) $(Z3)
+# the end cell carries the Metal4 landings of the block's bias trunks
+$(CELLS:%=build/gds/%.gds): build/gds/%.gds: build/cdl/%.cdl $(TEMPLATE) $(RULES) $(FSCLGEN) $(Z3)
 	@mkdir -p build/gds build/lef build/smt
 	$(FSCLGEN) cell $* --cdl build/cdl/$*.cdl --template $(TEMPLATE) --rules $(RULES) \
-	    --z3 $(Z3) --rlimit $(RLIMIT) --seed $(SEED) \
+	    --z3 $(Z3) --rlimit $(RLIMIT) --seed $(SEED) $(if $(filter $*,fscl_biasend_1),--landing yes) \
 	    --gds build/gds/$*.gds --lef build/lef/$*.lef --smt build/smt/$*.smt2
+
+$(FILLERS:%=build/gds/%.gds): build/gds/fscl_fill_%.gds: build/cdl/fscl_fill_%.cdl $(TEMPLATE) $(RULES) $(FSCLGEN)
+	@mkdir -p build/gds build/lef
+	$(FSCLGEN) fill fscl_fill_$* --sites $* --template $(TEMPLATE) --rules $(RULES) \
+	    --gds $@ --lef build/lef/fscl_fill_$*.lef
+
+$(ALL_CELLS:%=build/lef/%.lef): build/lef/%.lef: build/gds/%.gds
 
 build/lef/fscl_site.lef: $(TEMPLATE) $(RULES) $(FSCLGEN)
 	@mkdir -p build/lef

@@ -1,10 +1,14 @@
 #!/bin/sh
 # Writes OUTDIR/CELL.cdl from cells/CELL/CELL.sch with the kit's xschemrc.
-# usage: scripts/netlist_cdl.sh CELL OUTDIR
+# usage: scripts/netlist_cdl.sh CELL OUTDIR [--no-devices]
+# --no-devices is for fillers, whose netlist must then hold no device.
 set -eu
 
-if [ "$#" -ne 2 ]; then
-    echo "usage: $0 CELL OUTDIR" >&2
+empty=0
+if [ "$#" -eq 3 ] && [ "$3" = "--no-devices" ]; then
+    empty=1
+elif [ "$#" -ne 2 ]; then
+    echo "usage: $0 CELL OUTDIR [--no-devices]" >&2
     exit 2
 fi
 cell=$1
@@ -64,7 +68,7 @@ ports=$(awk '/^B 5 / && match($0, /name=[^ }]+/) {
 ports=${ports% }
 [ -n "$ports" ] || fail "no pins in $symbol"
 
-awk -v cell="$cell" -v ports="$ports" '
+awk -v cell="$cell" -v ports="$ports" -v empty="$empty" '
     tolower($1) == ".subckt" && $2 == cell {
         if (found) { print "two subcircuits named " cell; bad = 1 }
         found = 1; inside = 1
@@ -83,7 +87,8 @@ awk -v cell="$cell" -v ports="$ports" '
     END {
         if (!found) { print "no .subckt " cell; exit 1 }
         if (!ended) { print "no .ends after .subckt " cell; exit 1 }
-        if (!devices) { print "no devices in .subckt " cell; exit 1 }
+        if (!empty && !devices) { print "no devices in .subckt " cell; exit 1 }
+        if (empty && devices) { print devices " devices in .subckt " cell ", which must have none"; exit 1 }
         n = split(ports, port, " ")
         for (i = 1; i <= n; i++) is_port[port[i]] = 1
         # an inner net on one terminal only is an open wire in the schematic

@@ -38,7 +38,7 @@ expect_failure() {
     if "$gen" cell fscl_buf_1 --gds "$dir/cell.gds" --lef "$dir/cell.lef" --smt "$dir/cell.smt2" \
         --z3 "$z3" --seed 1 "$@" >"$dir/log" 2>&1; then
         fail "$name: exited 0"
-    elif ! grep -Eq "$pattern" "$dir/log"; then
+    elif ! grep -Eq -- "$pattern" "$dir/log"; then
         fail "$name: no '$pattern' in $(cat "$dir/log")"
     elif [ -e "$dir/cell.gds" ] || [ -e "$dir/cell.lef" ]; then
         fail "$name: left a GDS or LEF behind"
@@ -80,6 +80,44 @@ if "$gen" cell fscl_buf_1 --cdl "$cdl" --template "$template" --rules "$rules" -
     pass "sat"
 else
     fail "sat: $(cat "$out/buf.log")"
+fi
+
+# diffusions on both bias lines, in the row of each line and in the other
+if "$gen" cell fscl_bias_1 --cdl tests/cases/fsclgen/bias_1.cdl --template "$template" --rules "$rules" \
+    --z3 "$z3" --rlimit 200000000 --seed 1 --gds "$out/bias.gds" --lef "$out/bias.lef" --smt "$out/bias.smt2" \
+    >"$out/bias.log" 2>&1 && grep -q '^  PIN IREF' "$out/bias.lef" \
+    && grep -A1 '^  PIN VBN' "$out/bias.lef" | grep -q 'DIRECTION OUTPUT'; then
+    pass "bias lines driven"
+else
+    fail "bias lines driven: $(cat "$out/bias.log")"
+fi
+
+# the landing must fit the cell, and its option takes only yes
+sed 's/^vbp_x = .*/vbp_x = 40.0/' "$template" >"$out/far_landing.toml"
+expect_failure landing_outside "fscl_buf_1: the VBP landing does not fit the cell" -- \
+    --cdl "$cdl" --template "$out/far_landing.toml" --rules "$rules" --rlimit 200000000 --landing yes
+expect_failure landing_word "--landing no is not yes" -- \
+    --cdl "$cdl" --template "$template" --rules "$rules" --rlimit 200000000 --landing no
+
+# fillers: at least one site; one site carries no tap, two sites a ptap only
+for sites in 0 1 2 4; do
+    if "$gen" fill fscl_fill_x --sites "$sites" --template "$template" --rules "$rules" \
+        --gds "$out/fill_$sites.gds" --lef "$out/fill_$sites.lef" >"$out/fill_$sites.log" 2>&1; then
+        echo ok >"$out/fill_$sites.rc"
+    else
+        echo failed >"$out/fill_$sites.rc"
+    fi
+done
+if grep -q failed "$out/fill_0.rc" && grep -q "at least one site" "$out/fill_0.log" && [ ! -e "$out/fill_0.gds" ]; then
+    pass "fill of no site"
+else
+    fail "fill of no site: $(cat "$out/fill_0.log")"
+fi
+if grep -q ok "$out/fill_1.rc" && grep -q ok "$out/fill_2.rc" && grep -q ok "$out/fill_4.rc" \
+    && grep -q 'SIZE 0.48 BY 7.56' "$out/fill_1.lef" && grep -q 'SIZE 1.92 BY 7.56' "$out/fill_4.lef"; then
+    pass "fills of 1, 2 and 4 sites"
+else
+    fail "fills of 1, 2 and 4 sites"
 fi
 
 # generated devices against the SG13_dev PCells, layer by layer

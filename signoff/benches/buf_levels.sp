@@ -1,11 +1,9 @@
 fscl_buf_1 output levels with the inputs at the corner's vh and vl
 
-* bias fixture: ideal references into diode devices of the mirror sizes,
-* on the bias cell's own rails VDD and VSS
-Iee VDD VBN 15u
-XDN VBN VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=4 m=1
-XDP VBP VBP VDD VDD sg13_hv_pmos w=8u l=0.45u ng=4 m=1
-Isup VBP VSS 25u
+* the bias cell with its nominal reference current, on its own rails VDD
+* and VSS
+Iref VDD iref 15u
+XBIAS iref VBN VBP VDD VSS fscl_bias_1
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0

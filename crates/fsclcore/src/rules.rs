@@ -14,11 +14,12 @@ pub const REQUIRED: &[&str] = &[
     "Act.a", "Act.b", "Gat.a3", "Gat.a4", "Gat.b1", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b", "Cnt.c",
     "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2", "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "V1.a",
     "V1.b", "V1.c", "V1.c1", "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d", "NW.c1", "NW.d1", "NW.e1",
-    "NW.f1", "TGO.a", "TGO.c", "pSD.a", "pSD.c", "pSD.c1", "pSD.d1", "pSD.i1", "pSD.j1",
+    "NW.f1", "TGO.a", "TGO.c", "pSD.a", "pSD.c", "pSD.c1", "pSD.d1", "pSD.i1", "pSD.j1", "Vn.a",
+    "Vn.b", "Vn.c", "Vn.c1", "Mn.a", "Mn.b", "Mn.c", "Mn.c1", "Mn.d", "NBL.a",
 ];
 
 /// Rules whose value is an area in um2 rather than a length.
-pub const AREAS: &[&str] = &["M1.d", "M2.d"];
+pub const AREAS: &[&str] = &["M1.d", "M2.d", "Mn.d"];
 
 /// Layers the generator writes, by the kit's names.
 pub const LAYERS: &[&str] = &[
@@ -32,6 +33,13 @@ pub const LAYERS: &[&str] = &[
     "Metal2.drawing",
     "Metal2.pin",
     "Metal2.text",
+    "Via2.drawing",
+    "Metal3.drawing",
+    "Metal3.pin",
+    "Via3.drawing",
+    "Metal4.drawing",
+    "Metal4.pin",
+    "Metal4.text",
     "pSD.drawing",
     "NWell.drawing",
     "ThickGateOx.drawing",

@@ -20,6 +20,7 @@ struct File {
     wells: WellsFile,
     tracks: TracksFile,
     pads: PadsFile,
+    landing: LandingFile,
 }
 
 #[derive(Deserialize)]
@@ -87,6 +88,15 @@ struct PadsFile {
     height: f64,
 }
 
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct LandingFile {
+    width: f64,
+    height: f64,
+    vbn_x: f64,
+    vbp_x: f64,
+}
+
 /// A span between two heights or two x positions, in nm.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Span {
@@ -129,6 +139,12 @@ pub struct Template {
     pub track_width: i64,
     pub pad_width: i64,
     pub pad_height: i64,
+    /// Metal4 landing on each bias line of an end cell: size, and the
+    /// centres' distance from the cell's left edge
+    pub landing_width: i64,
+    pub landing_height: i64,
+    pub landing_vbn_x: i64,
+    pub landing_vbp_x: i64,
 }
 
 fn span(what: &str, pair: [f64; 2]) -> Result<Span> {
@@ -175,6 +191,10 @@ impl Template {
             track_width: um_to_nm("tracks.width", f.tracks.width)?,
             pad_width: um_to_nm("pads.width", f.pads.width)?,
             pad_height: um_to_nm("pads.height", f.pads.height)?,
+            landing_width: um_to_nm("landing.width", f.landing.width)?,
+            landing_height: um_to_nm("landing.height", f.landing.height)?,
+            landing_vbn_x: um_to_nm("landing.vbn_x", f.landing.vbn_x)?,
+            landing_vbp_x: um_to_nm("landing.vbp_x", f.landing.vbp_x)?,
         };
         if t.track_count < 1 {
             return err("template: tracks.count must be at least 1");
@@ -259,6 +279,19 @@ impl Template {
         need(self.pad_height >= rules.nm("V1.a") + 2 * rules.nm("V1.c1"), "pad height");
         need(self.pad_width * self.pad_height >= rules.nm("M1.d"), "pad area by M1.d");
         need(self.bias_width >= rules.nm("V1.a") + 2 * rules.nm("M2.c"), "bias line width");
+        let via = rules.nm("Vn.a");
+        need(self.bias_width >= via + 2 * rules.nm("Vn.c"), "bias line width around a Via2 by Vn.c");
+        need(
+            self.landing_width >= 2 * via + rules.nm("Vn.b") + 2 * rules.nm("Mn.c1"),
+            "landing width over two vias by Vn.b and Mn.c1",
+        );
+        need(self.landing_height >= via + 2 * rules.nm("Mn.c1"), "landing height by Mn.c1");
+        need(self.landing_width * self.landing_height >= rules.nm("Mn.d"), "landing area by Mn.d");
+        need(
+            self.landing_vbp_x - self.landing_vbn_x >= self.landing_width + rules.nm("Mn.b"),
+            "landings apart by Mn.b",
+        );
+        need(self.landing_vbn_x - self.landing_width / 2 >= rules.nm("Mn.b") / 2, "VBN landing inside the cell");
         if faults.is_empty() {
             Ok(())
         } else {

@@ -6,7 +6,7 @@ use fsclcore::rules::Rules;
 use fsclcore::template::Template;
 use fsclcore::{err, Result, GRID_NM};
 
-use crate::encode::{gate_span, joins, object_base, Placement};
+use crate::encode::{anchor, gate_span, joins, object_base, Anchor, Placement};
 use crate::problem::{Problem, Row, Terminal, VBN, VBP, VDD, VSS};
 use crate::solve::Model;
 
@@ -51,7 +51,7 @@ impl Cell {
         });
     }
 
-    fn finish(&mut self) {
+    pub fn finish(&mut self) {
         self.rects.sort();
         self.rects.dedup();
         self.labels.sort();
@@ -219,8 +219,14 @@ pub fn draw(
         };
         let (lo, hi) = object_base(problem, object, template, contact);
         let net = name(object.net);
-        if object.anchored {
-            cell.rect("Metal1.drawing", ox - cont / 2, lo, ox + cont / 2, hi, Some(net));
+        match anchor(problem, object) {
+            Some(Anchor::Rail) => cell.rect("Metal1.drawing", ox - cont / 2, lo, ox + cont / 2, hi, Some(net)),
+            Some(Anchor::Bias) => {
+                cell.rect("Metal1.drawing", ox - cont / 2, lo, ox + cont / 2, hi, Some(net));
+                let line = if finger.row == Row::N { template.vbn } else { template.vbp };
+                via(&mut cell, rules, ox, line, net);
+            }
+            None => {}
         }
         let joined = match joins(problem, index) {
             None => false,
@@ -251,6 +257,37 @@ pub fn draw(
         cell.rect("Metal2.drawing", a, y - half, b, y + half, Some(name(*net)));
     }
 
+    frame(&mut cell, template, rules);
+
+    // labels: ports, and the inner nets that the upset study names
+    for (net, net_name) in problem.nets.iter().enumerate() {
+        if [VDD, VSS, VBN, VBP].contains(&net_name.as_str()) {
+            continue;
+        }
+        let Some(spot) = label_spot(problem, net, &x, &flip, template, contact) else {
+            if problem.ports.contains(net_name) {
+                return err(format!("{}: port {net_name} has no metal", problem.cell));
+            }
+            continue;
+        };
+        cell.labels.push(Label { layer: "Metal1.text", x: spot.0, y: spot.1, text: net_name.clone() });
+        if problem.ports.contains(net_name) {
+            let r = spot.2;
+            cell.rect("Metal1.pin", r.0, r.1, r.2, r.3, Some(net_name));
+        }
+    }
+    cell.finish();
+    Ok(cell)
+}
+
+/// What every row cell holds whatever its devices: rails, taps, bias lines,
+/// wells, implant, thick oxide, boundary and the supply labels. A tap that
+/// cannot keep its ends from the side edges is left out, and so is an ntap
+/// narrower than NBL.a, which the kit's deck takes for a buried-layer tie.
+/// Both happen only in the narrowest fillers.
+pub fn frame(cell: &mut Cell, template: &Template, rules: &Rules) {
+    let (width, height) = (cell.width, cell.height);
+    let cont = rules.nm("Cnt.a");
     // rails, taps, bias lines
     let half_rail = template.rail_width / 2;
     cell.rect("Metal1.drawing", 0, -half_rail, width, template.rail_band, Some(VSS));
@@ -258,8 +295,12 @@ pub fn draw(
     cell.rect("Metal1.pin", 0, -half_rail, width, half_rail, Some(VSS));
     cell.rect("Metal1.pin", 0, height - half_rail, width, height + half_rail, Some(VDD));
     for (tap, end) in [(template.ptap, template.ptap_end), (template.ntap, template.ntap_end)] {
-        cell.rect("Activ.drawing", end, tap.lo, width - end, tap.hi, None);
         let enclosure = rules.nm("Cnt.c");
+        let least = if tap == template.ntap { rules.nm("NBL.a") } else { cont + 2 * enclosure };
+        if width - 2 * end < least {
+            continue;
+        }
+        cell.rect("Activ.drawing", end, tap.lo, width - end, tap.hi, None);
         let mut column = template.site_width / 2;
         while column + cont / 2 + enclosure <= width - end {
             if column - cont / 2 - enclosure >= end {
@@ -283,27 +324,52 @@ pub fn draw(
     cell.rect("ThickGateOx.drawing", 0, 0, width, height, None);
     cell.rect("prBoundary.boundary", 0, 0, width, height, None);
 
-    // labels: ports, and the inner nets that the upset study names
     cell.labels.push(Label { layer: "Metal1.text", x: width / 2, y: 0, text: VSS.into() });
     cell.labels.push(Label { layer: "Metal1.text", x: width / 2, y: height, text: VDD.into() });
-    for (net, net_name) in problem.nets.iter().enumerate() {
-        if [VDD, VSS, VBN, VBP].contains(&net_name.as_str()) {
-            continue;
-        }
-        let Some(spot) = label_spot(problem, net, &x, &flip, template, contact) else {
-            if problem.ports.contains(net_name) {
-                return err(format!("{}: port {net_name} has no metal", problem.cell));
-            }
-            continue;
-        };
-        cell.labels.push(Label { layer: "Metal1.text", x: spot.0, y: spot.1, text: net_name.clone() });
-        if problem.ports.contains(net_name) {
-            let r = spot.2;
-            cell.rect("Metal1.pin", r.0, r.1, r.2, r.3, Some(net_name));
-        }
+}
+
+/// A filler: the frame alone, `sites` wide.
+pub fn fill(name: &str, sites: i64, template: &Template, rules: &Rules) -> Result<Cell> {
+    if sites < 1 {
+        return err(format!("{name}: a filler needs at least one site"));
     }
+    let mut cell = Cell {
+        name: name.to_string(),
+        width: sites * template.site_width,
+        height: template.height,
+        ports: vec![VBN.into(), VBP.into(), VDD.into(), VSS.into()],
+        ..Default::default()
+    };
+    frame(&mut cell, template, rules);
     cell.finish();
     Ok(cell)
+}
+
+/// The Metal4 landing of an end cell on each bias line: two Via2 on the
+/// line, a Metal3 pad, two Via3 and the Metal4 pin.
+pub fn landing(cell: &mut Cell, template: &Template, rules: &Rules) -> Result<()> {
+    let via = rules.nm("Vn.a");
+    let pitch = via + rules.nm("Vn.b");
+    let m3_half = pitch / 2 + via / 2 + rules.nm("Mn.c1");
+    let m3_half_h = template.bias_width / 2;
+    for (x, y, net) in [(template.landing_vbn_x, template.vbn, VBN), (template.landing_vbp_x, template.vbp, VBP)] {
+        let (x0, x1) = (x - template.landing_width / 2, x + template.landing_width / 2);
+        if x0 < 0 || x1 > cell.width {
+            return err(format!("{}: the {net} landing does not fit the cell", cell.name));
+        }
+        for dx in [-pitch / 2, pitch / 2] {
+            let c = x + dx;
+            cell.rect("Via2.drawing", c - via / 2, y - via / 2, c + via / 2, y + via / 2, None);
+            cell.rect("Via3.drawing", c - via / 2, y - via / 2, c + via / 2, y + via / 2, None);
+        }
+        cell.rect("Metal3.drawing", x - m3_half, y - m3_half_h, x + m3_half, y + m3_half_h, Some(net));
+        let (y0, y1) = (y - template.landing_height / 2, y + template.landing_height / 2);
+        cell.rect("Metal4.drawing", x0, y0, x1, y1, Some(net));
+        cell.rect("Metal4.pin", x0, y0, x1, y1, Some(net));
+        cell.labels.push(Label { layer: "Metal4.text", x, y, text: net.into() });
+    }
+    cell.finish();
+    Ok(())
 }
 
 fn via(cell: &mut Cell, rules: &Rules, x: i64, y: i64, net: &str) {

@@ -17,7 +17,7 @@ use std::fmt::Write;
 use fsclcore::template::Template;
 use fsclcore::GRID_NM;
 
-use crate::problem::{Object, Problem, Row, Terminal, Unit};
+use crate::problem::{Object, Problem, Row, Terminal, Unit, VBN, VBP};
 
 pub fn g(nm: i64) -> i64 {
     assert!(nm % GRID_NM == 0, "{nm} nm is off the grid");
@@ -88,6 +88,24 @@ fn object_x(problem: &Problem, object: &Object, mirror: Option<&[bool]>) -> Stri
     }
 }
 
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Anchor {
+    Rail,
+    Bias,
+}
+
+/// What an anchored diffusion strip reaches: its row's rail, or its row's
+/// bias line through a via.
+pub fn anchor(problem: &Problem, object: &Object) -> Option<Anchor> {
+    if !object.anchored || object.terminal == Terminal::Gate {
+        return None;
+    }
+    match problem.nets[object.net].as_str() {
+        VBN | VBP => Some(Anchor::Bias),
+        _ => Some(Anchor::Rail),
+    }
+}
+
 /// Heights of an object before any track connection, in nm.
 pub fn object_base(problem: &Problem, object: &Object, template: &Template, contact: (i64, i64)) -> (i64, i64) {
     let finger = &problem.fingers[object.finger];
@@ -103,11 +121,19 @@ pub fn object_base(problem: &Problem, object: &Object, template: &Template, cont
             (centre - half_pad, centre + half_pad)
         }
         (_, Row::N) => {
-            let lo = if object.anchored { template.rail_band } else { template.nmos.hi - finger.w };
+            let lo = match anchor(problem, object) {
+                Some(Anchor::Rail) => template.rail_band,
+                Some(Anchor::Bias) => template.vbn - problem.geometry.via_pad_half_h,
+                None => template.nmos.hi - finger.w,
+            };
             (lo, template.nmos.hi)
         }
         (_, Row::P) => {
-            let hi = if object.anchored { template.height - template.rail_band } else { template.pmos.lo + finger.w };
+            let hi = match anchor(problem, object) {
+                Some(Anchor::Rail) => template.height - template.rail_band,
+                Some(Anchor::Bias) => template.vbp + problem.geometry.via_pad_half_h,
+                None => template.pmos.lo + finger.w,
+            };
             (template.pmos.lo, hi)
         }
     }
@@ -124,7 +150,7 @@ fn half_width(problem: &Problem, object: &Object) -> i64 {
 /// the variable c_O.
 pub fn joins(problem: &Problem, index: usize) -> Option<String> {
     let object = &problem.objects[index];
-    if !problem.tracked.contains(&object.net) {
+    if !problem.tracked.contains(&object.net) || (object.anchored && object.terminal == Terminal::Gate) {
         return None;
     }
     if object.anchored {
@@ -257,7 +283,9 @@ pub fn routing(
         let _ = writeln!(s, "(assert (>= (- hi_{net} lo_{net}) {}))", (geo.m2_min_len + GRID_NM - 1) / GRID_NM);
         let mut anchors = Vec::new();
         for (index, object) in problem.objects_of(net) {
-            let join = joins(problem, index).unwrap();
+            let Some(join) = joins(problem, index) else {
+                continue;
+            };
             if object.anchored {
                 let _ = writeln!(s, "(declare-const c_{index} Bool)");
                 anchors.push(join.clone());

@@ -3,6 +3,7 @@
 use std::collections::BTreeMap;
 use std::fmt::Write;
 
+use fsclcore::cdl::{Mos, Subckt};
 use fsclcore::template::Template;
 
 use crate::draw::Cell;
@@ -19,6 +20,8 @@ fn metal(layer: &str) -> Option<&'static str> {
     match layer {
         "Metal1.drawing" => Some("Metal1"),
         "Metal2.drawing" => Some("Metal2"),
+        "Metal3.drawing" => Some("Metal3"),
+        "Metal4.drawing" => Some("Metal4"),
         _ => None,
     }
 }
@@ -33,7 +36,44 @@ pub fn site(template: &Template, generator_line: &str) -> String {
 }
 
 /// `inputs` are the ports that reach only gates.
-pub fn macro_text(cell: &Cell, template: &Template, inputs: &[String], generator_line: &str) -> String {
+/// LEF direction and use of each port, from the devices on it: a port that
+/// reaches a diffusion other than that of a diode on itself is driven, one
+/// that reaches gates is an input, and one that reaches no device (a
+/// filler's) is INOUT. Bias lines and ports that feed a diode are analog.
+pub fn pin_kinds(netlist: &Subckt) -> BTreeMap<String, (&'static str, &'static str)> {
+    let mut kinds = BTreeMap::new();
+    for port in &netlist.ports {
+        let p = port.as_str();
+        let gate = netlist.devices.iter().any(|d| d.gate == p);
+        let diffusion = |d: &Mos| d.source == p || d.drain == p;
+        let driven = netlist.devices.iter().any(|d| diffusion(d) && d.gate != p);
+        let diode = netlist.devices.iter().any(|d| diffusion(d) && d.gate == p);
+        let kind = match p {
+            VDD => ("INOUT", "POWER"),
+            VSS => ("INOUT", "GROUND"),
+            _ => {
+                let direction = if driven {
+                    "OUTPUT"
+                } else if gate {
+                    "INPUT"
+                } else {
+                    "INOUT"
+                };
+                let usage = if p == VBN || p == VBP || (diode && !driven) { "ANALOG" } else { "SIGNAL" };
+                (direction, usage)
+            }
+        };
+        kinds.insert(port.clone(), kind);
+    }
+    kinds
+}
+
+pub fn macro_text(
+    cell: &Cell,
+    template: &Template,
+    kinds: &BTreeMap<String, (&'static str, &'static str)>,
+    generator_line: &str,
+) -> String {
     let mut by_net: BTreeMap<&str, Vec<(&'static str, String)>> = BTreeMap::new();
     let mut obstructions: Vec<(&'static str, String)> = Vec::new();
     for r in &cell.rects {
@@ -55,13 +95,7 @@ pub fn macro_text(cell: &Cell, template: &Template, inputs: &[String], generator
     let _ = writeln!(s, "  SYMMETRY X Y ;");
     let _ = writeln!(s, "  SITE {} ;", template.site_name);
     for port in &cell.ports {
-        let (direction, usage) = match port.as_str() {
-            VDD => ("INOUT", "POWER"),
-            VSS => ("INOUT", "GROUND"),
-            VBN | VBP => ("INPUT", "ANALOG"),
-            p if inputs.iter().any(|i| i == p) => ("INPUT", "SIGNAL"),
-            _ => ("OUTPUT", "SIGNAL"),
-        };
+        let (direction, usage) = kinds.get(port).copied().unwrap_or(("INOUT", "SIGNAL"));
         let _ = writeln!(s, "  PIN {port}");
         let _ = writeln!(s, "    DIRECTION {direction} ;");
         let _ = writeln!(s, "    USE {usage} ;");
@@ -84,7 +118,7 @@ pub fn macro_text(cell: &Cell, template: &Template, inputs: &[String], generator
 }
 
 fn write_layers(s: &mut String, rects: &[(&'static str, String)], indent: &str) {
-    for layer in ["Metal1", "Metal2"] {
+    for layer in ["Metal1", "Metal2", "Metal3", "Metal4"] {
         let mine: Vec<&String> = rects.iter().filter(|(l, _)| *l == layer).map(|(_, r)| r).collect();
         if mine.is_empty() {
             continue;

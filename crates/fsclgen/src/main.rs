@@ -17,7 +17,8 @@ use fsclcore::template::Template;
 use fsclcore::{cdl, err, Error, Result};
 
 const USAGE: &str = "usage:
-  fsclgen cell NAME --cdl FILE --template FILE --rules FILE --z3 FILE --rlimit N --seed N --gds FILE --lef FILE [--smt FILE]
+  fsclgen cell NAME --cdl FILE --template FILE --rules FILE --z3 FILE --rlimit N --seed N --gds FILE --lef FILE [--smt FILE] [--landing yes]
+  fsclgen fill NAME --sites N --template FILE --rules FILE --gds FILE --lef FILE
   fsclgen site --template FILE --rules FILE --lef FILE
   fsclgen device --kind nmos_hv|pmos_hv --w UM --l UM --ng N --rules FILE --out FILE
   fsclgen check-template --template FILE --rules FILE";
@@ -84,7 +85,12 @@ fn load(a: &Args) -> Result<(Template, Rules)> {
 }
 
 fn cell(a: &Args) -> Result<()> {
-    a.only(&["cdl", "template", "rules", "z3", "rlimit", "seed", "gds", "lef", "smt"])?;
+    a.only(&["cdl", "template", "rules", "z3", "rlimit", "seed", "gds", "lef", "smt", "landing"])?;
+    let landing = match a.options.get("landing").map(String::as_str) {
+        None => false,
+        Some("yes") => true,
+        Some(other) => return err(format!("--landing {other} is not yes")),
+    };
     let [_, name] = a.words.as_slice() else {
         return err(format!("cell needs one cell name\n{USAGE}"));
     };
@@ -108,21 +114,14 @@ fn cell(a: &Args) -> Result<()> {
         None => gds_path.with_extension("smt2"),
     };
     let (placed, width, model, calls) = solve_cell(name, &problem, &template, contact, seed, &solver, &work)?;
-    let drawn = draw::draw(&problem, &placed, width, &model, &template, &rules, contact)?;
+    let mut drawn = draw::draw(&problem, &placed, width, &model, &template, &rules, contact)?;
+    if landing {
+        draw::landing(&mut drawn, &template, &rules)?;
+    }
 
-    let inputs: Vec<String> = netlist
-        .ports
-        .iter()
-        .filter(|p| {
-            let gate = netlist.devices.iter().any(|d| &d.gate == *p);
-            let diffusion = netlist.devices.iter().any(|d| &d.source == *p || &d.drain == *p);
-            gate && !diffusion
-        })
-        .cloned()
-        .collect();
     gds::write(&drawn, &rules, &gds_path)?;
     let line = generator_line("its schematic, template/fscl_sg13g2.toml and tech/sg13g2_rules.toml");
-    if let Err(e) = write_text(&lef_path, &lef::macro_text(&drawn, &template, &inputs, &line)) {
+    if let Err(e) = write_text(&lef_path, &lef::macro_text(&drawn, &template, &lef::pin_kinds(&netlist), &line)) {
         let _ = std::fs::remove_file(&gds_path);
         return Err(e);
     }
@@ -183,6 +182,19 @@ fn run() -> Result<()> {
     let a = args()?;
     match a.words.first().map(String::as_str) {
         Some("cell") => cell(&a),
+        Some("fill") => {
+            a.only(&["sites", "template", "rules", "gds", "lef"])?;
+            let [_, name] = a.words.as_slice() else {
+                return err(format!("fill needs one cell name\n{USAGE}"));
+            };
+            let (template, rules) = load(&a)?;
+            let cell = draw::fill(name, a.number("sites")?, &template, &rules)?;
+            gds::write(&cell, &rules, &a.path("gds")?)?;
+            let line = generator_line("template/fscl_sg13g2.toml and tech/sg13g2_rules.toml");
+            let ports = cell.ports.clone();
+            let empty = cdl::Subckt { name: name.clone(), ports, devices: Vec::new() };
+            write_text(&a.path("lef")?, &lef::macro_text(&cell, &template, &lef::pin_kinds(&empty), &line))
+        }
         Some("site") => {
             a.only(&["template", "rules", "lef"])?;
             let (template, _) = load(&a)?;

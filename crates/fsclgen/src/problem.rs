@@ -29,7 +29,6 @@ pub struct Unit {
     pub ng: i64,
     pub source: usize,
     pub drain: usize,
-    pub first: usize,
 }
 
 #[derive(Debug, Clone)]
@@ -61,7 +60,8 @@ pub struct Object {
     pub finger: usize,
     pub terminal: Terminal,
     pub net: usize,
-    /// touches its row's rail, so a track connection is optional
+    /// touches its row's rail or bias line, so a track connection is
+    /// optional (for a gate under the bias line, never made)
     pub anchored: bool,
 }
 
@@ -174,11 +174,6 @@ pub fn build(cell: &Subckt, rules: &Rules, template: &Template) -> Result<Proble
         if w < rules.nm("Cnt.a") + 2 * rules.nm("Cnt.c") {
             return err(format!("{name}: {} is too narrow for a contact", device.name));
         }
-        for net in [&device.source, &device.drain] {
-            if net == VBN || net == VBP {
-                return err(format!("{name}: {} has a diffusion on {net}, which the generator does not route", device.name));
-            }
-        }
         let source = id(&device.source, &mut nets);
         let drain = id(&device.drain, &mut nets);
         let gate = id(&device.gate, &mut nets);
@@ -195,7 +190,6 @@ pub fn build(cell: &Subckt, rules: &Rules, template: &Template) -> Result<Proble
             ng: device.ng,
             source,
             drain,
-            first: fingers.len(),
         });
         for index in 0..device.ng {
             fingers.push(Finger {
@@ -213,26 +207,28 @@ pub fn build(cell: &Subckt, rules: &Rules, template: &Template) -> Result<Proble
         }
     }
 
+    // a diffusion of a row's own rail or bias line reaches it straight up or
+    // down, and so does a gate contacted under the bias line
     let mut objects = Vec::new();
     for (f, finger) in fingers.iter().enumerate() {
-        let rail = if finger.row == Row::N { VSS } else { VDD };
+        let (rail, bias) = if finger.row == Row::N { (VSS, VBN) } else { (VDD, VBP) };
         for (terminal, net) in [(Terminal::Source, finger.source), (Terminal::Drain, finger.drain)] {
-            objects.push(Object { finger: f, terminal, net, anchored: nets[net] == rail });
+            let anchored = nets[net] == rail || nets[net] == bias;
+            objects.push(Object { finger: f, terminal, net, anchored });
         }
-        objects.push(Object { finger: f, terminal: Terminal::Gate, net: finger.gate, anchored: false });
+        objects.push(Object { finger: f, terminal: Terminal::Gate, net: finger.gate, anchored: finger.bias_side });
     }
 
     let geometry = Geometry::new(rules, template);
     let mut tracked = Vec::new();
     for (net, net_name) in nets.iter().enumerate() {
-        if net_name == VBN || net_name == VBP {
-            continue;
-        }
         let all: Vec<&Object> = objects.iter().filter(|o| o.net == net).collect();
         let loose = all.iter().filter(|o| !o.anchored).count();
         if all.len() >= 2 && loose >= 1 {
-            if (net_name == VDD || net_name == VSS) && all.iter().all(|o| !o.anchored) {
-                return err(format!("{name}: {net_name} has no diffusion in the row under its rail"));
+            // a track of a rail or bias net is fed by a strip that reaches it
+            let fixed = [VDD, VSS, VBN, VBP].contains(&net_name.as_str());
+            if fixed && !all.iter().any(|o| o.anchored && o.terminal != Terminal::Gate) {
+                return err(format!("{name}: {net_name} has no diffusion in the row beside its rail or line"));
             }
             tracked.push(net);
         }

@@ -22,6 +22,10 @@ pub enum Role {
     Follower,
     Sink,
     Feed,
+    Mirror,
+    VbnFeed,
+    DecapN,
+    DecapP,
 }
 
 impl Role {
@@ -34,12 +38,16 @@ impl Role {
             Role::Follower => "follower",
             Role::Sink => "sink",
             Role::Feed => "feed",
+            Role::Mirror => "mirror",
+            Role::VbnFeed => "vbn_feed",
+            Role::DecapN => "decap_n",
+            Role::DecapP => "decap_p",
         }
     }
 
     fn kind(self) -> Kind {
         match self {
-            Role::Qp | Role::Qb | Role::Feed => Kind::PmosHv,
+            Role::Qp | Role::Qb | Role::Feed | Role::Mirror | Role::VbnFeed | Role::DecapP => Kind::PmosHv,
             _ => Kind::NmosHv,
         }
     }
@@ -53,20 +61,40 @@ impl Role {
             Role::Follower => &sizes.follower,
             Role::Sink => &sizes.sink,
             Role::Feed => &sizes.feed,
+            Role::Mirror => &sizes.mirror,
+            Role::VbnFeed => &sizes.vbn_feed,
+            Role::DecapN => &sizes.decap_n,
+            Role::DecapP => &sizes.decap_p,
         }
     }
 }
 
-pub const ROLES: [Role; 7] =
-    [Role::Qp, Role::Qb, Role::Pair, Role::Tail, Role::Follower, Role::Sink, Role::Feed];
+pub const ROLES: [Role; 11] = [
+    Role::Qp,
+    Role::Qb,
+    Role::Pair,
+    Role::Tail,
+    Role::Follower,
+    Role::Sink,
+    Role::Feed,
+    Role::Mirror,
+    Role::VbnFeed,
+    Role::DecapN,
+    Role::DecapP,
+];
 
 /// The role of one device, from the nets on its terminals.
 ///
 /// PMOS: gate on VSS is the level-setting load (Qb). Gate on VBP with the source on VDD is a
-/// current source, Qp when its drain is a port of the cell and the shifter's feed when it is not.
-/// NMOS: drain on VDD is a shifter follower. Gate on VBN with the source on VSS is a sink when its
-/// drain carries a follower's source, and a tail otherwise. Every other NMOS whose gate is not a
-/// bias line is a pair device.
+/// decoupling capacitor when its drain is on VDD too, the bias cell's diode or mirror when its
+/// drain is a bias line, Qp when its drain is another port of the cell, and the shifter's feed
+/// when it is an inner net. A PMOS on VDD whose gate is a PMOS diode's, the diode included, is
+/// the bias cell's feed of its VBN diode.
+/// NMOS: gate on VBN with source and drain on VSS is a decoupling capacitor. Drain on VDD is a
+/// shifter follower. Gate on VBN with the source on VSS is a sink when its drain carries a
+/// follower's source, and a tail otherwise. A diode on VSS (the bias cell's reference) and a
+/// device on VSS whose gate is such a diode's are of the tail's size too. Every other NMOS whose
+/// gate is not a bias line and whose source is not VSS is a pair device.
 pub fn role(cell: &Subckt, device: &Mos) -> Result<Role, String> {
     let no_role = || {
         Err(format!(
@@ -81,20 +109,36 @@ pub fn role(cell: &Subckt, device: &Mos) -> Result<Role, String> {
     };
     match device.kind {
         Kind::PmosHv => {
+            let diode_gate = cell.devices.iter().any(|d| {
+                d.kind == Kind::PmosHv && d.source == "VDD" && d.gate == device.gate && d.drain == device.gate
+            });
             if device.gate == "VSS" {
                 Ok(Role::Qb)
             } else if device.gate == "VBP" && device.source == "VDD" {
-                if cell.ports.iter().any(|p| *p == device.drain) {
+                if device.drain == "VDD" {
+                    Ok(Role::DecapP)
+                } else if device.drain == "VBP" || device.drain == "VBN" {
+                    Ok(Role::Mirror)
+                } else if cell.ports.iter().any(|p| *p == device.drain) {
                     Ok(Role::Qp)
                 } else {
                     Ok(Role::Feed)
                 }
+            } else if device.source == "VDD" && device.gate != "VBP" && diode_gate {
+                Ok(Role::VbnFeed)
             } else {
                 no_role()
             }
         }
         Kind::NmosHv => {
-            if device.drain == "VDD" && device.gate != "VBN" {
+            let diode_gate = |net: &str| {
+                cell.devices
+                    .iter()
+                    .any(|d| d.kind == Kind::NmosHv && d.source == "VSS" && d.gate == net && d.drain == net)
+            };
+            if device.gate == "VBN" && device.source == "VSS" && device.drain == "VSS" {
+                Ok(Role::DecapN)
+            } else if device.drain == "VDD" && device.gate != "VBN" {
                 Ok(Role::Follower)
             } else if device.gate == "VBN" && device.source == "VSS" {
                 let follows = cell
@@ -102,6 +146,8 @@ pub fn role(cell: &Subckt, device: &Mos) -> Result<Role, String> {
                     .iter()
                     .any(|d| d.kind == Kind::NmosHv && d.drain == "VDD" && d.source == device.drain);
                 Ok(if follows { Role::Sink } else { Role::Tail })
+            } else if device.source == "VSS" && device.gate != "VBP" && diode_gate(&device.gate) {
+                Ok(Role::Tail)
             } else if device.gate == "VBN" || device.gate == "VBP" || device.source == "VSS" {
                 no_role()
             } else {
@@ -268,6 +314,23 @@ mod tests {
         assert_eq!(by_name("XMT"), Role::Tail);
         assert_eq!(by_name("XQF"), Role::Feed);
         assert_eq!(by_name("XMF"), Role::Follower);
+
+        let bias = all.iter().find(|c| c.name == "fscl_bias_1").unwrap();
+        let of = |n: &str| role(bias, bias.devices.iter().find(|d| d.name == n).unwrap()).unwrap();
+        assert_eq!([of("MREF"), of("MN1"), of("MN2"), of("MD")], [Role::Tail; 4]);
+        assert_eq!(of("MP1"), Role::Mirror);
+        assert_eq!([of("MP3"), of("MP4")], [Role::VbnFeed; 2]);
+        let end = all.iter().find(|c| c.name == "fscl_biasend_1").unwrap();
+        assert_eq!(role(end, &end.devices[0]).unwrap(), Role::DecapN);
+        assert_eq!(role(end, &end.devices[1]).unwrap(), Role::DecapP);
+    }
+
+    #[test]
+    fn mirror_of_a_gate_that_is_no_diode_has_no_role() {
+        let text = case("cells.cdl").replace("MREF IREF IREF VSS", "MREF IREF VBN VSS");
+        let bias = cells(&text).into_iter().find(|c| c.name == "fscl_bias_1").unwrap();
+        let problems = cell_problems(&bias, &sizes());
+        assert!(problems.iter().any(|p| p.contains("MN1") && p.contains("no role")), "{problems:?}");
     }
 
     fn buffer_with(from: &str, to: &str) -> Subckt {

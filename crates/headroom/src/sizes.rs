@@ -52,6 +52,10 @@ pub struct Sizes {
     pub follower: Device,
     pub sink: Device,
     pub feed: Device,
+    pub mirror: Device,
+    pub vbn_feed: Device,
+    pub decap_n: Device,
+    pub decap_p: Device,
     pub resistor: Resistor,
     pub levels: LevelTable,
 }
@@ -94,6 +98,7 @@ impl Sizes {
         Ok(sizes)
     }
 
+    /// The devices that the headroom deck simulates.
     pub fn devices(&self) -> [(&'static str, &Device); 7] {
         [
             ("qp", &self.qp),
@@ -111,6 +116,14 @@ impl Sizes {
             return Err(format!("sizes: unknown candidate {}", self.candidate));
         }
         for (role, device) in self.devices() {
+            check_device(role, device)?;
+        }
+        for (role, device) in [
+            ("mirror", &self.mirror),
+            ("vbn_feed", &self.vbn_feed),
+            ("decap_n", &self.decap_n),
+            ("decap_p", &self.decap_p),
+        ] {
             check_device(role, device)?;
         }
 
@@ -137,6 +150,18 @@ impl Sizes {
             return Err(format!(
                 "ifeed {:e} A differs from the mirrored {:e} A by more than 1%",
                 self.ifeed, mirrored
+            ));
+        }
+
+        // the bias cell's PMOS carry iee at the current density of Qp at isup
+        if self.mirror.l != self.qp.l {
+            return Err(format!("mirror.l {} differs from qp.l {}", self.mirror.l, self.qp.l));
+        }
+        let mirrored = self.isup * self.mirror.w / self.qp.w;
+        if (mirrored - self.iee).abs() > FEED_TOLERANCE * self.iee {
+            return Err(format!(
+                "iee {:e} A differs from the {:e} A that mirror.w sets by more than 1%",
+                self.iee, mirrored
             ));
         }
 
@@ -219,6 +244,20 @@ mod tests {
         assert!(Sizes::parse(&inside).is_ok());
         let outside = case().replace("ifeed = 8e-6", "ifeed = 7.92e-6");
         assert!(Sizes::parse(&outside).unwrap_err().contains("1%"));
+    }
+
+    #[test]
+    fn mirror_current_just_inside_and_just_outside() {
+        // qp 6.4 um at 25 uA sets 15 uA in a 3.84 um mirror
+        let inside = case().replace("[mirror]\nw = 3.84", "[mirror]\nw = 3.87");
+        assert_ne!(inside, case());
+        assert!(Sizes::parse(&inside).is_ok());
+        let outside = case().replace("[mirror]\nw = 3.84", "[mirror]\nw = 3.9");
+        assert!(Sizes::parse(&outside).unwrap_err().contains("mirror.w"));
+        let below = case().replace("[mirror]\nw = 3.84", "[mirror]\nw = 3.78");
+        assert!(Sizes::parse(&below).unwrap_err().contains("mirror.w"));
+        let long = case().replace("[mirror]\nw = 3.84\nl = 0.4", "[mirror]\nw = 3.84\nl = 0.45");
+        assert!(Sizes::parse(&long).unwrap_err().contains("mirror.l"));
     }
 
     #[test]

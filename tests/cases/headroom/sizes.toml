@@ -40,6 +40,29 @@ w = 2.05
 l = 0.4
 ng = 1
 
+# the bias cell's PMOS diode and mirror, at iee with the current density of Qp
+[mirror]
+w = 3.84
+l = 0.4
+ng = 2
+
+# the bias cell's long PMOS diode and mirror that feed the VBN diode
+[vbn_feed]
+w = 8.0
+l = 2.0
+ng = 4
+
+# decoupling on the bias lines in the end cell, sized by the cell's area
+[decap_n]
+w = 8.0
+l = 2.0
+ng = 4
+
+[decap_p]
+w = 8.0
+l = 2.0
+ng = 4
+
 [resistor]
 kind = "rhigh"
 w = 0.5

@@ -40,6 +40,29 @@ w = 2.56
 l = 0.45
 ng = 2
 
+# the bias cell's PMOS diode and mirror, at iee with the current density of Qp
+[mirror]
+w = 4.8
+l = 0.45
+ng = 3
+
+# the bias cell's long PMOS diode and mirror that feed the VBN diode
+[vbn_feed]
+w = 8.0
+l = 2.0
+ng = 4
+
+# decoupling on the bias lines in the end cell, sized by the cell's area
+[decap_n]
+w = 8.0
+l = 2.0
+ng = 4
+
+[decap_p]
+w = 8.0
+l = 2.0
+ng = 4
+
 [resistor]
 kind = "rhigh"
 w = 0.5
