@@ -86,11 +86,6 @@ fn load(a: &Args) -> Result<(Template, Rules)> {
 
 fn cell(a: &Args) -> Result<()> {
     a.only(&["cdl", "template", "rules", "z3", "rlimit", "seed", "gds", "lef", "smt", "landing"])?;
-    let landing = match a.options.get("landing").map(String::as_str) {
-        None => false,
-        Some("yes") => true,
-        Some(other) => return err(format!("--landing {other} is not yes")),
-    };
     let [_, name] = a.words.as_slice() else {
         return err(format!("cell needs one cell name\n{USAGE}"));
     };
@@ -102,6 +97,11 @@ fn cell(a: &Args) -> Result<()> {
             std::fs::remove_file(stale).map_err(|e| Error(format!("{}: {e}", stale.display())))?;
         }
     }
+    let landing = match a.options.get("landing").map(String::as_str) {
+        None => false,
+        Some("yes") => true,
+        Some(other) => return err(format!("--landing {other} is not yes")),
+    };
     let (template, rules) = load(a)?;
     let netlist = cdl::read_cell(&a.path("cdl")?, name).map_err(|e| Error(format!("{name}: {e}")))?;
     let problem = problem::build(&netlist, &rules, &template)?;
