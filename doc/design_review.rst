@@ -33,7 +33,7 @@ Severities are those of "Design review of the architecture". Figures in the fail
      - The kit's fillers are on CoreSite, so any gap that placement leaves in an FSCL row cuts VBN and VBP. Cells past the gap have floating tails, the routed LVS sees each bias line in pieces, and a one-site gap also breaks NW.b and TGO.e.
      - high
      - Fillers of 1, 2, 4 and 8 sites (fscl_fill_1 to fscl_fill_8) carry the rails, both bias lines, NWell, pSD, ThickGateOx and taps, and are placed by filler_placement. fscl_biasend_1 is the endcap at both ends of every row.
-     - Not yet. Pending row ``plan:review:R3``, with the rows of the fillers, the end cell and the routed check.
+     - fscl_fill_1, _2, _4 and _8 and fscl_biasend_1 pass drc, abutment, lvs, pex, lef and original. fscl_fill_1 holds no tap and fscl_fill_2 only a ptap, because the lone-cell rules (TGO.a, NW.e1, NBL.a) leave no room for more in one or two sites. The routed block that shows closed rows is pending (``plan:review:R3``).
    * - R4
      - ``signoff`` measures arcs single-ended on each output, at thresholds taken as shares of that pin's own swing. Differential slews and delays of fscl_buf_1 at slow differ from the single-ended ones by far more than the 5% that the arcs check allows, and a threshold at half of VDD is never crossed by an FSCL output.
      - high
@@ -92,7 +92,7 @@ A second review read the plan and its specification without simulating and raise
      - Headroom calculation, tied to the cells by ``make roles`` as for R7.
    * - 4
      - The Metal1 rails carry every cell's supply current all the time, while VBN and VBP are set at the bias cell. In a long row the rail drop at mid-row reaches tens of millivolts on each rail, which cuts the tail and Qp currents there and can take the swing under its limit. Cells are simulated alone, so no check sees it.
-     - Partly built. The levels bench of fscl_buf_1 runs a second pair of buffers with their rails offset by 3 mV against the bias references' rails, in all four sign combinations, and its swing and level rows are binding. The drop check on the routed block is not built yet. Rule stated below.
+     - Partly built. The levels bench of fscl_buf_1 runs a second pair of buffers with their rails offset by 3 mV against the rails of the extracted fscl_bias_1, in all four sign combinations, and its swing and level rows are binding. The drop check on the routed block is not built yet. Rule stated below.
      - Rows ``offset_y_swing`` to ``offset_yn_low_level`` of signoff/ipfold.limits.toml, and pending row ``plan:review:case4`` for the block check.
    * - 5
      - Blocks are timed for hold at typical and slow only. At the fast corner, path delays shrink more than the skew of routed clock wires, so a latch-to-latch path that holds at slow can race at fast, and no slower clock cures it.
@@ -123,7 +123,7 @@ A third review ran small decks on the revised plan and found four faults, each f
    * - T3
      - With 5 mV on each rail in opposite signs the three-level swing at fast fell under 0.35 V and the Qp margin at slow under 50 mV.
      - 3 mV per rail at 125 C, with the metal resistance raised for temperature, and the offset-rail levels checked in all four sign combinations.
-     - The offset rows of fscl_buf_1's levels bench, at 3 mV. On the extracted buffer with ideal bias references the least offset swing is 0.429 V at typical, and the swing falls under 0.35 V only past an offset of 19 mV (0.3494 V at 19 mV, 0.3539 V at 18 mV, from ``signoff sim signoff/ipfold.toml buf_levels --at drop=...``). Three-level cells and the block's drop check are pending (``plan:review:T3``).
+     - The offset rows of fscl_buf_1's levels bench, at 3 mV, with the extracted fscl_bias_1 on its own rails. The least offset swing is 0.444 V at typical, and the swing falls under 0.35 V only at an offset of 22 mV (0.349 V; 0.353 V at 21 mV). The level rows bind first: the low level moves by up to 39 mV at 3 mV and 49.8 mV at 4 mV, against the 50 mV that the rows allow. These figures are from ``signoff sim signoff/ipfold.toml buf_levels --at drop=...`` at typical, the worse of the two gating corners. Three-level cells and the block's drop check are pending (``plan:review:T3``).
    * - T4
      - The ir check puts a two-supply cell's whole power on its lower supply, so a bar tightened to 3 mV fails every block with a converter.
      - The tool's bar is left as it is, and the drop against the bias cell is a check of the project's own on the pin voltages that the ir check writes.

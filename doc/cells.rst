@@ -1,0 +1,88 @@
+Cells
+=====
+
+Every row cell is 7.56 um high on the FsclSite (0.48 um). VDD and VSS are Metal1 rails on the top and bottom edges, and VBN and VBP are Metal2 lines 0.92 um inside them. Rails and lines run the whole cell width and are joined by abutment. The figures on this page come from ``signoff run signoff/ipfold.toml`` (area) and ``signoff sim signoff/ipfold.toml BENCH`` on the extracted netlists at typ_3p3V_25C and slow_3p0V_125C, on the commit that holds this page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Ports
+     - Width (sites)
+     - Area (um2)
+   * - fscl_buf_1
+     - Y = A, Y_N = !A
+     - A, A_N, Y, Y_N, VBN, VBP, VDD, VSS
+     - 27
+     - 97.98
+   * - fscl_bias_1
+     - bias reference
+     - IREF, VBN, VBP, VDD, VSS
+     - 82
+     - 297.56
+   * - fscl_biasend_1
+     - end cell with decoupling and Metal4 landings
+     - VBN, VBP, VDD, VSS
+     - 24
+     - 87.09
+   * - fscl_fill_1, _2, _4, _8
+     - fillers
+     - VBN, VBP, VDD, VSS
+     - 1, 2, 4, 8
+     - 3.63, 7.26, 14.52, 29.03
+
+For comparison, sg13g2_buf_1 of the kit's library is 7.26 um2.
+
+Bias reference
+--------------
+
+fscl_bias_1 takes a reference current into IREF (15 uA nominal) through a diode of the tail's size (8/2 um on four fingers). An NMOS mirror of the same size draws it from a PMOS diode of 4.8/0.45 um on three fingers, which has the current density of Qp at 25 uA and sets VBP. A second NMOS mirror draws it from a long PMOS diode (8/2 um), whose mirror feeds a diode of the tail's size that sets VBN. VBN is taken through the long PMOS pair rather than from VBP, because a mirror of 0.45 um length put 14% more current into the VBN diode, as its drain sits 1.5 V lower than its diode's.
+
+With IREF open no mirror conducts, so VBN falls to VSS and VBP rises to VDD, and every tail of the row is off. No start-up circuit is needed, because IREF comes from a pad.
+
+By the mirror ratios, a tail on VBN carries IREF (15 uA) and a Qp on VBP carries IREF times 8/4.8 (25 uA). The bench (bias_levels) measures replicas of both with their drains where a buffer holds them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand value
+     - typ_3p3V_25C
+     - slow_3p0V_125C
+   * - VBN (V)
+     -
+     - 0.881
+     - 0.889
+   * - VBP (V)
+     -
+     - 2.409
+     - 2.114
+   * - tail replica (uA)
+     - 15
+     - 16.11
+     - 15.77
+   * - Qp replica at vh (uA)
+     - 25
+     - 25.65
+     - 23.91
+   * - VBN with IREF open (V)
+     - 0
+     - 0.082
+     - 0.078
+   * - VDD less VBP with IREF open (V)
+     - 0
+     - 0.010
+     - 0.015
+
+The replica currents follow IREF from 7.5 to 30 uA with every step's ratio between 0.99 and 1.05 for the tail and between 1.33 and 1.68 for Qp, whose replica leaves saturation at the highest currents at slow.
+
+End cell
+--------
+
+fscl_biasend_1 holds an NMOS capacitor of 8/2 um on VBN and a PMOS capacitor of 8/2 um on VBP, each on four fingers, and a Metal4 landing (1.0 by 0.6 um, over two Via2 and two Via3) on each line, centred 0.9 um (VBN) and 2.5 um (VBP) from its left edge. The hv gate oxide of the kit's models is 7.43 nm thick, so 16 um2 of gate gives about 74 fF in inversion. The bench (biasend_cap, at 1 MHz) gives 71.0 fF on VBN and 66.5 fF on VBP at typical, and 67.5 and 64.0 fF at slow.
+
+Fillers
+-------
+
+The fillers carry the rails, both bias lines, NWell, pSD and ThickGateOx over their whole width. fscl_fill_4 and fscl_fill_8 hold both taps. fscl_fill_2 holds a ptap only and fscl_fill_1 none, because every cell is checked alone, where a tap must keep its ends 0.27 um (ptap, TGO.a) and 0.62 um (ntap, NW.e1) from the side edges and an ntap must be at least 1.0 um long (NBL.a).

@@ -13,6 +13,17 @@ make check      # runs the tests, then sign-off
 
 Build output goes to build/, which is never committed.
 
+## Cells
+
+| cell | function |
+|---|---|
+| fscl_buf_1 | buffer with both outputs (Y = A, Y_N = !A) |
+| fscl_bias_1 | bias reference, IREF in, VBN and VBP out |
+| fscl_biasend_1 | end cell of every row, with decoupling on VBN and VBP and Metal4 landings |
+| fscl_fill_1, _2, _4, _8 | fillers |
+
+doc/cells.rst gives their sizes and the bias figures. The cells still to come are listed in signoff/pending.
+
 ## Sign-off
 
 The project needs the machine's sign-off tool `signoff` on the PATH. `make check` ends with `signoff run signoff/ipfold.toml`, and the library is signed off only when the last line of that run reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands on signoff/pending, a row each with its reason. Any other last line is a failure.
@@ -44,13 +55,13 @@ On a fresh machine `make` installs what the build needs inside the work tree.
 | template/ | the row template shared by every row cell |
 | tech/ | the kit's layout rule values used by the generator |
 | crates/ | the Rust workspace: fsclgen (the layout generator) and fsclcore (netlist, template and rule reading) |
-| views/ | committed views (LEF now, Liberty and Verilog later) |
+| views/ | committed views (LEF now, Liberty and Verilog later), each rebuilt in CI and compared by `signoff` |
 | signoff/ | sign-off configuration, limits, benches and the pending list |
 | scripts/ | KLayout Python for layout measurements |
 | tests/cases | the project's own test inputs |
 | tests/fixtures | test files taken from elsewhere |
-| tests/faults | planted faults, as patches |
-| doc/ | design review table, and later the datasheet and library manual |
+| tests/faults | planted faults, as patches that `signoff` applies to a copy of the project |
+| doc/ | design review table, the cells' reference, and later the datasheet and library manual |
 
 ## CI
 
