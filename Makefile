@@ -7,6 +7,8 @@ VENV := .venv
 Z3 := $(VENV)/bin/z3
 FSCLGEN := target/release/fsclgen
 HEADROOM := target/release/headroom
+FSCLCHAR := target/release/fsclchar
+JOBS ?= 8
 TEMPLATE := template/fscl_sg13g2.toml
 RULES := tech/sg13g2_rules.toml
 
@@ -20,13 +22,13 @@ export PDK := ihp-sg13g2
 GDS := $(ALL_CELLS:%=build/gds/%.gds)
 LEF := $(ALL_CELLS:%=build/lef/%.lef) build/lef/fscl_site.lef
 
-.PHONY: all tools cells views headroom roles test check signoff clean
+.PHONY: all tools cells extract char views headroom roles test check signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: tools cells headroom
+all: tools cells char headroom
 
-tools: $(Z3) $(FSCLGEN)
+tools: $(Z3) $(FSCLGEN) $(FSCLCHAR)
 
 $(Z3): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -34,7 +36,7 @@ $(Z3): requirements.txt
 	$(Z3) -version
 	touch $@
 
-$(FSCLGEN) $(HEADROOM): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
+$(FSCLGEN) $(HEADROOM) $(FSCLCHAR): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 	cargo build --release --locked
 
 # make replaces only the first % of a prerequisite, so the cell folder is
@@ -63,10 +65,22 @@ build/lef/fscl_site.lef: $(TEMPLATE) $(RULES) $(FSCLGEN)
 
 cells: $(GDS) $(LEF)
 
-# copies the rebuilt abstracts over the committed ones, for a commit
-views: cells
-	mkdir -p views/lef
+# the netlists with parasitics that signoff simulates, and the
+# characterisation on them
+extract: cells
+	signoff extract signoff/ipfold.toml $(ALL_CELLS)
+
+char: extract $(FSCLCHAR)
+	$(FSCLCHAR) --library cells/library.toml --limits signoff/ipfold.limits.toml \
+	    --netlists build/extracted --lef build/lef --out build/char \
+	    --lib build/lib --verilog build/verilog --jobs $(JOBS)
+
+# copies the rebuilt views over the committed ones, for a commit
+views: cells char
+	mkdir -p views/lef views/lib views/verilog
 	cp $(LEF) views/lef/
+	cp build/lib/*.lib views/lib/
+	cp build/verilog/*.v views/verilog/
 
 headroom: $(HEADROOM)
 	cells/headroom/run.sh
@@ -76,12 +90,13 @@ roles: $(HEADROOM) $(CELLS:%=build/cdl/%.cdl)
 	$(HEADROOM) roles --sizes cells/headroom/sizes.toml --template $(TEMPLATE) \
 	    --limits signoff/ipfold.limits.toml $(CELLS:%=--cdl build/cdl/%.cdl)
 
-test: tools cells roles
+test: tools cells char roles
 	cargo test --release --locked --all-targets
 	tests/fsclgen.sh
 	tests/devcmp.sh
+	tests/fsclchar.sh
 
-signoff: cells
+signoff: cells char
 	signoff run signoff/ipfold.toml
 
 check: test signoff

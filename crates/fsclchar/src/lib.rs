@@ -1,0 +1,11 @@
+//! Characterisation of the ipfold cells: decks, runs, measurement reading,
+//! and the Liberty and Verilog views.
+
+pub mod corner;
+pub mod deck;
+pub mod library;
+pub mod liberty;
+pub mod measure;
+pub mod netlist;
+pub mod run;
+pub mod views;

@@ -1,0 +1,168 @@
+//! The library description (cells/library.toml): which cells have logic,
+//! their differential input pairs and output functions, the analog pins of
+//! the bias cell, and the characterisation grid.
+
+use std::collections::BTreeMap;
+
+use serde::Deserialize;
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct File {
+    bias_cell: String,
+    iref_ua: f64,
+    slews_ns: Vec<f64>,
+    loads_pf: Vec<f64>,
+    cell: Vec<CellFile>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CellFile {
+    name: String,
+    #[serde(default)]
+    pairs: Vec<[String; 2]>,
+    #[serde(default)]
+    outputs: BTreeMap<String, String>,
+    #[serde(default)]
+    analog: BTreeMap<String, String>,
+}
+
+/// An output as a function of one input pair: the pair's true pin, or its
+/// complement.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Output {
+    pub pin: String,
+    pub input: String,
+    pub positive: bool,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    /// differential inputs, true pin first
+    pub pairs: Vec<(String, String)>,
+    pub outputs: Vec<Output>,
+    /// pins with a direction and no logic, by name: "input", "output" or "inout"
+    pub analog: BTreeMap<String, String>,
+}
+
+impl Cell {
+    pub fn has_logic(&self) -> bool {
+        !self.outputs.is_empty()
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Library {
+    pub bias_cell: String,
+    pub iref_ua: f64,
+    pub slews_ns: Vec<f64>,
+    pub loads_pf: Vec<f64>,
+    pub cells: Vec<Cell>,
+}
+
+fn ascending(what: &str, values: &[f64]) -> Result<(), String> {
+    if values.len() < 2 {
+        return Err(format!("{what} needs at least two points"));
+    }
+    if values.iter().any(|v| !v.is_finite() || *v <= 0.0) {
+        return Err(format!("{what} must be positive numbers"));
+    }
+    if values.windows(2).any(|w| w[1] <= w[0]) {
+        return Err(format!("{what} must ascend"));
+    }
+    Ok(())
+}
+
+impl Library {
+    pub fn parse(text: &str) -> Result<Library, String> {
+        let file: File = toml::from_str(text).map_err(|e| format!("library: {e}"))?;
+        ascending("slews_ns", &file.slews_ns)?;
+        ascending("loads_pf", &file.loads_pf)?;
+        if !file.iref_ua.is_finite() || file.iref_ua <= 0.0 {
+            return Err("library: iref_ua must be a positive current".into());
+        }
+        let mut cells = Vec::new();
+        for c in file.cell {
+            if cells.iter().any(|other: &Cell| other.name == c.name) {
+                return Err(format!("library: cell {} is listed twice", c.name));
+            }
+            let pairs: Vec<(String, String)> = c.pairs.iter().map(|[a, b]| (a.clone(), b.clone())).collect();
+            let mut outputs = Vec::new();
+            for (pin, function) in &c.outputs {
+                let (positive, input) = match function.strip_prefix('!') {
+                    Some(rest) => (false, rest.trim()),
+                    None => (true, function.trim()),
+                };
+                if !pairs.iter().any(|(p, _)| p == input) {
+                    return Err(format!(
+                        "library: {}: {pin} = {function:?} is not a true pin of an input pair",
+                        c.name
+                    ));
+                }
+                outputs.push(Output { pin: pin.clone(), input: input.to_string(), positive });
+            }
+            if !pairs.is_empty() && outputs.is_empty() {
+                return Err(format!("library: {} has input pairs but no outputs", c.name));
+            }
+            for (pin, direction) in &c.analog {
+                if direction != "input" && direction != "output" && direction != "inout" {
+                    return Err(format!("library: {}: {pin} is {direction:?}, not input, output or inout", c.name));
+                }
+            }
+            cells.push(Cell { name: c.name, pairs, outputs, analog: c.analog });
+        }
+        if !cells.iter().any(|c| c.name == file.bias_cell) {
+            return Err(format!("library: the bias cell {} is not listed", file.bias_cell));
+        }
+        Ok(Library {
+            bias_cell: file.bias_cell,
+            iref_ua: file.iref_ua,
+            slews_ns: file.slews_ns,
+            loads_pf: file.loads_pf,
+            cells,
+        })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn project() -> String {
+        std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/library.toml")).unwrap()
+    }
+
+    #[test]
+    fn reads_the_project_library() {
+        let lib = Library::parse(&project()).unwrap();
+        let buf = lib.cells.iter().find(|c| c.name == "fscl_buf_1").unwrap();
+        assert_eq!(buf.pairs, vec![("A".to_string(), "A_N".to_string())]);
+        assert_eq!(buf.outputs.len(), 2);
+        assert!(buf.outputs.iter().any(|o| o.pin == "Y_N" && !o.positive));
+        assert_eq!(lib.slews_ns.len(), 5);
+        assert!(!lib.cells.iter().find(|c| c.name == "fscl_fill_1").unwrap().has_logic());
+    }
+
+    #[test]
+    fn bad_libraries_fail() {
+        let text = project();
+        for (from, to, says) in [
+            ("Y_N = \"!A\"", "Y_N = \"!B\"", "not a true pin"),
+            ("slews_ns = [0.1, 0.25", "slews_ns = [0.25, 0.1", "ascend"),
+            ("loads_pf = [0.001,", "loads_pf = [-0.001,", "positive"),
+            ("bias_cell = \"fscl_bias_1\"", "bias_cell = \"nokit_bias\"", "not listed"),
+            ("IREF = \"input\"", "IREF = \"sideways\"", "not input, output or inout"),
+            ("iref_ua = 15.0", "iref_ua = 0.0", "positive current"),
+            ("name = \"fscl_fill_8\"", "name = \"fscl_fill_4\"", "twice"),
+            ("[[cell]]\nname = \"fscl_buf_1\"", "[[cell]]\nname = \"fscl_buf_1\"\nspeed = 1", "unknown field"),
+        ] {
+            let changed = text.replace(from, to);
+            assert_ne!(changed, text, "{from}");
+            let e = Library::parse(&changed).unwrap_err();
+            assert!(e.contains(says), "{to}: {e}");
+        }
+        assert!(Library::parse("bias_cell = ").is_err());
+    }
+}

@@ -1,0 +1,230 @@
+//! fsclchar: characterises the ipfold cells on the netlists that
+//! `signoff extract` writes, and writes one Liberty file per corner and a
+//! Verilog model per cell.
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use fsclchar::corner::{self, Corner};
+use fsclchar::deck::{self, Netlists, Point};
+use fsclchar::library::Library;
+use fsclchar::liberty::{self, Entry, Results};
+use fsclchar::netlist;
+use fsclchar::run::{self, Job};
+
+const USAGE: &str = "usage: fsclchar --library cells/library.toml --limits signoff/ipfold.limits.toml \\
+    --netlists build/extracted --lef views/lef --out build/char --lib build/lib --verilog build/verilog [--jobs N]";
+
+struct Args {
+    options: BTreeMap<String, String>,
+}
+
+impl Args {
+    fn parse() -> Result<Args, String> {
+        let mut options = BTreeMap::new();
+        let mut it = std::env::args().skip(1);
+        while let Some(word) = it.next() {
+            let key = word.strip_prefix("--").ok_or_else(|| format!("unexpected {word}\n{USAGE}"))?;
+            let value = it.next().ok_or_else(|| format!("--{key} needs a value"))?;
+            if options.insert(key.to_string(), value).is_some() {
+                return Err(format!("--{key} given twice"));
+            }
+        }
+        for key in options.keys() {
+            if !["library", "limits", "netlists", "lef", "out", "lib", "verilog", "jobs"].contains(&key.as_str()) {
+                return Err(format!("--{key} is not an option\n{USAGE}"));
+            }
+        }
+        Ok(Args { options })
+    }
+
+    fn path(&self, key: &str) -> Result<PathBuf, String> {
+        self.options.get(key).map(PathBuf::from).ok_or_else(|| format!("--{key} is missing\n{USAGE}"))
+    }
+}
+
+fn read(path: &Path) -> Result<String, String> {
+    std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+struct Prepared {
+    name: String,
+    netlist: String,
+    ports: Vec<String>,
+    area: f64,
+}
+
+fn run() -> Result<(), String> {
+    let args = Args::parse()?;
+
+    // no view of an earlier run may stand for this one, whatever stops it
+    let lib_dir = args.path("lib")?;
+    let verilog_dir = args.path("verilog")?;
+    for (dir, ext) in [(&lib_dir, "lib"), (&verilog_dir, "v")] {
+        std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+        for entry in std::fs::read_dir(dir).map_err(|e| format!("{}: {e}", dir.display()))? {
+            let path = entry.map_err(|e| e.to_string())?.path();
+            let ours = path.file_name().and_then(|n| n.to_str()).is_some_and(|n| n.starts_with("ipfold_fscl_") || n.starts_with("fscl_"));
+            if ours && path.extension().is_some_and(|e| e == ext) {
+                std::fs::remove_file(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+            }
+        }
+    }
+
+    let library = Library::parse(&read(&args.path("library")?)?)?;
+    let corners: Vec<Corner> = corner::parse(&read(&args.path("limits")?)?)?;
+    let netlists = args.path("netlists")?;
+    let lef = args.path("lef")?;
+    let out = args.path("out")?;
+    let jobs: usize = match args.options.get("jobs") {
+        Some(n) => n.parse().map_err(|_| format!("--jobs {n} is not a count"))?,
+        None => 4,
+    };
+    let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?);
+    let spiceinit = pdk_root.join(corner::KIT).join("libs.tech/ngspice/.spiceinit");
+    if !spiceinit.is_file() {
+        return Err(format!("{} is missing", spiceinit.display()));
+    }
+
+    let mut prepared = Vec::new();
+    for cell in &library.cells {
+        let path = netlists.join(format!("{}.spice", cell.name));
+        let text = read(&path)?;
+        let ports = netlist::ports(&text, &cell.name).map_err(|e| format!("{}: {e}", path.display()))?;
+        let lef_path = lef.join(format!("{}.lef", cell.name));
+        let area = netlist::lef_area(&read(&lef_path)?, &cell.name).map_err(|e| format!("{}: {e}", lef_path.display()))?;
+        let canonical = path.canonicalize().map_err(|e| format!("{}: {e}", path.display()))?;
+        prepared.push(Prepared { name: cell.name.clone(), netlist: canonical.display().to_string(), ports, area });
+    }
+    let bias = prepared
+        .iter()
+        .find(|p| p.name == library.bias_cell)
+        .map(|p| p.netlist.clone())
+        .ok_or("the bias cell has no netlist")?;
+
+    // every deck of every cell and corner
+    let points: Vec<Point> = library
+        .slews_ns
+        .iter()
+        .flat_map(|&slew_ns| library.loads_pf.iter().map(move |&load_pf| Point { slew_ns, load_pf }))
+        .collect();
+    let mut job_list = Vec::new();
+    let mut keys = Vec::new();
+    for corner in &corners {
+        let header = corner.header(&pdk_root);
+        for (cell, prep) in library.cells.iter().zip(&prepared) {
+            let net = Netlists { cell: &prep.netlist, ports: &prep.ports, bias: &bias };
+            let folder = out.join(&corner.name).join(&cell.name);
+            job_list.push(Job {
+                folder: folder.join("static"),
+                deck: deck::statics(&library, corner, &header, cell, &net),
+                expected: deck::static_results(&library, cell),
+                stop: None,
+            });
+            keys.push((corner.name.clone(), cell.name.clone(), None));
+            if cell.has_logic() {
+                for (index, point) in points.iter().enumerate() {
+                    job_list.push(Job {
+                        folder: folder.join(format!("arc{index:02}")),
+                        deck: deck::arc(&library, corner, &header, cell, &net, *point)?,
+                        expected: deck::arc_results(cell),
+                        stop: Some(deck::timing(*point).stop * 1e-9),
+                    });
+                    keys.push((corner.name.clone(), cell.name.clone(), Some(index)));
+                }
+            }
+        }
+    }
+
+    let outcomes = run::run_all(&job_list, jobs, &spiceinit);
+    let mut results: BTreeMap<(String, String), Results> = BTreeMap::new();
+    let mut counts: BTreeMap<(String, String), usize> = BTreeMap::new();
+    let mut failures = Vec::new();
+    for ((corner, cell, index), outcome) in keys.into_iter().zip(outcomes) {
+        *counts.entry((cell.clone(), corner.clone())).or_default() += 1;
+        match outcome {
+            Ok(values) => {
+                let entry = results.entry((corner, cell)).or_default();
+                match index {
+                    None => entry.statics = values,
+                    Some(i) => {
+                        if entry.arcs.len() <= i {
+                            entry.arcs.resize(i + 1, BTreeMap::new());
+                        }
+                        entry.arcs[i] = values;
+                    }
+                }
+            }
+            Err(e) => failures.push(format!("{cell} at {corner}: {e}")),
+        }
+    }
+    // an output that barely moves gives thresholds inside its noise
+    for ((corner, cell), r) in &results {
+        let c = corners.iter().find(|c| &c.name == corner).ok_or("no corner")?;
+        for point in &r.arcs {
+            for (name, value) in point {
+                if let Some(pin) = name.strip_prefix("swing_") {
+                    if let Err(e) = fsclchar::deck::check_swing(*value, c) {
+                        failures.push(format!("{cell} at {corner}: {pin} {e}"));
+                    }
+                }
+            }
+        }
+    }
+    failures.dedup();
+    let mut total = 0;
+    for ((cell, corner), n) in &counts {
+        println!("fsclchar: {cell} {corner}: {n} ngspice runs");
+        total += n;
+    }
+    println!("fsclchar: {total} ngspice runs in all");
+    if !failures.is_empty() {
+        for f in &failures {
+            eprintln!("fsclchar: {f}");
+        }
+        return Err(format!("{} runs failed, so no Liberty or Verilog is written", failures.len()));
+    }
+
+    let line = "Generated by fsclchar from cells/library.toml, signoff/ipfold.limits.toml and the extracted netlists; do not edit.";
+    let mut libs = Vec::new();
+    for corner in &corners {
+        let entries: Vec<Entry> = library
+            .cells
+            .iter()
+            .zip(&prepared)
+            .map(|(cell, prep)| Entry {
+                cell,
+                area_um2: prep.area,
+                results: results.get(&(corner.name.clone(), cell.name.clone())).cloned().unwrap_or_default(),
+            })
+            .collect();
+        let text = liberty::liberty(&library, corner, &entries, line)?;
+        libs.push((lib_dir.join(format!("{}.lib", liberty::library_name(corner))), text));
+    }
+    let reference = &corners[0];
+    let mut models = Vec::new();
+    for cell in &library.cells {
+        let r = results.get(&(reference.name.clone(), cell.name.clone())).cloned().unwrap_or_default();
+        let vline = format!(
+            "Generated by fsclchar from cells/library.toml and the {} Liberty file; do not edit.",
+            reference.name
+        );
+        models.push((verilog_dir.join(format!("{}.v", cell.name)), liberty::verilog(&library, cell, &r, &vline)?));
+    }
+    for (path, text) in libs.iter().chain(models.iter()) {
+        std::fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))?;
+    }
+    println!("fsclchar: wrote {} Liberty files and {} Verilog models", libs.len(), models.len());
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    match run() {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("fsclchar: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,84 @@
+#!/usr/bin/env bash
+# Failure cases of the characteriser on broken copies of the extracted
+# netlists. Run from the repository root after `make extract`. Each case
+# must stop fsclchar with its message and leave no Liberty file.
+set -u
+
+out=build/tests/fsclchar
+rm -rf "$out"
+mkdir -p "$out"
+char=target/release/fsclchar
+library=tests/cases/fsclchar/library.toml
+limits=signoff/ipfold.limits.toml
+passed=0
+failed=0
+
+pass() { passed=$((passed + 1)); echo "ok   $1"; }
+fail() { failed=$((failed + 1)); echo "FAIL $1"; }
+
+for need in "$char" build/extracted/fscl_buf_1.spice build/extracted/fscl_bias_1.spice build/lef/fscl_buf_1.lef; do
+    if [ ! -e "$need" ]; then
+        echo "fsclchar tests: $need is missing"
+        echo "0 passed, 1 failed"
+        exit 1
+    fi
+done
+
+# netlists NAME: a folder with both cells' extracted netlists
+netlists() {
+    mkdir -p "$out/$1/net"
+    cp build/extracted/fscl_buf_1.spice build/extracted/fscl_bias_1.spice "$out/$1/net/"
+}
+
+# expect NAME PATTERN [LIMITS]: fsclchar fails, says PATTERN, writes no Liberty
+expect() {
+    local name=$1 pattern=$2 lim=${3:-$limits}
+    local dir=$out/$name
+    mkdir -p "$dir/lib"
+    echo stale >"$dir/lib/ipfold_fscl_typ_3p3V_25C.lib"
+    if "$char" --library "$library" --limits "$lim" --netlists "$dir/net" --lef build/lef \
+        --out "$dir/char" --lib "$dir/lib" --verilog "$dir/verilog" --jobs 4 >"$dir/log" 2>&1; then
+        fail "$name: exited 0"
+    elif ! grep -Eq -- "$pattern" "$dir/log"; then
+        fail "$name: no '$pattern' in $(tail -3 "$dir/log")"
+    elif ls "$dir/lib"/*.lib >/dev/null 2>&1; then
+        fail "$name: left a Liberty file"
+    else
+        pass "$name"
+    fi
+}
+
+# the netlist of the buffer is missing
+netlists missing
+rm "$out/missing/net/fscl_buf_1.spice"
+expect missing "fscl_buf_1.spice: No such file"
+
+# the netlist holds no subcircuit of the buffer
+netlists garbled
+sed -i 's/^\.subckt fscl_buf_1 /.subckt fscl_buf_x /; s/^\.ends fscl_buf_1/.ends fscl_buf_x/' "$out/garbled/net/fscl_buf_1.spice"
+expect garbled "no subcircuit fscl_buf_1"
+
+# a source that grows without bound 3 ns into the run stops the transient
+netlists early
+sed -i 's/^\.ends fscl_buf_1/Bbad bad 0 V=time > 2n ? 1\/(3n-time) : 0\nRbad bad Y 1meg\n.ends fscl_buf_1/' "$out/early/net/fscl_buf_1.spice"
+expect early "the analysis stopped early"
+
+# Y_N held by an ideal source never crosses a threshold, so its measures fail
+netlists measure
+awk '/^\.ends fscl_buf_1/ { print "Vhold Y_N VSS 2.3" } { print }' "$out/measure/net/fscl_buf_1.spice" >"$out/measure/net/b.spice"
+mv "$out/measure/net/b.spice" "$out/measure/net/fscl_buf_1.spice"
+expect measure "delay_Y_N|not a number|failed"
+
+# Y_N held low through 1 Ohm moves by microvolts, far under half a swing
+netlists swing
+awk '/^\.ends fscl_buf_1/ { print "Rhold Y_N VSS 1" } { print }' "$out/swing/net/fscl_buf_1.spice" >"$out/swing/net/b.spice"
+mv "$out/swing/net/b.spice" "$out/swing/net/fscl_buf_1.spice"
+expect swing "Y_N swings .* less than half"
+
+# a corner of a kit that is not the project's
+netlists nokit
+sed 's/^kit = "ihp-sg13g2"$/kit = "nokit"/' "$limits" >"$out/nokit/limits.toml"
+expect nokit "kit nokit is not ihp-sg13g2" "$out/nokit/limits.toml"
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
