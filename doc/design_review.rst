@@ -38,7 +38,7 @@ Severities are those of "Design review of the architecture". Figures in the fail
      - ``signoff`` measures arcs single-ended on each output, at thresholds taken as shares of that pin's own swing. Differential slews and delays of fscl_buf_1 at slow differ from the single-ended ones by far more than the 5% that the arcs check allows, and a threshold at half of VDD is never crossed by an FSCL output.
      - high
      - Each output is characterised single-ended at thresholds taken from its own swing, with the levels of every pin given per corner through corner parameters. The differential delay is given in the datasheet only.
-     - Not yet. Pending row ``plan:review:R4``.
+     - fsclchar measures each output of fscl_buf_1 at 20, 50 and 80% of that output's own levels in the same transient, and signoff's arcs check passes every delay and slew item on those tables at typical and slow. The differential delay is for the datasheet only.
    * - R5
      - A strike on fscl_buf_1's tail node collapsed both outputs together, and the search settled on a sign change of under 1 mV. Runs that stopped with a time step too small were read as no flip, so the result was not monotonic in charge.
      - high

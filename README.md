@@ -24,6 +24,10 @@ Build output goes to build/, which is never committed.
 
 doc/cells.rst gives their sizes and the bias figures. The cells still to come are listed in signoff/pending.
 
+## Characterisation
+
+`make char` extracts every cell with `signoff extract` and runs fsclchar on those netlists at the corners of signoff/ipfold.limits.toml. Each arc is simulated on a grid of five input slews by five loads, with the extracted fscl_bias_1 and its nominal reference current as the bias. Each output is measured on its own, at 20, 50 and 80% of its own levels. The Liberty files go to build/lib and the Verilog models to build/verilog, and `make views` copies them to views/ for a commit.
+
 ## Sign-off
 
 The project needs the machine's sign-off tool `signoff` on the PATH. `make check` ends with `signoff run signoff/ipfold.toml`, and the library is signed off only when the last line of that run reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands on signoff/pending, a row each with its reason. Any other last line is a failure.
@@ -54,8 +58,8 @@ On a fresh machine `make` installs what the build needs inside the work tree.
 | cells/ | one folder per cell with its xschem schematic and symbol, and cells/headroom/ with the headroom calculation |
 | template/ | the row template shared by every row cell |
 | tech/ | the kit's layout rule values used by the generator |
-| crates/ | the Rust workspace: fsclgen (the layout generator) and fsclcore (netlist, template and rule reading) |
-| views/ | committed views (LEF now, Liberty and Verilog later), each rebuilt in CI and compared by `signoff` |
+| crates/ | the Rust workspace: fsclgen (the layout generator), fsclchar (the characteriser), headroom (the headroom calculation and the role check) and fsclcore (netlist, template and rule reading) |
+| views/ | committed views (LEF, Liberty per corner, Verilog), each rebuilt in CI and compared by `signoff` |
 | signoff/ | sign-off configuration, limits, benches and the pending list |
 | scripts/ | KLayout Python for layout measurements |
 | tests/cases | the project's own test inputs |
