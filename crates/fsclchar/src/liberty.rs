@@ -36,32 +36,19 @@ fn list(values: &[f64], scale: f64) -> String {
     values.iter().map(|v| format!("{:.6}", v * scale)).collect::<Vec<_>>().join(", ")
 }
 
-/// A table of `name` in ns from every point, rows by slew.
-fn table(s: &mut String, group: &str, library: &Library, results: &Results, name: &str) -> Result<(), String> {
+/// A table of figure `name` from every point, rows by slew, times `scale`
+/// (1e9 for a time in ns, 1e12 for an energy in pJ).
+fn table(
+    s: &mut String,
+    group: &str,
+    template: &str,
+    library: &Library,
+    results: &Results,
+    name: &str,
+    scale: f64,
+) -> Result<(), String> {
     let loads = library.loads_pf.len();
-    let _ = writeln!(s, "        {group} (fscl_grid) {{");
-    let _ = writeln!(s, "          index_1 (\"{}\");", list(&library.slews_ns, 1.0));
-    let _ = writeln!(s, "          index_2 (\"{}\");", list(&library.loads_pf, 1.0));
-    let mut rows = Vec::new();
-    for (i, _) in library.slews_ns.iter().enumerate() {
-        let mut row = Vec::new();
-        for j in 0..loads {
-            let point = results.arcs.get(i * loads + j).ok_or_else(|| format!("no table point {i},{j}"))?;
-            let value = point.get(name).ok_or_else(|| format!("no {name} at table point {i},{j}"))?;
-            row.push(*value * 1e9);
-        }
-        rows.push(format!("\"{}\"", list(&row, 1.0)));
-    }
-    let _ = writeln!(s, "          values ({});", rows.join(", \\\n            "));
-    let _ = writeln!(s, "        }}");
-    Ok(())
-}
-
-/// Energy of each edge, in pJ, the same at every load of a slew row as
-/// measured, split evenly between the outputs that switch on it.
-fn energy_table(s: &mut String, group: &str, library: &Library, results: &Results, name: &str, share: f64) -> Result<(), String> {
-    let loads = library.loads_pf.len();
-    let _ = writeln!(s, "        {group} (fscl_energy) {{");
+    let _ = writeln!(s, "        {group} ({template}) {{");
     let _ = writeln!(s, "          index_1 (\"{}\");", list(&library.slews_ns, 1.0));
     let _ = writeln!(s, "          index_2 (\"{}\");", list(&library.loads_pf, 1.0));
     let mut rows = Vec::new();
@@ -70,7 +57,7 @@ fn energy_table(s: &mut String, group: &str, library: &Library, results: &Result
         for j in 0..loads {
             let point = results.arcs.get(i * loads + j).ok_or_else(|| format!("no table point {i},{j}"))?;
             let value = point.get(name).ok_or_else(|| format!("no {name} at table point {i},{j}"))?;
-            row.push(value * share * 1e12);
+            row.push(value * scale);
         }
         rows.push(format!("\"{}\"", list(&row, 1.0)));
     }
@@ -186,16 +173,21 @@ pub fn liberty(library: &Library, corner: &Corner, entries: &[Entry], generator_
                 let _ = writeln!(s, "      timing () {{\n        related_pin : \"{}\";", out.input);
                 let sense = if out.positive { "positive_unate" } else { "negative_unate" };
                 let _ = writeln!(s, "        timing_sense : {sense};\n        timing_type : combinational;");
-                table(&mut s, "cell_rise", library, r, &format!("delay_{o}_rise"))?;
-                table(&mut s, "rise_transition", library, r, &format!("slew_{o}_rise"))?;
-                table(&mut s, "cell_fall", library, r, &format!("delay_{o}_fall"))?;
-                table(&mut s, "fall_transition", library, r, &format!("slew_{o}_fall"))?;
+                for (group, figure) in [
+                    ("cell_rise", "delay_{o}_rise"),
+                    ("rise_transition", "slew_{o}_rise"),
+                    ("cell_fall", "delay_{o}_fall"),
+                    ("fall_transition", "slew_{o}_fall"),
+                ] {
+                    table(&mut s, group, "fscl_grid", library, r, &figure.replace("{o}", o), 1e9)?;
+                }
                 let _ = writeln!(s, "      }}");
                 // the output rises on the input's rising edge (energy1) when positive
                 let (rise_edge, fall_edge) = if out.positive { ("energy1", "energy2") } else { ("energy2", "energy1") };
                 let _ = writeln!(s, "      internal_power () {{\n        related_pin : \"{}\";", out.input);
-                energy_table(&mut s, "rise_power", library, r, rise_edge, 1.0 / switching)?;
-                energy_table(&mut s, "fall_power", library, r, fall_edge, 1.0 / switching)?;
+                // each edge's energy is split evenly between the outputs that switch on it
+                table(&mut s, "rise_power", "fscl_energy", library, r, rise_edge, 1e12 / switching)?;
+                table(&mut s, "fall_power", "fscl_energy", library, r, fall_edge, 1e12 / switching)?;
                 let _ = writeln!(s, "      }}");
                 let _ = writeln!(s, "    }}");
             }
