@@ -67,13 +67,21 @@ cells: $(GDS) $(LEF)
 
 # the netlists with parasitics that signoff simulates, and the
 # characterisation on them
-extract: cells
+EXTRACTED := $(ALL_CELLS:%=build/extracted/%.spice)
+
+$(EXTRACTED) &: $(GDS) $(ALL_CELLS:%=build/cdl/%.cdl) signoff/ipfold.toml
 	signoff extract signoff/ipfold.toml $(ALL_CELLS)
 
-char: extract $(FSCLCHAR)
+build/char/done: $(EXTRACTED) $(LEF) $(FSCLCHAR) cells/library.toml signoff/ipfold.limits.toml
+	@rm -f $@
 	$(FSCLCHAR) --library cells/library.toml --limits signoff/ipfold.limits.toml \
 	    --netlists build/extracted --lef build/lef --out build/char \
 	    --lib build/lib --verilog build/verilog --jobs $(JOBS)
+	touch $@
+
+extract: $(EXTRACTED)
+
+char: build/char/done
 
 # copies the rebuilt views over the committed ones, for a commit
 views: cells char
