@@ -24,7 +24,7 @@ LEF := $(ALL_CELLS:%=build/lef/%.lef) build/lef/fscl_site.lef
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: tools cells headroom
+all: tools cells headroom block
 
 tools: $(Z3) $(FSCLGEN)
 
@@ -80,11 +80,14 @@ test: tools cells roles
 	cargo test --release --locked --all-targets
 	tests/fsclgen.sh
 	tests/devcmp.sh
+	tests/block.sh
 
-signoff: cells
+signoff: cells block
 	signoff run signoff/ipfold.toml
 
 check: test signoff
 
 clean:
 	rm -rf build target
+
+include block/block.mk

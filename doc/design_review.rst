@@ -33,7 +33,7 @@ Severities are those of "Design review of the architecture". Figures in the fail
      - The kit's fillers are on CoreSite, so any gap that placement leaves in an FSCL row cuts VBN and VBP. Cells past the gap have floating tails, the routed LVS sees each bias line in pieces, and a one-site gap also breaks NW.b and TGO.e.
      - high
      - Fillers of 1, 2, 4 and 8 sites (fscl_fill_1 to fscl_fill_8) carry the rails, both bias lines, NWell, pSD, ThickGateOx and taps, and are placed by filler_placement. fscl_biasend_1 is the endcap at both ends of every row.
-     - Not yet. Pending row ``plan:review:R3``, with the rows of the fillers, the end cell and the routed check.
+     - ``signoff``'s routed check on the block of block/chain.toml, whose LVS sees each bias line whole and whose DRC finds any gap, and the filler step of the block flow, which fails when a row is not covered from end to end or a filler size is not used.
    * - R4
      - ``signoff`` measures arcs single-ended on each output, at thresholds taken as shares of that pin's own swing. Differential slews and delays of fscl_buf_1 at slow differ from the single-ended ones by far more than the 5% that the arcs check allows, and a threshold at half of VDD is never crossed by an FSCL output.
      - high

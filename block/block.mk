@@ -1,0 +1,76 @@
+# The FSCL test block, placed and routed by OpenROAD from the repository's
+# root. Included by the Makefile.
+
+BLOCK_DESCRIPTION ?= block/chain.toml
+BLOCK_OUT ?= build/block
+# the cells' views, as the Makefile builds them
+BLOCK_VIEWS := build
+BLOCK_CELL_VIEWS := $(LEF) $(GDS)
+BLOCK_THREADS := 4
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+
+BLOCK_DESIGN := $(shell sed -n 's/^design *= *"\([A-Za-z_0-9]*\)".*/\1/p' $(BLOCK_DESCRIPTION))
+BLOCK_STEPS := floorplan endcaps pdn place filler route write
+BLOCK_ODB := 1_floorplan 2_endcaps 3_pdn 4_place 5_filler 6_route
+# row cells named by the generated settings, read when a recipe runs
+block_cells = $(shell sed -n 's/^set row_cells {\(.*\)}$$/\1/p' $(BLOCK_OUT)/settings.tcl)
+
+.PHONY: block block-test
+
+block: $(BLOCK_OUT)/$(BLOCK_DESIGN).gds
+
+$(BLOCK_OUT)/$(BLOCK_DESIGN).v $(BLOCK_OUT)/settings.tcl &: $(BLOCK_DESCRIPTION) block/netlist.py
+	python3 block/netlist.py $(BLOCK_DESCRIPTION) $(BLOCK_OUT)
+
+# block_step STEP: one OpenROAD step with its log and time, and its own
+# lines and any error repeated on the console
+define block_step
+	@mkdir -p $(BLOCK_OUT)/logs
+	@start=$$(date +%s); \
+	BLOCK_OUT=$(BLOCK_OUT) BLOCK_VIEWS=$(BLOCK_VIEWS) FLOW_HOME=$(FLOW_HOME) \
+	    openroad -no_init -no_splash -threads $(BLOCK_THREADS) -exit block/$(1).tcl \
+	    >$(BLOCK_OUT)/logs/$(1).log 2>&1; \
+	rc=$$?; \
+	grep -E '^($(1)|block): |ERROR|^Error' $(BLOCK_OUT)/logs/$(1).log; \
+	echo "block: step $(1): $$(( $$(date +%s) - start )) s, exit $$rc"; \
+	exit $$rc
+endef
+
+BLOCK_INPUTS := $(BLOCK_OUT)/settings.tcl block/common.tcl $(BLOCK_CELL_VIEWS)
+
+$(BLOCK_OUT)/1_floorplan.odb: block/floorplan.tcl $(BLOCK_OUT)/$(BLOCK_DESIGN).v $(BLOCK_INPUTS)
+	$(call block_step,floorplan)
+
+$(BLOCK_OUT)/2_endcaps.odb: block/endcaps.tcl $(BLOCK_OUT)/1_floorplan.odb $(BLOCK_INPUTS)
+	$(call block_step,endcaps)
+
+$(BLOCK_OUT)/3_pdn.odb: block/pdn.tcl $(BLOCK_OUT)/2_endcaps.odb $(BLOCK_INPUTS)
+	$(call block_step,pdn)
+
+$(BLOCK_OUT)/4_place.odb: block/place.tcl $(BLOCK_OUT)/3_pdn.odb $(BLOCK_INPUTS)
+	$(call block_step,place)
+
+$(BLOCK_OUT)/5_filler.odb: block/filler.tcl $(BLOCK_OUT)/4_place.odb $(BLOCK_INPUTS)
+	$(call block_step,filler)
+
+$(BLOCK_OUT)/6_route.odb: block/route.tcl $(BLOCK_OUT)/5_filler.odb $(BLOCK_INPUTS)
+	$(call block_step,route)
+
+$(BLOCK_OUT)/$(BLOCK_DESIGN).odb $(BLOCK_OUT)/$(BLOCK_DESIGN).def &: block/write.tcl $(BLOCK_OUT)/6_route.odb $(BLOCK_INPUTS)
+	$(call block_step,write)
+
+$(BLOCK_OUT)/$(BLOCK_DESIGN).gds: $(BLOCK_OUT)/$(BLOCK_DESIGN).def scripts/stream_block.py $(BLOCK_CELL_VIEWS)
+	@start=$$(date +%s); \
+	klayout -zz -rd def=$< -rd top=$(BLOCK_DESIGN) \
+	    -rd tech_lef=$(BLOCK_PLATFORM)/lef/sg13g2_tech.lef -rd map=$(BLOCK_PLATFORM)/sg13g2.map \
+	    -rd lefs="$(BLOCK_VIEWS)/lef/fscl_site.lef $(foreach cell,$(block_cells),$(BLOCK_VIEWS)/lef/$(cell).lef)" \
+	    -rd gds="$(foreach cell,$(block_cells),$(BLOCK_VIEWS)/gds/$(cell).gds)" \
+	    -rd out=$@ -r scripts/stream_block.py >$(BLOCK_OUT)/logs/stream.log 2>&1; \
+	rc=$$?; \
+	cat $(BLOCK_OUT)/logs/stream.log; \
+	echo "block: step stream: $$(( $$(date +%s) - start )) s, exit $$rc"; \
+	exit $$rc
+
+block-test:
+	tests/block.sh

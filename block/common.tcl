@@ -1,0 +1,88 @@
+# settings, views and the database handed from step to step
+
+set out $::env(BLOCK_OUT)
+set views $::env(BLOCK_VIEWS)
+set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
+source $out/settings.tcl
+
+# A failed check stops the step with one line that names the block, so make
+# and the tests see both the message and a non-zero exit.
+proc fail {message} {
+  puts "block: $::design: $message"
+  exit 1
+}
+
+proc contents {file} {
+  set channel [open $file]
+  set text [read $channel]
+  close $channel
+  return $text
+}
+
+proc dbu {microns} {
+  return [expr {round($microns * [[ord::get_db_block] getDbUnitsPerMicron])}]
+}
+
+proc um {dbu} {
+  return [expr {double($dbu) / [[ord::get_db_block] getDbUnitsPerMicron]}]
+}
+
+proc load_step {name} {
+  set file $::out/$name.odb
+  if {![file exists $file]} {
+    fail "$file is missing, run the step that writes it first"
+  }
+  read_db $file
+}
+
+proc save_step {name} {
+  write_db $::out/$name.odb
+}
+
+# masters that must be placed at least once, with the first that is not
+proc require_masters {masters} {
+  set used {}
+  foreach inst [[ord::get_db_block] getInsts] {
+    dict incr used [[$inst getMaster] getName]
+  }
+  foreach master $masters {
+    if {![dict exists $used $master]} {
+      fail "no instance of $master, every row cell must be used"
+    }
+  }
+  return $used
+}
+
+# bottom and top edge of every row: {y xMin xMax} in dbu
+proc row_edges {} {
+  set edges {}
+  foreach row [[ord::get_db_block] getRows] {
+    set box [$row getBBox]
+    lappend edges [list [$box yMin] [$box xMin] [$box xMax]] [list [$box yMax] [$box xMin] [$box xMax]]
+  }
+  return [lsort -unique $edges]
+}
+
+# a master's box placed with its instance: {xMin yMin xMax yMax}
+proc placed {inst box} {
+  set master [$inst getMaster]
+  lassign [$inst getLocation] x y
+  set width [$master getWidth]
+  set height [$master getHeight]
+  set xs [list [$box xMin] [$box xMax]]
+  set ys [list [$box yMin] [$box yMax]]
+  switch [$inst getOrient] {
+    R0 {}
+    MX { set ys [lmap v $ys {expr {$height - $v}}] }
+    MY { set xs [lmap v $xs {expr {$width - $v}}] }
+    R180 {
+      set xs [lmap v $xs {expr {$width - $v}}]
+      set ys [lmap v $ys {expr {$height - $v}}]
+    }
+    default { fail "[$inst getName] has orientation [$inst getOrient], which no row gives" }
+  }
+  set xs [lsort -integer $xs]
+  set ys [lsort -integer $ys]
+  return [list [expr {$x + [lindex $xs 0]}] [expr {$y + [lindex $ys 0]}] \
+    [expr {$x + [lindex $xs 1]}] [expr {$y + [lindex $ys 1]}]]
+}

@@ -1,0 +1,16 @@
+source [file join [file dirname [info script]] common.tcl]
+load_step 3_pdn
+
+set_routing_layers -signal Metal2-Metal5
+set density [expr {min(0.95, $utilisation / 100.0 + 0.1)}]
+
+# cells first, then the pins beside the cells that use them, then the cells again
+global_placement -skip_io -density $density
+place_pins -hor_layers Metal3 -ver_layers Metal4 -corner_avoidance 5 -min_distance 2
+global_placement -density $density
+detailed_placement
+check_placement
+
+set block [ord::get_db_block]
+puts "place: [llength [$block getInsts]] instances, [llength [$block getBTerms]] pins"
+save_step 4_place

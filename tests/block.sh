@@ -1,0 +1,100 @@
+#!/usr/bin/env bash
+# Bad inputs and limits of the block generator and flow, each failing with
+# its own message. Run from the repository root after `make cells`.
+set -u
+
+out=build/tests/block
+cases=tests/cases/block
+rm -rf "$out"
+mkdir -p "$out"
+passed=0
+failed=0
+
+pass() { passed=$((passed + 1)); echo "ok   $1"; }
+fail() { failed=$((failed + 1)); echo "FAIL $1"; }
+
+missing=""
+for tool in python3 openroad make; do
+    command -v "$tool" >/dev/null || missing="$missing $tool"
+done
+for file in build/lef/fscl_site.lef build/lef/fscl_buf_1.lef build/lef/fscl_bias_1.lef build/lef/fscl_biasend_1.lef; do
+    [ -f "$file" ] || missing="$missing $file"
+done
+if [ -n "$missing" ]; then
+    echo "block tests: missing$missing"
+    echo "0 passed, 1 failed"
+    exit 1
+fi
+
+# run NAME DESCRIPTION TARGET: makes one step of the flow for the case
+run() {
+    make --no-print-directory BLOCK_DESCRIPTION="$2" BLOCK_OUT="$out/$1" "$out/$1/$3" >"$out/$1.log" 2>&1
+}
+
+# expect_failure NAME DESCRIPTION TARGET PATTERN
+expect_failure() {
+    if run "$1" "$2" "$3"; then
+        fail "$1: exited 0"
+    elif ! grep -Eq -- "$4" "$out/$1.log"; then
+        fail "$1: no '$4' in $out/$1.log"
+    else
+        pass "$1"
+    fi
+}
+
+# expect_success NAME DESCRIPTION TARGET PATTERN
+expect_success() {
+    if ! run "$1" "$2" "$3"; then
+        fail "$1: $(grep -E '^block: |rror' "$out/$1.log" | head -1)"
+    elif ! grep -Eq -- "$4" "$out/$1.log"; then
+        fail "$1: no '$4' in $out/$1.log"
+    else
+        pass "$1"
+    fi
+}
+
+# generator
+expect_failure no_shape "$cases/base.toml" settings.tcl \
+    "base.toml: \[floorplan\] must give exactly one of rows and row_sites"
+expect_failure bad_stages "$cases/bad_stages.toml" settings.tcl "stages must be an integer of at least 1, not 'four'"
+expect_failure unknown_key "$cases/unknown_key.toml" settings.tcl "unknown key spacing in \[floorplan\]"
+if python3 block/netlist.py "$out/none.toml" "$out/missing_description" >"$out/missing_description.log" 2>&1; then
+    fail "missing_description: exited 0"
+elif ! grep -q "none.toml: cannot read it (No such file or directory)" "$out/missing_description.log"; then
+    fail "missing_description: $(cat "$out/missing_description.log")"
+else
+    pass "missing_description"
+fi
+
+# a netlist naming a cell that has no LEF
+expect_failure no_lef "$cases/no_lef.toml" 1_floorplan.odb \
+    "block: fscl_case: fscl_nolef_1 has no LEF, build/lef/fscl_nolef_1.lef is missing"
+
+# utilisation just past its limit, and at it
+expect_failure utilisation_80 "$cases/utilisation_80.toml" 1_floorplan.odb \
+    "block: fscl_case: utilisation 80% leaves no room for fillers in every row, it must be below 80%"
+expect_success utilisation_79 "$cases/utilisation_79.toml" 1_floorplan.odb "^floorplan: 2 rows of [0-9]+ sites .* utilisation [0-9.]+%"
+
+# Rows one site short of two end cells and the widest cell, and rows just
+# wide enough. The limit is read from the cells' LEF.
+sites() {
+    awk -v cell="$1" '$1 == "MACRO" { inside = ($2 == cell) } inside && $1 == "SIZE" { printf "%d\n", $2 / 0.48 + 0.5; exit }' \
+        "build/lef/$1.lef"
+}
+endcap=$(sites fscl_biasend_1)
+buffer=$(sites fscl_buf_1)
+bias=$(sites fscl_bias_1)
+if [ -z "$endcap" ] || [ -z "$buffer" ] || [ -z "$bias" ]; then
+    fail "row_sites: cannot read the cell widths from build/lef"
+else
+    widest=$((buffer > bias ? buffer : bias))
+    limit=$((2 * endcap + widest))
+    sed "\$a row_sites = $((limit - 1))" "$cases/base.toml" >"$out/narrow.toml"
+    sed "\$a row_sites = $limit" "$cases/base.toml" >"$out/wide_enough.toml"
+    expect_failure narrow_row "$out/narrow.toml" 2_endcaps.odb \
+        "block: fscl_case: ROW_0 has $((limit - 1)) sites, no room for its end cells: two fscl_biasend_1 and the widest cell fscl_\w+ need $limit"
+    expect_success row_at_limit "$out/wide_enough.toml" 2_endcaps.odb "^endcaps: [0-9]+ rows closed by fscl_biasend_1 at both ends"
+fi
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

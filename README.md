@@ -32,8 +32,9 @@ On a fresh machine `make` installs what the build needs inside the work tree.
 |---|---|
 | ngspice | headroom calculation and benches, with the kit's models |
 | xschem | schematics, and CDL netlists written at make time with the kit's xschemrc |
-| KLayout | Python scripts for layout measurements and the device comparison with the kit's PCells |
+| KLayout | Python scripts for layout measurements, the device comparison with the kit's PCells, and streaming the block to GDS |
 | Magic, netgen | extraction and LVS, run through `signoff` |
+| OpenROAD | placement and routing of the FSCL test block, with the technology LEF and layer map of the kit's platform in $FLOW_HOME/platforms/ihp-sg13g2 |
 | signoff | sign-off of the library |
 
 ## Repository
@@ -46,11 +47,12 @@ On a fresh machine `make` installs what the build needs inside the work tree.
 | crates/ | the Rust workspace: fsclgen (the layout generator) and fsclcore (netlist, template and rule reading) |
 | views/ | committed views (LEF now, Liberty and Verilog later) |
 | signoff/ | sign-off configuration, limits, benches and the pending list |
-| scripts/ | KLayout Python for layout measurements |
+| block/ | the FSCL test block: its description, netlist generator and OpenROAD steps (doc/block.rst) |
+| scripts/ | KLayout Python for layout measurements and for streaming the block |
 | tests/cases | the project's own test inputs |
 | tests/fixtures | test files taken from elsewhere |
 | tests/faults | planted faults, as patches |
-| doc/ | design review table, and later the datasheet and library manual |
+| doc/ | design review table, the test block, and later the datasheet and library manual |
 
 ## CI
 
