@@ -26,7 +26,7 @@ LEF := $(ALL_CELLS:%=build/lef/%.lef) build/lef/fscl_site.lef
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: tools cells char headroom
+all: tools cells char headroom block
 
 tools: $(Z3) $(FSCLGEN) $(FSCLCHAR)
 
@@ -103,11 +103,14 @@ test: tools cells char roles
 	tests/fsclgen.sh
 	tests/devcmp.sh
 	tests/fsclchar.sh
+	tests/block.sh
 
-signoff: cells char
+signoff: cells char block
 	signoff run signoff/ipfold.toml
 
 check: test signoff
 
 clean:
 	rm -rf build target
+
+include block/block.mk
