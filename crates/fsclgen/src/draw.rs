@@ -359,8 +359,8 @@ pub fn landing(cell: &mut Cell, template: &Template, rules: &Rules) -> Result<()
         }
         for dx in [-pitch / 2, pitch / 2] {
             let c = x + dx;
-            cell.rect("Via2.drawing", c - via / 2, y - via / 2, c + via / 2, y + via / 2, None);
-            cell.rect("Via3.drawing", c - via / 2, y - via / 2, c + via / 2, y + via / 2, None);
+            cell.rect("Via2.drawing", c - via / 2, y - via / 2, c + via / 2, y + via / 2, Some(net));
+            cell.rect("Via3.drawing", c - via / 2, y - via / 2, c + via / 2, y + via / 2, Some(net));
         }
         cell.rect("Metal3.drawing", x - m3_half, y - m3_half_h, x + m3_half, y + m3_half_h, Some(net));
         let (y0, y1) = (y - template.landing_height / 2, y + template.landing_height / 2);
@@ -375,7 +375,7 @@ pub fn landing(cell: &mut Cell, template: &Template, rules: &Rules) -> Result<()
 fn via(cell: &mut Cell, rules: &Rules, x: i64, y: i64, net: &str) {
     let half = rules.nm("V1.a") / 2;
     let (w, h) = (half + rules.nm("V1.c"), half + rules.nm("V1.c1"));
-    cell.rect("Via1.drawing", x - half, y - half, x + half, y + half, None);
+    cell.rect("Via1.drawing", x - half, y - half, x + half, y + half, Some(net));
     cell.rect("Metal1.drawing", x - w, y - h, x + w, y + h, Some(net));
     let m2 = half + rules.nm("M2.c1");
     cell.rect("Metal2.drawing", x - m2, y - half - rules.nm("M2.c"), x + m2, y + half + rules.nm("M2.c"), Some(net));

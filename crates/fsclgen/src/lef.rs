@@ -19,8 +19,11 @@ fn um(nm: i64) -> String {
 fn metal(layer: &str) -> Option<&'static str> {
     match layer {
         "Metal1.drawing" => Some("Metal1"),
+        "Via1.drawing" => Some("Via1"),
         "Metal2.drawing" => Some("Metal2"),
+        "Via2.drawing" => Some("Via2"),
         "Metal3.drawing" => Some("Metal3"),
+        "Via3.drawing" => Some("Via3"),
         "Metal4.drawing" => Some("Metal4"),
         _ => None,
     }
@@ -118,7 +121,9 @@ pub fn macro_text(
 }
 
 fn write_layers(s: &mut String, rects: &[(&'static str, String)], indent: &str) {
-    for layer in ["Metal1", "Metal2", "Metal3", "Metal4"] {
+    // cuts are written too, so that a router sets no via of its own across
+    // one of the cell's
+    for layer in ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"] {
         let mine: Vec<&String> = rects.iter().filter(|(l, _)| *l == layer).map(|(_, r)| r).collect();
         if mine.is_empty() {
             continue;
