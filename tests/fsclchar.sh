@@ -80,5 +80,37 @@ netlists nokit
 sed 's/^kit = "ihp-sg13g2"$/kit = "nokit"/' "$limits" >"$out/nokit/limits.toml"
 expect nokit "kit nokit is not ihp-sg13g2" "$out/nokit/limits.toml"
 
+# the energy of each edge in the Liberty file against a deck written apart
+# (A rising makes Y rise, so Y's rise_power is half of the rising edge's
+# energy and its fall_power half of the falling edge's); a swapped edge
+# flips the sign and a factor of 2 leaves the 25% band
+dir=$out/energy
+mkdir -p "$dir"
+lib=build/lib/ipfold_fscl_typ_3p3V_25C.lib
+sed -e "s#PDKMODELS#$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models#" -e "s#EXTRACTED#$PWD/build/extracted#" \
+    tests/cases/fsclchar/energy.sp >"$dir/energy.sp"
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/"
+(cd "$dir" && PDK=ihp-sg13g2 ngspice -b energy.sp >out.txt 2>&1)
+up=$(sed -n 's/^energy_up_fj \([-0-9.eE+]*\)$/\1/p' "$dir/out.txt")
+down=$(sed -n 's/^energy_down_fj \([-0-9.eE+]*\)$/\1/p' "$dir/out.txt")
+# first entries of Y's rise_power and fall_power (slew 0.1 ns, load 1 fF), in pJ
+table() {
+    awk -v group="$1" '/pin \(Y\) \{/ { y = 1 } y && $1 == group { t = 1 }
+        t && /values/ { gsub(/[^0-9eE.,+-]/, " ", $0); split($0, v, /[ ,]+/); for (i in v) if (v[i] != "") { print v[i]; exit } }' "$lib"
+}
+rise=$(table rise_power)
+fall=$(table fall_power)
+if [ -z "$up" ] || [ -z "$down" ] || [ -z "$rise" ] || [ -z "$fall" ]; then
+    fail "energy: a figure is missing (deck $up, $down; Liberty $rise, $fall)"
+elif awk -v up="$up" -v down="$down" -v rise="$rise" -v fall="$fall" 'BEGIN {
+        a = 2 * rise * 1000; b = 2 * fall * 1000
+        ok = (up * a > 0) && (down * b > 0) && (up - a) ^ 2 <= (0.25 * a) ^ 2 + 0.25 && (down - b) ^ 2 <= (0.25 * b) ^ 2 + 0.25
+        printf "energy: deck %.2f and %.2f fJ, Liberty %.2f and %.2f fJ\n", up, down, a, b
+        exit !ok }'; then
+    pass "energy against a second simulation"
+else
+    fail "energy against a second simulation"
+fi
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
