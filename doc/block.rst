@@ -93,4 +93,9 @@ Sign-off
 
 The ``[routed]`` section of signoff/ipfold.toml names build/block/fscl_chain.odb and build/block/fscl_chain.gds, and ``signoff run signoff/ipfold.toml --only routed`` runs the check alone. The check compares each row cell in the block's GDS with its layout as now drawn, and runs the kit's KLayout DRC deck and an LVS of the flattened block against the netlist built from the block's DEF and the cells' schematics.
 
-Note that the cells' LEF gives no cut shapes, so the router does not see a cell's own Via1. A router's Via1 can then land across it on a pin that has both Metal1 and Metal2, which the DRC reports as V1.a and M2.c1. The pending row ``plan:part:lef_cuts`` holds this until the LEF writer gives the cuts.
+The cells' LEF gives each cell's Via1, Via2 and Via3 as well as its metal, so the router sees a cell's own cuts. Before it did, a router's Via1 once landed across fscl_bias_1's own Via1 on IREF in a block at 60% utilisation, which the DRC reported as V1.a and M2.c1. With the cuts in the LEF the same block at 60% passes the routed check.
+
+Supply drop
+-----------
+
+The supply straps are not yet judged by an ir check. An estimate from the straps, at 125 C with the metal's resistance raised by 39%: a Metal1 rail (0.135 ohm/sq, 0.48 um wide) fed by TopMetal1 straps every 36 um and loaded by a row of buffers (about 4 uA/um) drops about 0.25 mV at mid-span, and a TopMetal1 strap (0.021 ohm/sq, 2.2 um wide, 45 um long) carrying one column's 0.9 mA drops about 0.26 mV if fed from one end. The drop from the bias cell to the farthest cell is therefore about 0.5 mV on each rail, against the 3 mV budget.
