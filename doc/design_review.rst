@@ -80,11 +80,11 @@ A second review read the plan and its specification without simulating and raise
      - Covered by
    * - 1
      - The first flip rule asks for the output to pass the opposite level by half a swing. A strike that fully inverts a differential output (-0.4 V where +0.4 V is normal) never meets it, so such a node reads as above the top charge. A latch that collapses and recovers inverted is both a flip and a common-mode event, and the kit's single-ended cells have no rule at all. The comparison with the kit's cells would then favour FSCL.
-     - Not built yet (upset study). Rule stated below.
+     - Held by reasoning, not built yet (upset study). A differential FSCL output can never pass its opposite level, so the old rule could never count a full inversion. Rule stated below.
      - Pending row ``plan:review:case1``.
    * - 2
      - No strike lands on the shared bias. A strike on VBN, VBP or a mirror drain of fscl_bias_1 lowers the tail current of every cell of a block at once, and the diode needs tens of nanoseconds to restore it, so many latches can lose their state together while every cell alone looks robust.
-     - Not built yet (upset study, fscl_bias_1). Rule stated below.
+     - Held when simulated, not built yet (bias bench of the upset study). tests/cases/review/bias_strike.sp strikes VBN with 0.5 pC while the extracted fscl_bias_1 feeds 40 extracted fscl_buf_1 in a chain and 12 end cells, at typical. VBN fell from 0.881 to 0.671 V, the last buffer's differential output fell from 0.462 V to 0.5 mV, and it took 69 ns to come back to 0.35 V. Rule stated below.
      - Pending row ``plan:review:case2``.
    * - 3
      - The headroom was run at ss and ff, where the PMOS and NMOS shifts partly cancel. With fast PMOS and slow NMOS, VH falls while every Vgs below it rises, which can take the tail out of saturation. The 50 kOhm resistor was run only at one extreme for each MOS corner, though it varies on its own.
