@@ -2,7 +2,10 @@ fscl_bias_1 driving 40 fscl_buf_1 and 12 end cells, with a strike on VBN
 
 * the shortest run that shows the second review's case 2: one block's row
 * of cells on the lines of one bias cell, at typical, and 0.5 pC taken from
-* VBN by a double-exponential pulse (50 ps rise, 200 ps fall) at 5 ns
+* VBN by a double-exponential pulse (50 ps rise, 200 ps fall) at 5 ns.
+* Put the kit's model folder for PDKMODELS and build/extracted (after
+* `make extract`) for EXTRACTED, copy the kit's .spiceinit beside it and
+* run ngspice -b.
 .lib PDKMODELS/cornerMOSlv.lib mos_tt
 .lib PDKMODELS/cornerMOShv.lib mos_tt
 .lib PDKMODELS/cornerRES.lib res_typ
@@ -86,6 +89,5 @@ meas tran diff_before find d at=4.9n
 meas tran diff_least min d from=5n to=100n
 meas tran diff_end find d at=100n
 meas tran back when d=0.35 rise=1 from=5n
-echo "vbn_dip_mv $&vbn_before $&vbn_least"
 .endc
 .end
