@@ -120,6 +120,22 @@ else
     fail "fills of 1, 2 and 4 sites"
 fi
 
+# a filler's netlist holds no device, and a cell with devices is refused
+# as one
+if scripts/netlist_cdl.sh fscl_fill_1 "$out/cdl" --no-devices >"$out/cdl_fill.log" 2>&1 \
+    && grep -q '^\.subckt fscl_fill_1 VBN VBP VDD VSS$' "$out/cdl/fscl_fill_1.cdl"; then
+    pass "netlist of a filler"
+else
+    fail "netlist of a filler: $(cat "$out/cdl_fill.log")"
+fi
+if scripts/netlist_cdl.sh fscl_bias_1 "$out/cdl" --no-devices >"$out/cdl_bias.log" 2>&1; then
+    fail "bias cell as a filler: exited 0"
+elif grep -q "7 devices in .subckt fscl_bias_1, which must have none" "$out/cdl_bias.log" && [ ! -e "$out/cdl/fscl_bias_1.cdl" ]; then
+    pass "bias cell as a filler"
+else
+    fail "bias cell as a filler: $(cat "$out/cdl_bias.log")"
+fi
+
 # generated devices against the SG13_dev PCells, layer by layer
 if [ -z "${PDK_ROOT:-}" ] || ! command -v klayout >/dev/null; then
     fail "pcell: PDK_ROOT or klayout missing"
