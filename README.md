@@ -56,7 +56,7 @@ On a fresh machine `make` installs what the build needs inside the work tree.
 
 | folder | contents |
 |---|---|
-| cells/ | one folder per cell with its xschem schematic and symbol, and cells/headroom/ with the headroom calculation |
+| cells/ | one folder per cell with its xschem schematic and symbol, cells/library.toml with the cells' logic for the characteriser, and cells/headroom/ with the headroom calculation |
 | template/ | the row template shared by every row cell |
 | tech/ | the kit's layout rule values used by the generator |
 | crates/ | the Rust workspace: fsclgen (the layout generator), fsclchar (the characteriser), headroom (the headroom calculation and the role check) and fsclcore (netlist, template and rule reading) |
