@@ -8,6 +8,7 @@ Z3 := $(VENV)/bin/z3
 FSCLGEN := target/release/fsclgen
 HEADROOM := target/release/headroom
 FSCLCHAR := target/release/fsclchar
+DATASHEET := target/release/datasheet
 JOBS ?= 8
 TEMPLATE := template/fscl_sg13g2.toml
 RULES := tech/sg13g2_rules.toml
@@ -22,13 +23,13 @@ export PDK := ihp-sg13g2
 GDS := $(ALL_CELLS:%=build/gds/%.gds)
 LEF := $(ALL_CELLS:%=build/lef/%.lef) build/lef/fscl_site.lef
 
-.PHONY: all tools cells extract char views headroom roles test check signoff clean
+.PHONY: all tools cells extract char views datasheet headroom roles test check signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: tools cells char headroom
 
-tools: $(Z3) $(FSCLGEN) $(FSCLCHAR)
+tools: $(Z3) $(FSCLGEN) $(FSCLCHAR) $(DATASHEET)
 
 $(Z3): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -36,7 +37,7 @@ $(Z3): requirements.txt
 	$(Z3) -version
 	touch $@
 
-$(FSCLGEN) $(HEADROOM) $(FSCLCHAR): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
+$(FSCLGEN) $(HEADROOM) $(FSCLCHAR) $(DATASHEET): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 	cargo build --release --locked
 
 # make replaces only the first % of a prerequisite, so the cell folder is
@@ -82,6 +83,17 @@ views: cells char
 	cp build/lib/*.lib views/lib/
 	cp build/verilog/*.v views/verilog/
 
+# signoff's levels and bias replicas, then the datasheet's own benches
+BUF_VALUES := build/signoff/ipfold.sim.buf_levels/spec/values.csv
+BIAS_VALUES := build/signoff/ipfold.sim.bias_levels/spec/values.csv
+datasheet: char $(DATASHEET)
+	signoff sim signoff/ipfold.toml buf_levels
+	signoff sim signoff/ipfold.toml bias_levels
+	$(DATASHEET) --library cells/library.toml --settings cells/datasheet.toml \
+	    --limits signoff/ipfold.limits.toml --netlists build/extracted --lib views/lib --lef views/lef \
+	    --levels $(BUF_VALUES) --replicas $(BIAS_VALUES) --out build/datasheet/runs \
+	    --doc doc/datasheet.rst --figures build/datasheet/figures.csv --jobs $(JOBS)
+
 headroom: $(HEADROOM)
 	cells/headroom/run.sh
 
@@ -90,11 +102,12 @@ roles: $(HEADROOM) $(CELLS:%=build/cdl/%.cdl)
 	$(HEADROOM) roles --sizes cells/headroom/sizes.toml --template $(TEMPLATE) \
 	    --limits signoff/ipfold.limits.toml $(CELLS:%=--cdl build/cdl/%.cdl)
 
-test: tools cells char roles
+test: tools cells char roles datasheet
 	cargo test --release --locked --all-targets
 	tests/fsclgen.sh
 	tests/devcmp.sh
 	tests/fsclchar.sh
+	tests/datasheet.sh
 
 signoff: cells char
 	signoff run signoff/ipfold.toml

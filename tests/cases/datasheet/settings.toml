@@ -1,0 +1,37 @@
+# Settings for the datasheet's failure tests: the buffer at one corner,
+# two rates and one kit cell, so each case takes five runs.
+
+cell = "fscl_buf_1"
+fanout = 4
+rates_mhz = [100, 500]
+ripple_mhz = 100
+source_edge_ps = 50
+
+kit = "ihp-sg13g2"
+kit_cells = ["sg13g2_inv_1"]
+kit_netlist = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+kit_liberty = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+
+[[kit_corner]]
+name = "typ_1p20V_25C"
+beside = "typ_3p3V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+res = "typ"
+cap = "typ"
+hbt = "typ"
+
+[levels.Y]
+swing = "y_swing"
+high = "y_high_level"
+low = "y_low_level"
+
+[levels.Y_N]
+swing = "yn_swing"
+high = "yn_high_level"
+low = "yn_low_level"
+
+[replicas]
+supply = "bias_supply_current"
+tail = "bias_tail_current"

@@ -8,6 +8,7 @@ Each cell is drawn as an xschem schematic. Its layout is generated from the netl
 
 ```
 make            # builds everything
+make datasheet  # measures fscl_buf_1 beside the kit's cells and writes doc/datasheet.rst
 make check      # runs the tests, then sign-off
 ```
 
@@ -54,14 +55,14 @@ On a fresh machine `make` installs what the build needs inside the work tree.
 | cells/ | one folder per cell with its xschem schematic and symbol, and cells/headroom/ with the headroom calculation |
 | template/ | the row template shared by every row cell |
 | tech/ | the kit's layout rule values used by the generator |
-| crates/ | the Rust workspace: fsclgen (the layout generator) and fsclcore (netlist, template and rule reading) |
+| crates/ | the Rust workspace: fsclgen (the layout generator), fsclchar (the characteriser and the datasheet) and fsclcore (netlist, template and rule reading) |
 | views/ | committed views (LEF now, Liberty and Verilog later), each rebuilt in CI and compared by `signoff` |
 | signoff/ | sign-off configuration, limits, benches and the pending list |
 | scripts/ | KLayout Python for layout measurements |
 | tests/cases | the project's own test inputs |
 | tests/fixtures | test files taken from elsewhere |
 | tests/faults | planted faults, as patches that `signoff` applies to a copy of the project |
-| doc/ | design review table, the cells' reference, and later the datasheet and library manual |
+| doc/ | design review table, the cells' reference, the datasheet, and later the library manual |
 
 ## CI
 
