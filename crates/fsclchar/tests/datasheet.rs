@@ -126,7 +126,7 @@ fn toggle_rate_matches_a_single_pole_output() {
         let hand = checks::single_pole_rate(checks::slowest(&edges).unwrap(), figures::least(&swings).unwrap(), stated).unwrap();
         let (held, crossing, failed) = (run.own("toggle_held", c), run.own("toggle_crossing", c), run.own("toggle_failed", c));
         assert!(held <= crossing && crossing < failed, "{}: {held} Hz, {crossing} Hz, {failed} Hz", c.name);
-        assert!(within_factor(crossing, hand, checks::RATE_FACTOR), "{}: {crossing} Hz against {hand} Hz by hand", c.name);
+        assert!(within_factor(crossing, hand, checks::RATE_FACTOR), "{}: {crossing} Hz against the single-pole estimate of {hand} Hz", c.name);
     }
 }
 

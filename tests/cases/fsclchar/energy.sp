@@ -1,6 +1,6 @@
 fscl_buf_1 supply energy of each edge, a second simulation beside fsclchar's
 
-* written by hand apart from fsclchar's deck writer: other edge times and
+* written apart from fsclchar's deck writer, with other edge times and
 * windows, a finer time step, and the energy of each edge computed here
 .lib PDKMODELS/cornerMOSlv.lib mos_tt
 .lib PDKMODELS/cornerMOShv.lib mos_tt
