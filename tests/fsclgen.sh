@@ -48,7 +48,7 @@ expect_failure() {
 }
 
 # a single Metal2 track cannot join four nets
-sed 's/^count = 12$/count = 1/' "$template" >"$out/one_track.toml"
+sed -e 's/^count = 12$/count = 1/' -e 's/^output_margin = 2$/output_margin = 0/' "$template" >"$out/one_track.toml"
 expect_failure unsat "fscl_buf_1: solver answered unsat" -- \
     --cdl "$cdl" --template "$out/one_track.toml" --rules "$rules" --rlimit 200000000
 

@@ -79,6 +79,7 @@ struct TracksFile {
     pitch: f64,
     count: i64,
     width: f64,
+    output_margin: i64,
 }
 
 #[derive(Deserialize)]
@@ -136,6 +137,8 @@ pub struct Template {
     pub track_first: i64,
     pub track_pitch: i64,
     pub track_count: i64,
+    /// tracks next to each bias line that no output takes
+    pub track_output_margin: i64,
     pub track_width: i64,
     pub pad_width: i64,
     pub pad_height: i64,
@@ -188,6 +191,7 @@ impl Template {
             track_first: um_to_nm("tracks.first", f.tracks.first)?,
             track_pitch: um_to_nm("tracks.pitch", f.tracks.pitch)?,
             track_count: f.tracks.count,
+            track_output_margin: f.tracks.output_margin,
             track_width: um_to_nm("tracks.width", f.tracks.width)?,
             pad_width: um_to_nm("pads.width", f.pads.width)?,
             pad_height: um_to_nm("pads.height", f.pads.height)?,
@@ -198,6 +202,9 @@ impl Template {
         };
         if t.track_count < 1 {
             return err("template: tracks.count must be at least 1");
+        }
+        if t.track_output_margin < 0 || 2 * t.track_output_margin >= t.track_count {
+            return err("template: tracks.output_margin must leave tracks for the outputs");
         }
         if t.site_width <= 0 || t.track_pitch <= 0 {
             return err("template: site width and track pitch must be positive");
@@ -337,6 +344,17 @@ mod tests {
         let cut: String = text().lines().filter(|l| !l.starts_with("pitch")).map(|l| format!("{l}\n")).collect();
         let e = Template::parse(&cut).unwrap_err();
         assert!(e.0.contains("pitch"), "{e}");
+    }
+
+    #[test]
+    fn output_margin_just_inside_and_past() {
+        // twelve tracks: a margin of five leaves two for the outputs, six none
+        let five = text().replace("output_margin = 2", "output_margin = 5");
+        assert_eq!(Template::parse(&five).unwrap().track_output_margin, 5);
+        let six = text().replace("output_margin = 2", "output_margin = 6");
+        assert!(Template::parse(&six).unwrap_err().0.contains("output_margin"));
+        let negative = text().replace("output_margin = 2", "output_margin = -1");
+        assert!(Template::parse(&negative).is_err());
     }
 
     #[test]

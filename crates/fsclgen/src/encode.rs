@@ -276,7 +276,12 @@ pub fn routing(
         let _ = writeln!(s, "(declare-const t_{net} Int)");
         let _ = writeln!(s, "(declare-const lo_{net} Int)");
         let _ = writeln!(s, "(declare-const hi_{net} Int)");
-        let _ = writeln!(s, "(assert (and (>= t_{net} 0) (< t_{net} {})))", template.track_count);
+        let keep = if problem.outputs.contains(&net) { template.track_output_margin } else { 0 };
+        let _ = writeln!(
+            s,
+            "(assert (and (>= t_{net} {keep}) (< t_{net} {})))",
+            template.track_count - keep
+        );
         let margin = g(geo.m2_space / 2 + GRID_NM);
         let _ = writeln!(s, "(assert (>= lo_{net} {margin}))");
         let _ = writeln!(s, "(assert (<= hi_{net} {}))", width * site - margin);

@@ -115,6 +115,8 @@ pub struct Problem {
     pub objects: Vec<Object>,
     /// nets joined by a Metal2 track
     pub tracked: Vec<usize>,
+    /// ports driven by a diffusion other than a diode's on itself
+    pub outputs: Vec<usize>,
     pub geometry: Geometry,
 }
 
@@ -245,6 +247,15 @@ pub fn build(cell: &Subckt, rules: &Rules, template: &Template) -> Result<Proble
         }
     }
 
+    let outputs = (0..nets.len())
+        .filter(|&n| {
+            let name = nets[n].as_str();
+            cell.ports.iter().any(|p| p == name)
+                && ![VDD, VSS, VBN, VBP].contains(&name)
+                && cell.devices.iter().any(|d| (d.source == name || d.drain == name) && d.gate != name)
+        })
+        .collect();
+
     Ok(Problem {
         cell: name.clone(),
         ports: cell.ports.clone(),
@@ -253,6 +264,7 @@ pub fn build(cell: &Subckt, rules: &Rules, template: &Template) -> Result<Proble
         fingers,
         objects,
         tracked,
+        outputs,
         geometry,
     })
 }
