@@ -91,6 +91,22 @@ pub fn parse(text: &str) -> Result<Vec<Corner>, String> {
 }
 
 impl Corner {
+    /// The typical corner of the project's limits, for tests.
+    #[cfg(test)]
+    pub(crate) fn example() -> Corner {
+        Corner {
+            name: "typ".into(),
+            process: "tt".into(),
+            vdd: 3.3,
+            temp: 25.0,
+            res: "typ".into(),
+            cap: "typ".into(),
+            hbt: "typ".into(),
+            vh: 2.584,
+            vl: 2.137,
+        }
+    }
+
     /// Model sections, temperature and parameters for a deck.
     pub fn header(&self, pdk_root: &Path) -> String {
         let models = pdk_root.join(KIT).join("libs.tech/ngspice/models");

@@ -284,17 +284,7 @@ mod tests {
     use super::*;
 
     fn corner() -> Corner {
-        Corner {
-            name: "typ".into(),
-            process: "tt".into(),
-            vdd: 3.3,
-            temp: 25.0,
-            res: "typ".into(),
-            cap: "typ".into(),
-            hbt: "typ".into(),
-            vh: 2.584,
-            vl: 2.137,
-        }
+        Corner::example()
     }
 
     #[test]
