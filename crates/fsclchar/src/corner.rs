@@ -51,6 +51,20 @@ fn number(corner: &str, params: &BTreeMap<String, toml::Value>, key: &str) -> Re
     }
 }
 
+/// The model sections of a corner must be the kit's: a MOS process and
+/// res, cap and hbt each typ, wcs or bcs. `what` names the corner.
+pub fn check_sections(what: &str, process: &str, [res, cap, hbt]: [&String; 3]) -> Result<(), String> {
+    if !["tt", "ss", "ff", "sf", "fs"].contains(&process) {
+        return Err(format!("{what}: process {process} is not one of the kit's"));
+    }
+    for (key, value) in [("res", res), ("cap", cap), ("hbt", hbt)] {
+        if !["typ", "wcs", "bcs"].contains(&value.as_str()) {
+            return Err(format!("{what}: {key} = {value} is not typ, wcs or bcs"));
+        }
+    }
+    Ok(())
+}
+
 /// Reads every corner of a limits file. The kit must be the project's.
 pub fn parse(text: &str) -> Result<Vec<Corner>, String> {
     let file: File = toml::from_str(text).map_err(|e| format!("limits: {e}"))?;
@@ -62,14 +76,7 @@ pub fn parse(text: &str) -> Result<Vec<Corner>, String> {
     }
     let mut corners = Vec::new();
     for c in file.corner {
-        if !["tt", "ss", "ff", "sf", "fs"].contains(&c.process.as_str()) {
-            return Err(format!("corner {}: process {} is not one of the kit's", c.name, c.process));
-        }
-        for (key, value) in [("res", &c.res), ("cap", &c.cap), ("hbt", &c.hbt)] {
-            if !["typ", "wcs", "bcs"].contains(&value.as_str()) {
-                return Err(format!("corner {}: {key} = {value} is not typ, wcs or bcs", c.name));
-            }
-        }
+        check_sections(&format!("corner {}", c.name), &c.process, [&c.res, &c.cap, &c.hbt])?;
         let vh = number(&c.name, &c.params, "vh")?;
         let vl = number(&c.name, &c.params, "vl")?;
         if vh <= vl || c.vdd <= vh {

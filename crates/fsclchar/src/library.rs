@@ -62,7 +62,8 @@ pub struct Library {
     pub cells: Vec<Cell>,
 }
 
-fn ascending(what: &str, values: &[f64]) -> Result<(), String> {
+/// At least two positive values in ascending order.
+pub fn ascending(what: &str, values: &[f64]) -> Result<(), String> {
     if values.len() < 2 {
         return Err(format!("{what} needs at least two points"));
     }

@@ -6,7 +6,8 @@ use std::collections::BTreeMap;
 
 use serde::Deserialize;
 
-use crate::corner::{Corner, KIT};
+use crate::corner::{check_sections, Corner, KIT};
+use crate::library::ascending;
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -90,15 +91,7 @@ impl Settings {
         if file.fanout == 0 {
             return Err("settings: fanout must be at least 1".into());
         }
-        if file.rates_mhz.len() < 2 {
-            return Err("settings: rates_mhz needs at least two rates".into());
-        }
-        if file.rates_mhz.iter().any(|r| !r.is_finite() || *r <= 0.0) {
-            return Err("settings: rates_mhz must be positive".into());
-        }
-        if file.rates_mhz.windows(2).any(|w| w[1] <= w[0]) {
-            return Err("settings: rates_mhz must ascend".into());
-        }
+        ascending("settings: rates_mhz", &file.rates_mhz)?;
         if !file.rates_mhz.contains(&file.ripple_mhz) {
             return Err(format!("settings: ripple_mhz {} is not one of rates_mhz", file.ripple_mhz));
         }
@@ -127,14 +120,7 @@ impl Settings {
         }
         let mut kit_corners: Vec<KitCorner> = Vec::new();
         for c in file.kit_corner {
-            if !["tt", "ss", "ff", "sf", "fs"].contains(&c.process.as_str()) {
-                return Err(format!("kit corner {}: process {} is not one of the kit's", c.name, c.process));
-            }
-            for (key, value) in [("res", &c.res), ("cap", &c.cap), ("hbt", &c.hbt)] {
-                if !["typ", "wcs", "bcs"].contains(&value.as_str()) {
-                    return Err(format!("kit corner {}: {key} = {value} is not typ, wcs or bcs", c.name));
-                }
-            }
+            check_sections(&format!("kit corner {}", c.name), &c.process, [&c.res, &c.cap, &c.hbt])?;
             if !c.vdd.is_finite() || c.vdd <= 0.0 {
                 return Err(format!("kit corner {}: vdd must be positive", c.name));
             }
