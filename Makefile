@@ -24,7 +24,7 @@ export PDK := ihp-sg13g2
 GDS := $(ALL_CELLS:%=build/gds/%.gds)
 LEF := $(ALL_CELLS:%=build/lef/%.lef) build/lef/fscl_site.lef
 
-.PHONY: all tools cells widths widths-check width-of extract char views datasheet headroom roles symmetry test check signoff clean
+.PHONY: all tools cells widths widths-check width-of extract char views datasheet mapping headroom roles symmetry test check signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -133,6 +133,12 @@ datasheet: char $(DATASHEET)
 	    --limits signoff/ipfold.limits.toml --netlists build/extracted --lib views/lib --lef views/lef \
 	    --levels $(BUF_VALUES) --replicas $(BIAS_VALUES) --out build/datasheet/runs \
 	    --doc doc/datasheet.rst --figures build/datasheet/figures.csv --jobs $(JOBS)
+
+# the kit's cells that abc maps the majority function onto, which the
+# datasheet sets beside fscl_maj3_1; the netlist is committed, and
+# tests/datasheet.sh writes it again and compares
+mapping:
+	cells/datasheet/map.sh cells/datasheet/maj3_kit.v
 
 headroom: $(HEADROOM)
 	cells/headroom/run.sh

@@ -15,5 +15,6 @@ pub mod coupling;
 pub mod document;
 pub mod figures;
 pub mod lookup;
+pub mod mapping;
 pub mod settings;
 pub mod sheet;
