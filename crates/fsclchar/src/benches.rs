@@ -4,7 +4,9 @@
 //! dummy's outputs carry lumped capacitors of `fanout` input pins. Every
 //! cell of the row thus drives `fanout` inputs whose own outputs are loaded
 //! alike. The cell under test is one stage of the row, on a supply of its
-//! own and with its inputs reached through probes. Each deck prints
+//! own and with its inputs reached through probes. A cell of several
+//! inputs switches one pair along the chain, and every other input of
+//! every cell is held at a level. Each deck prints
 //! `result NAME VALUE` lines and ends with `fsclchar end`, as the
 //! characteriser's decks do.
 
@@ -12,7 +14,7 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 
 use crate::corner::Corner;
-use crate::library::{Cell, Library};
+use crate::library::Library;
 
 /// Periods of each burst whose figures are read, after it has settled.
 pub const PERIODS: usize = 3;
@@ -74,52 +76,112 @@ impl Chain {
 /// The extracted FSCL cell and its bias fixture.
 pub struct Fscl<'a> {
     pub library: &'a Library,
-    pub cell: &'a Cell,
+    pub cell: &'a str,
     /// the netlist's path and its ports in order
     pub netlist: &'a str,
     pub ports: &'a [String],
     pub bias_netlist: &'a str,
     pub bias_ports: &'a [String],
-    /// instance names of the tail devices in the extracted netlist
-    pub tails: &'a [String],
+    /// the cell's devices by role in the extracted netlist
+    pub parts: &'a Parts,
     pub edge_ps: f64,
 }
 
-/// A kit cell with one input and one output.
+/// A kit cell, or a subcircuit of kit cells, with the input that its chain
+/// switches and the levels of its other inputs.
 pub struct Kit<'a> {
     pub cell: &'a str,
     pub netlist: &'a str,
+    /// the subcircuit's text when it is not one of the kit's own cells
+    pub definition: Option<&'a str>,
     pub ports: &'a [String],
     pub input: &'a str,
     pub output: &'a str,
+    /// each other input and whether it is tied to VDD
+    pub held: &'a [(String, bool)],
     /// whether the output follows the input's edge
     pub positive: bool,
     pub edge_ps: f64,
 }
 
-/// The pins of an FSCL cell in a chain: its input pair, and the outputs
-/// that follow the pair's true pin and its complement.
+/// The pins of an FSCL cell in a chain: the switched input pair, the
+/// output pair whose true pin follows the pair's true pin, and the other
+/// inputs with whether each true pin is held high.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Roles {
     pub input: String,
     pub input_n: String,
     pub output: String,
     pub output_n: String,
+    pub held: Vec<(String, bool)>,
 }
 
-pub fn roles(cell: &Cell) -> Result<Roles, String> {
-    let [(input, input_n)] = cell.pairs.as_slice() else {
-        return Err(format!("{}: the datasheet handles cells of one input pair", cell.name));
+/// One MOS device of a netlist, its width and length in m. The width is
+/// the device's whole width over its fingers.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub model: String,
+    pub w: f64,
+    pub l: f64,
+}
+
+impl Device {
+    fn ends(&self) -> [&str; 2] {
+        [&self.drain, &self.source]
+    }
+
+    /// The end that is not `net`, when exactly one end is `net`. A device
+    /// with both ends on one net carries no current.
+    fn other_end(&self, net: &str) -> Option<&str> {
+        match self.ends() {
+            [a, b] if a == net && b != net => Some(b),
+            [a, b] if b == net && a != net => Some(a),
+            _ => None,
+        }
+    }
+
+    fn nmos(&self) -> bool {
+        self.model == "sg13_hv_nmos"
+    }
+
+    /// The operating-point drain current of this device inside the cell
+    /// under test. PSP reports ids for the end that it takes as drain,
+    /// which need not be the netlist's, so the magnitude is taken.
+    fn current(&self) -> String {
+        format!("abs(@n.xdut.{}.n{}[ids])", self.name.to_ascii_lowercase(), self.model)
+    }
+}
+
+/// A SPICE number with its scale suffix.
+pub fn spice_number(text: &str) -> Result<f64, String> {
+    let lower = text.to_ascii_lowercase();
+    let split = lower.find(|c: char| c.is_ascii_alphabetic() && c != 'e').unwrap_or(lower.len());
+    let (number, suffix) = lower.split_at(split);
+    let value: f64 = number.parse().map_err(|_| format!("{text:?} is not a number"))?;
+    let scale = match suffix {
+        "" => 1.0,
+        s if s.starts_with("meg") => 1e6,
+        s => match &s[..1] {
+            "f" => 1e-15,
+            "p" => 1e-12,
+            "n" => 1e-9,
+            "u" => 1e-6,
+            "m" => 1e-3,
+            "k" => 1e3,
+            "g" => 1e9,
+            "t" => 1e12,
+            _ => return Err(format!("{text:?} has an unknown scale")),
+        },
     };
-    let output = cell.outputs.iter().find(|o| o.positive).ok_or_else(|| format!("{}: no output follows {input}", cell.name))?;
-    let output_n = cell.outputs.iter().find(|o| !o.positive).ok_or_else(|| format!("{}: no output follows !{input}", cell.name))?;
-    Ok(Roles { input: input.clone(), input_n: input_n.clone(), output: output.pin.clone(), output_n: output_n.pin.clone() })
+    Ok(value * scale)
 }
 
-/// Instance names of the tail devices of `cell`: hv NMOS with the gate on
-/// VBN and one end on VSS. The sinks of a cell's level shifters match the
-/// same pattern, so this serves cells without shifters only.
-pub fn tails(text: &str, cell: &str) -> Result<Vec<String>, String> {
+/// The MOS devices of the subcircuit `cell`, continuation lines joined.
+pub fn devices(text: &str, cell: &str) -> Result<Vec<Device>, String> {
     let mut lines: Vec<String> = Vec::new();
     for line in text.lines() {
         match line.trim_start().strip_prefix('+') {
@@ -139,19 +201,113 @@ pub fn tails(text: &str, cell: &str) -> Result<Vec<String>, String> {
             Some(w) if w == ".subckt" => inside = words.get(1) == Some(&cell),
             Some(w) if w == ".ends" => inside = false,
             Some(w) if inside && w.starts_with('x') => {
-                if let [name, d, g, s, _b, model, ..] = words.as_slice() {
-                    if *model == "sg13_hv_nmos" && *g == "VBN" && (*s == "VSS") != (*d == "VSS") {
-                        found.push(name.to_string());
-                    }
+                let Some(&model) = words.get(5) else { continue };
+                if model != "sg13_hv_nmos" && model != "sg13_hv_pmos" {
+                    continue;
                 }
+                let size = |key: &str| -> Result<f64, String> {
+                    let word = words[6..]
+                        .iter()
+                        .find_map(|w| w.strip_prefix(&format!("{key}=")))
+                        .ok_or_else(|| format!("{cell}: {} has no {key}", words[0]))?;
+                    spice_number(word).map_err(|e| format!("{cell}: {}: {key} {e}", words[0]))
+                };
+                found.push(Device {
+                    name: words[0].to_string(),
+                    drain: words[1].to_string(),
+                    gate: words[2].to_string(),
+                    source: words[3].to_string(),
+                    model: model.to_string(),
+                    w: size("w")?,
+                    l: size("l")?,
+                });
             }
             _ => {}
         }
     }
     if found.is_empty() {
-        return Err(format!("{cell}: no tail device (sg13_hv_nmos with its gate on VBN and one end on VSS)"));
+        return Err(format!("{cell}: no hv MOS devices"));
     }
     Ok(found)
+}
+
+/// The devices of an FSCL cell by role. Qp and the shifters' PMOS feeds
+/// have the gate on VBP and one end on VDD, Qp with the other end on an
+/// output. A follower is an NMOS from VDD with the gate on an input. The
+/// sinks and the tail have the gate on VBN and one end on VSS, a sink with
+/// the other end on a follower's source.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Parts {
+    pub tails: Vec<Device>,
+    pub qps: Vec<Device>,
+    pub feeds: Vec<Device>,
+    pub followers: Vec<Device>,
+    pub sinks: Vec<Device>,
+}
+
+fn wl(devices: &[Device]) -> f64 {
+    devices.iter().map(|d| d.w / d.l).sum()
+}
+
+impl Parts {
+    /// The shifters' sinks over the tail in W/L, which a current mirror on
+    /// VBN sets their currents by.
+    pub fn sink_ratio(&self) -> f64 {
+        wl(&self.sinks) / wl(&self.tails)
+    }
+
+    /// Shifters of the cell, one for each follower's source.
+    pub fn shifters(&self) -> usize {
+        let mut taps: Vec<&str> = self.followers.iter().filter_map(|f| f.other_end("VDD")).collect();
+        taps.sort();
+        taps.dedup();
+        taps.len()
+    }
+}
+
+/// Sorts the devices of `cell` by role, `inputs` and `outputs` being its
+/// logic pins. Every device with an end on VDD must be a Qp, a feed or a
+/// follower, so that their currents add up to the cell's supply.
+pub fn parts(text: &str, cell: &str, inputs: &[String], outputs: &[String]) -> Result<Parts, String> {
+    let all = devices(text, cell)?;
+    let mut parts = Parts { tails: vec![], qps: vec![], feeds: vec![], followers: vec![], sinks: vec![] };
+    for d in &all {
+        let Some(other) = d.other_end("VDD") else { continue };
+        if !d.nmos() && d.gate == "VBP" {
+            if outputs.iter().any(|o| o == other) {
+                parts.qps.push(d.clone());
+            } else {
+                parts.feeds.push(d.clone());
+            }
+        } else if d.nmos() && inputs.contains(&d.gate) {
+            parts.followers.push(d.clone());
+        } else {
+            return Err(format!("{cell}: {} has an end on VDD but is neither a Qp, a feed nor a follower", d.name));
+        }
+    }
+    let taps: Vec<&str> = parts.followers.iter().filter_map(|f| f.other_end("VDD")).collect();
+    for d in &all {
+        if !(d.nmos() && d.gate == "VBN") {
+            continue;
+        }
+        match d.other_end("VSS") {
+            Some(other) if taps.contains(&other) => parts.sinks.push(d.clone()),
+            Some(_) => parts.tails.push(d.clone()),
+            None => {}
+        }
+    }
+    if parts.tails.is_empty() {
+        return Err(format!("{cell}: no tail device (sg13_hv_nmos with its gate on VBN and one end on VSS)"));
+    }
+    if parts.qps.is_empty() {
+        return Err(format!("{cell}: no Qp (sg13_hv_pmos with its gate on VBP from VDD to an output)"));
+    }
+    for tap in &taps {
+        if !parts.sinks.iter().any(|s| s.other_end("VSS") == Some(tap)) {
+            return Err(format!("{cell}: the follower's source {tap} has no sink on VBN"));
+        }
+    }
+    Ok(parts)
 }
 
 /// One instance line, every port of the subcircuit given a net.
@@ -176,7 +332,7 @@ fn farads(c: f64) -> String {
     format!("{:.4}f", c * 1e15)
 }
 
-fn fscl_fixture(s: &mut String, bench: &Fscl) -> Result<(), String> {
+fn fscl_fixture(s: &mut String, bench: &Fscl, corner: &Corner) -> Result<(), String> {
     let _ = writeln!(s, ".include {}", bench.netlist);
     let _ = writeln!(s, ".include {}", bench.bias_netlist);
     let _ = writeln!(s, "VDD VDD 0 {{vdd}}");
@@ -184,6 +340,9 @@ fn fscl_fixture(s: &mut String, bench: &Fscl) -> Result<(), String> {
     let _ = writeln!(s, "* the cell's own supply current, apart from the fixture's");
     let _ = writeln!(s, "VCELL VDD vdd_cell 0");
     let _ = writeln!(s, "Iref VDD iref {}u", bench.library.iref_ua);
+    let _ = writeln!(s, "* the levels of held inputs");
+    let _ = writeln!(s, "Vheld_high held_high 0 {}", corner.vh);
+    let _ = writeln!(s, "Vheld_low held_low 0 {}", corner.vl);
     let nets: BTreeMap<&str, String> = [("IREF", "iref"), ("VBN", "VBN"), ("VBP", "VBP"), ("VDD", "VDD"), ("VSS", "VSS")]
         .into_iter()
         .map(|(p, n)| (p, n.to_string()))
@@ -191,8 +350,8 @@ fn fscl_fixture(s: &mut String, bench: &Fscl) -> Result<(), String> {
     instance(s, "Xbias", &bench.library.bias_cell, bench.bias_ports, &nets)
 }
 
-/// A stage of the FSCL chain: inputs on (t, c), outputs on (t, c) and
-/// every other output on a net of its own.
+/// A stage of the FSCL chain: the switched pair on (t, c), the outputs on
+/// (t, c) and every held input on the level nets.
 fn fscl_stage(
     s: &mut String,
     bench: &Fscl,
@@ -207,18 +366,21 @@ fn fscl_stage(
     nets.insert(&roles.input_n, inputs.1.to_string());
     nets.insert(&roles.output, outputs.0.to_string());
     nets.insert(&roles.output_n, outputs.1.to_string());
-    for o in &bench.cell.outputs {
-        nets.entry(&o.pin).or_insert_with(|| format!("{name}_{}", o.pin));
+    let complements: Vec<String> = roles.held.iter().map(|(p, _)| crate::settings::complement(p)).collect();
+    for ((pin, high), complement) in roles.held.iter().zip(&complements) {
+        let (level, other) = if *high { ("held_high", "held_low") } else { ("held_low", "held_high") };
+        nets.insert(pin, level.into());
+        nets.insert(complement, other.into());
     }
     nets.insert("VBN", "VBN".into());
     nets.insert("VBP", "VBP".into());
     nets.insert("VDD", vdd.into());
     nets.insert("VSS", "VSS".into());
-    instance(s, &format!("X{name}"), &bench.cell.name, bench.ports, &nets)
+    instance(s, &format!("X{name}"), bench.cell, bench.ports, &nets)
 }
 
 /// The uniform chain behind the two sources src and src_n. The cell under
-/// test has its input pair on the nets of its pins, reached from its
+/// test has its switched pair on the nets of its pins, reached from its
 /// driver through the probes Vprobe_PIN, and its outputs likewise.
 fn fscl_chain(s: &mut String, bench: &Fscl, roles: &Roles, chain: &Chain) -> Result<(), String> {
     chain.check()?;
@@ -257,35 +419,44 @@ fn control_end(s: &mut String) {
     let _ = writeln!(s, ".end");
 }
 
-/// The tail current as the sum of the tail devices' drain currents. PSP
-/// reports ids for the end that it takes as drain, which need not be the
-/// netlist's, so the magnitudes are added.
-fn tail_sum(bench: &Fscl) -> String {
-    bench.tails.iter().map(|t| format!("abs(@n.xdut.{}.nsg13_hv_nmos[ids])", t.to_ascii_lowercase())).collect::<Vec<_>>().join(" + ")
+fn sum(devices: &[Device]) -> String {
+    if devices.is_empty() {
+        return "0".into();
+    }
+    devices.iter().map(Device::current).collect::<Vec<_>>().join(" + ")
 }
 
-/// The static deck: the cell's own supply current and its tail current
-/// with the input pair low, then high.
-pub fn statics(corner: &Corner, header: &str, bench: &Fscl) -> Result<String, String> {
-    let roles = roles(bench.cell)?;
+/// The static deck: the cell's own supply current, its split between Qp
+/// and the shifters (followers and feeds), its tail current and its
+/// output levels, with the switched pair low, then high, and the other
+/// inputs held.
+pub fn statics(corner: &Corner, header: &str, bench: &Fscl, roles: &Roles) -> Result<String, String> {
     let (a, an) = (&roles.input, &roles.input_n);
     let mut s = String::new();
-    let _ = writeln!(s, "* datasheet: static currents of {} at {}", bench.cell.name, corner.name);
+    let _ = writeln!(s, "* datasheet: static currents of {} at {}", bench.cell, corner.name);
     s.push_str(header);
-    fscl_fixture(&mut s, bench)?;
+    fscl_fixture(&mut s, bench, corner)?;
     let _ = writeln!(s, "V{a} {a} 0 DC {}", corner.vl);
     let _ = writeln!(s, "V{an} {an} 0 DC {}", corner.vh);
-    fscl_stage(&mut s, bench, &roles, "dut", (a, an), (&roles.output, &roles.output_n), "vdd_cell")?;
+    fscl_stage(&mut s, bench, roles, "dut", (a, an), (&roles.output, &roles.output_n), "vdd_cell")?;
     let _ = writeln!(s, ".control");
     let _ = writeln!(s, "set num_threads=1");
+    let shifters = [bench.parts.followers.clone(), bench.parts.feeds.clone()].concat();
     for (state, true_level, complement_level) in [("low", corner.vl, corner.vh), ("high", corner.vh, corner.vl)] {
         let _ = writeln!(s, "alter V{a} dc = {true_level}");
         let _ = writeln!(s, "alter V{an} dc = {complement_level}");
         let _ = writeln!(s, "op");
-        let _ = writeln!(s, "let supply = i(VCELL)");
-        let _ = writeln!(s, "let tail = {}", tail_sum(bench));
-        let _ = writeln!(s, "echo \"result supply_{state} $&supply\"");
-        let _ = writeln!(s, "echo \"result tail_{state} $&tail\"");
+        for (name, expr) in [
+            ("supply", "i(VCELL)".to_string()),
+            ("tail", sum(&bench.parts.tails)),
+            ("qp", sum(&bench.parts.qps)),
+            ("shifters", sum(&shifters)),
+            ("out", format!("v({})", roles.output)),
+            ("out_n", format!("v({})", roles.output_n)),
+        ] {
+            let _ = writeln!(s, "let {name} = {expr}");
+            let _ = writeln!(s, "echo \"result {name}_{state} $&{name}\"");
+        }
     }
     let _ = writeln!(s, "echo \"fsclchar end\"");
     let _ = writeln!(s, ".endc");
@@ -294,7 +465,13 @@ pub fn statics(corner: &Corner, header: &str, bench: &Fscl) -> Result<String, St
 }
 
 pub fn statics_results() -> Vec<String> {
-    ["supply_low", "tail_low", "supply_high", "tail_high"].iter().map(|n| n.to_string()).collect()
+    let mut names = Vec::new();
+    for state in ["low", "high"] {
+        for name in ["supply", "tail", "qp", "shifters", "out", "out_n"] {
+            names.push(format!("{name}_{state}"));
+        }
+    }
+    names
 }
 
 /// Times of the delay bench's two source edges and its end, in ns.
@@ -309,23 +486,22 @@ pub fn delay_timing() -> (f64, f64, f64) {
 /// each edge, and the differential delay from the input pair's zero
 /// crossing to the outputs'. The charge of each input pin over each edge
 /// is read from its probe.
-pub fn delay(corner: &Corner, header: &str, bench: &Fscl, chain: &Chain) -> Result<String, String> {
-    let roles = roles(bench.cell)?;
+pub fn delay(corner: &Corner, header: &str, bench: &Fscl, roles: &Roles, chain: &Chain) -> Result<String, String> {
     let (t1, t2, stop) = delay_timing();
     let edge = bench.edge_ps * 1e-3;
     let mut s = String::new();
     let _ = writeln!(
         s,
-        "* datasheet: {} at stage {} of a chain of {} at a fanout of {} at {}",
-        bench.cell.name, chain.stage, chain.stages, chain.fanout, corner.name
+        "* datasheet: {} switched on {} at stage {} of a chain of {} at a fanout of {} at {}",
+        bench.cell, roles.input, chain.stage, chain.stages, chain.fanout, corner.name
     );
     s.push_str(header);
-    fscl_fixture(&mut s, bench)?;
+    fscl_fixture(&mut s, bench, corner)?;
     let (lo, hi) = (corner.vl, corner.vh);
     let wave = |a: f64, b: f64| format!("pwl(0 {a} {} {a} {} {b} {} {b} {} {a})", ns(t1), ns(t1 + edge), ns(t2), ns(t2 + edge));
     let _ = writeln!(s, "Vsrc src 0 {}", wave(lo, hi));
     let _ = writeln!(s, "Vsrc_n src_n 0 {}", wave(hi, lo));
-    fscl_chain(&mut s, bench, &roles, chain)?;
+    fscl_chain(&mut s, bench, roles, chain)?;
 
     let _ = writeln!(s, ".control");
     let _ = writeln!(s, "set num_threads=1");
@@ -376,8 +552,7 @@ pub fn delay(corner: &Corner, header: &str, bench: &Fscl, chain: &Chain) -> Resu
     Ok(s)
 }
 
-pub fn delay_results(cell: &Cell) -> Result<Vec<String>, String> {
-    let r = roles(cell)?;
+pub fn delay_results(r: &Roles) -> Vec<String> {
     let mut names = Vec::new();
     for p in [&r.input, &r.input_n, &r.output, &r.output_n] {
         names.push(format!("swing_{p}"));
@@ -393,7 +568,7 @@ pub fn delay_results(cell: &Cell) -> Result<Vec<String>, String> {
         names.push(format!("charge2_{p}"));
     }
     names.extend(["diff_rise", "diff_fall", "edge_ripple", "end_time"].iter().map(|n| n.to_string()));
-    Ok(names)
+    names
 }
 
 /// One burst of a square wave: its rate, its start and period in ns, and
@@ -504,19 +679,18 @@ fn period_results(signals: &[&str], bursts: usize) -> Vec<String> {
 
 /// The FSCL chain toggled in one transient by bursts of a square wave at
 /// each of `rates_mhz`, each burst read in a window of its own.
-pub fn toggle(corner: &Corner, header: &str, bench: &Fscl, chain: &Chain, rates_mhz: &[f64]) -> Result<String, String> {
-    let roles = roles(bench.cell)?;
+pub fn toggle(corner: &Corner, header: &str, bench: &Fscl, roles: &Roles, chain: &Chain, rates_mhz: &[f64]) -> Result<String, String> {
     let bursts = bursts(rates_mhz)?;
     let stop = bursts.last().map(|b| b.end()).unwrap_or(0.0);
     let mut s = String::new();
     let rates: Vec<String> = rates_mhz.iter().map(|r| r.to_string()).collect();
-    let _ = writeln!(s, "* datasheet: {} toggling at {} MHz at {}", bench.cell.name, rates.join(", "), corner.name);
+    let _ = writeln!(s, "* datasheet: {} switched on {} toggling at {} MHz at {}", bench.cell, roles.input, rates.join(", "), corner.name);
     s.push_str(header);
-    fscl_fixture(&mut s, bench)?;
+    fscl_fixture(&mut s, bench, corner)?;
     let edge = bench.edge_ps * 1e-3;
     let _ = writeln!(s, "{}", burst_source("Vsrc", "src", corner.vl, corner.vh, edge, &bursts));
     let _ = writeln!(s, "{}", burst_source("Vsrc_n", "src_n", corner.vh, corner.vl, edge, &bursts));
-    fscl_chain(&mut s, bench, &roles, chain)?;
+    fscl_chain(&mut s, bench, roles, chain)?;
     let _ = writeln!(s, ".control");
     let _ = writeln!(s, "set num_threads=1");
     let _ = writeln!(s, "tran 10p {} 0 50p", ns(stop));
@@ -544,7 +718,7 @@ pub fn toggle_stop(rates_mhz: &[f64]) -> Result<f64, String> {
 /// The kit cell's uniform chain toggled by a square wave at `rate_mhz`,
 /// from rail to rail, with the delays of the cell under test in the first
 /// period read, each from its input at half the supply to its output at
-/// half the supply.
+/// half the supply. Each held input is tied to VDD or VSS.
 pub fn kit_toggle(corner: &Corner, header: &str, bench: &Kit, chain: &Chain, rate_mhz: f64) -> Result<String, String> {
     chain.check()?;
     let bursts = bursts(&[rate_mhz])?;
@@ -553,21 +727,27 @@ pub fn kit_toggle(corner: &Corner, header: &str, bench: &Kit, chain: &Chain, rat
     let mut s = String::new();
     let _ = writeln!(
         s,
-        "* datasheet: {} at stage {} of a chain of {} at a fanout of {} toggling at {rate_mhz} MHz at {}",
+        "* datasheet: {} switched on {input} at stage {} of a chain of {} at a fanout of {} toggling at {rate_mhz} MHz at {}",
         bench.cell, chain.stage, chain.stages, chain.fanout, corner.name
     );
     s.push_str(header);
     let _ = writeln!(s, ".include {}", bench.netlist);
+    if let Some(definition) = bench.definition {
+        s.push_str(definition);
+    }
     let _ = writeln!(s, "VDD VDD 0 {{vdd}}");
     let _ = writeln!(s, "VSS VSS 0 0");
     let _ = writeln!(s, "* the cell's own supply current");
     let _ = writeln!(s, "VCELL VDD vdd_cell 0");
     let _ = writeln!(s, "{}", burst_source("Vsrc", "src", 0.0, corner.vdd, bench.edge_ps * 1e-3, &bursts));
     let stage = |s: &mut String, name: &str, from: &str, to: &str, vdd: &str| {
-        let nets: BTreeMap<&str, String> =
+        let mut nets: BTreeMap<&str, String> =
             [(input, from.to_string()), (output, to.to_string()), ("VDD", vdd.to_string()), ("VSS", "VSS".to_string())]
                 .into_iter()
                 .collect();
+        for (pin, high) in bench.held {
+            nets.insert(pin, if *high { "VDD" } else { "VSS" }.to_string());
+        }
         instance(s, &format!("X{name}"), bench.cell, bench.ports, &nets)
     };
     let mut from = "src".to_string();
@@ -621,8 +801,24 @@ mod tests {
         X3 tail A_N Y VSS sg13_hv_nmos w=2u l=0.45u\n\
         X9 tail VBN VSS VSS sg13_hv_nmos w=2u l=2u\n\
         X4 Y VBP VDD VDD sg13_hv_pmos w=2u l=0.45u\n\
+        X5 VDD VBP Y_N VDD sg13_hv_pmos w=2u l=0.45u\n\
         X7 VSS VBN VSS VSS sg13_hv_nmos w=2u l=2u\n\
         .ends fscl_buf_1\n";
+
+    /// A two-level cell with one diode shifter, its devices as the CDL
+    /// gives them (whole widths over their fingers).
+    const SHIFTED: &str = "* x\n.subckt fscl_and2_1 A A_N B B_N Y Y_N VBN VBP VDD VSS\n\
+        XQP1 Y VBP VDD VDD sg13_hv_pmos w=8u l=0.45u ng=4\n\
+        XQP2 Y_N VBP VDD VDD sg13_hv_pmos w=8u l=0.45u ng=4\n\
+        XA1 Y_N A n1 VSS sg13_hv_nmos w=2u l=0.45u ng=1\n\
+        XT tail VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=4\n\
+        XQFB b2 VBP VDD VDD sg13_hv_pmos w=2.56u l=0.45u ng=2\n\
+        XDB b2 b2 b3 VSS sg13_hv_nmos w=10u l=0.45u ng=5\n\
+        XFB VDD B b3 VSS sg13_hv_nmos w=2u l=1.5u ng=1\n\
+        XSB b3 VBN VSS VSS\n+ sg13_hv_nmos w=8u l=2u ng=4\n\
+        XFBN b3_N B_N VDD VSS sg13_hv_nmos w=2u l=1.5u ng=1\n\
+        XSBN VSS VBN b3_N VSS sg13_hv_nmos w=4000n l=2u ng=2\n\
+        .ends\n";
 
     fn library() -> Library {
         Library::parse(&std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/library.toml")).unwrap()).unwrap()
@@ -632,21 +828,65 @@ mod tests {
         Corner::example()
     }
 
+    fn names(devices: &[Device]) -> Vec<&str> {
+        devices.iter().map(|d| d.name.as_str()).collect()
+    }
+
+    fn pins(text: &str) -> Vec<String> {
+        text.split(' ').map(String::from).collect()
+    }
+
+    #[test]
+    fn spice_numbers_with_their_scales() {
+        assert_eq!(spice_number("2u").unwrap(), 2e-6);
+        assert_eq!(spice_number("0.45U").unwrap(), 0.45e-6);
+        assert!((spice_number("4000n").unwrap() - 4e-6).abs() < 1e-18);
+        assert_eq!(spice_number("1.5e-6").unwrap(), 1.5e-6);
+        assert_eq!(spice_number("3meg").unwrap(), 3e6);
+        assert_eq!(spice_number("2m").unwrap(), 2e-3);
+        assert!(spice_number("2x").unwrap_err().contains("unknown scale"));
+        assert!(spice_number("wide").is_err());
+    }
+
     #[test]
     fn tails_are_found_whichever_end_is_the_drain() {
-        assert_eq!(tails(NETLIST, "fscl_buf_1").unwrap(), vec!["X2", "X9"]);
+        let (inputs, outputs) = (pins("A A_N"), pins("Y Y_N"));
+        let p = parts(NETLIST, "fscl_buf_1", &inputs, &outputs).unwrap();
+        assert_eq!(names(&p.tails), ["X2", "X9"]);
+        assert_eq!(names(&p.qps), ["X4", "X5"]);
+        assert!(p.sinks.is_empty() && p.followers.is_empty() && p.feeds.is_empty());
+        assert_eq!(p.shifters(), 0);
         let folded = NETLIST.replace("X9 tail VBN VSS VSS sg13_hv_nmos", "X9 tail VBN VSS VSS\n+ sg13_hv_nmos");
-        assert_eq!(tails(&folded, "fscl_buf_1").unwrap(), vec!["X2", "X9"]);
-        assert!(tails(NETLIST, "fscl_bias_1").unwrap_err().contains("no tail device"));
-        assert!(tails(&NETLIST.replace("VBN", "VBX"), "fscl_buf_1").is_err());
+        assert_eq!(names(&parts(&folded, "fscl_buf_1", &inputs, &outputs).unwrap().tails), ["X2", "X9"]);
+        assert!(parts(NETLIST, "fscl_bias_1", &inputs, &outputs).unwrap_err().contains("no hv MOS devices"));
+        assert!(parts(&NETLIST.replace("VBN", "VBX"), "fscl_buf_1", &inputs, &outputs).unwrap_err().contains("no tail device"));
+        assert!(parts(&NETLIST.replace("w=2u l=0.45u\n", "l=0.45u\n"), "fscl_buf_1", &inputs, &outputs).unwrap_err().contains("has no w"));
+    }
+
+    #[test]
+    fn shifters_are_told_from_the_output_stage_and_the_tail() {
+        let (inputs, outputs) = (pins("A A_N B B_N"), pins("Y Y_N"));
+        let p = parts(SHIFTED, "fscl_and2_1", &inputs, &outputs).unwrap();
+        assert_eq!(names(&p.qps), ["XQP1", "XQP2"]);
+        assert_eq!(names(&p.feeds), ["XQFB"]);
+        assert_eq!(names(&p.followers), ["XFB", "XFBN"]);
+        assert_eq!(names(&p.sinks), ["XSB", "XSBN"]);
+        assert_eq!(names(&p.tails), ["XT"]);
+        assert_eq!(p.shifters(), 2);
+        // (8/2 + 4/2) over 8/2
+        assert!((p.sink_ratio() - 1.5).abs() < 1e-12);
+
+        // a device from VDD of no known role would take its share unseen
+        let stray = SHIFTED.replace(".ends", "XR VDD VDD x VSS sg13_hv_nmos w=1u l=1u\n.ends");
+        assert!(parts(&stray, "fscl_and2_1", &inputs, &outputs).unwrap_err().contains("XR has an end on VDD"));
+        let sinkless = SHIFTED.replace("XSBN VSS VBN b3_N", "XSBN VSS VBP b3_N");
+        assert!(parts(&sinkless, "fscl_and2_1", &inputs, &outputs).unwrap_err().contains("b3_N has no sink"));
+        let no_qp = SHIFTED.replace("XQP1 Y VBP", "XQP1 Y VBN").replace("XQP2 Y_N VBP", "XQP2 Y_N VBN");
+        assert!(parts(&no_qp, "fscl_and2_1", &inputs, &outputs).unwrap_err().contains("neither"));
     }
 
     fn chain() -> Chain {
         Chain { fanout: 4, stages: 5, stage: 3, termination: [12.4e-15, 12.2e-15] }
-    }
-
-    fn ports(text: &str) -> Vec<String> {
-        text.split(' ').map(String::from).collect()
     }
 
     /// Instance lines of a deck as (name, nets), and its capacitors.
@@ -657,22 +897,27 @@ mod tests {
             .collect()
     }
 
+    fn buffer_roles() -> Roles {
+        Roles { input: "A".into(), input_n: "A_N".into(), output: "Y".into(), output_n: "Y_N".into(), held: vec![] }
+    }
+
     #[test]
     fn every_stage_of_the_chain_drives_four_loaded_inputs() {
         let library = library();
-        let cell = library.cells.iter().find(|c| c.name == "fscl_buf_1").unwrap();
-        let (cell_ports, bias, tails) = (ports("A A_N Y Y_N VBN VBP VDD VSS"), ports("IREF VBN VBP VDD VSS"), ports("X2 X9"));
+        let (cell_ports, bias) = (pins("A A_N Y Y_N VBN VBP VDD VSS"), pins("IREF VBN VBP VDD VSS"));
+        let p = parts(NETLIST, "fscl_buf_1", &pins("A A_N"), &pins("Y Y_N")).unwrap();
         let bench = Fscl {
             library: &library,
-            cell,
+            cell: "fscl_buf_1",
             netlist: "/n/buf.spice",
             ports: &cell_ports,
             bias_netlist: "/n/bias.spice",
             bias_ports: &bias,
-            tails: &tails,
+            parts: &p,
             edge_ps: 50.0,
         };
-        let deck = delay(&corner(), "", &bench, &chain()).unwrap();
+        let roles = buffer_roles();
+        let deck = delay(&corner(), "", &bench, &roles, &chain()).unwrap();
         assert!(deck.contains("Xs2 s1_Y s1_Y_N s2_Y s2_Y_N VBN VBP VDD VSS fscl_buf_1\n"));
         assert!(deck.contains("Vprobe_A s2_Y A 0\nVprobe_A_N s2_Y_N A_N 0\n"));
         assert!(deck.contains("Xdut A A_N Y Y_N VBN VBP vdd_cell VSS fscl_buf_1\n"));
@@ -701,13 +946,18 @@ mod tests {
         assert!(deck.contains("meas tran diff_rise trig din val=0 rise=1 targ dout val=0 rise=1\n"));
         assert!(deck.contains("meas tran charge1_A integ i(Vprobe_A) from=2n to=12n\n"));
         assert!(deck.contains("meas tran charge2_A_N integ i(Vprobe_A_N) from=12n to=22n\n"));
-        for name in delay_results(cell).unwrap() {
+        for name in delay_results(&roles) {
             assert!(deck.contains(&format!("echo \"result {name} ")), "{name}");
         }
-        let deck = statics(&corner(), "", &bench).unwrap();
+        let deck = statics(&corner(), "", &bench, &roles).unwrap();
         assert!(deck.contains("let tail = abs(@n.xdut.x2.nsg13_hv_nmos[ids]) + abs(@n.xdut.x9.nsg13_hv_nmos[ids])\n"));
+        assert!(deck.contains("let qp = abs(@n.xdut.x4.nsg13_hv_pmos[ids]) + abs(@n.xdut.x5.nsg13_hv_pmos[ids])\n"));
+        assert!(deck.contains("let shifters = 0\n"));
+        for name in statics_results() {
+            assert!(deck.contains(&format!("echo \"result {name} ")), "{name}");
+        }
 
-        let deck = toggle(&corner(), "", &bench, &chain(), &[250.0, 500.0]).unwrap();
+        let deck = toggle(&corner(), "", &bench, &roles, &chain(), &[250.0, 500.0]).unwrap();
         assert!(deck.contains("Vsrc src 0 pwl(0 2.137\n+ 0.05n 2.584 2n 2.584 2.05n 2.137\n+ 4n 2.137 4.05n 2.584 6n 2.584 6.05n 2.137\n"));
         // the second burst starts after six periods of 4 ns and is read
         // after five of 2 ns
@@ -720,12 +970,53 @@ mod tests {
         }
         assert!(!toggle_results(2).iter().any(|n| n.starts_with("b2_")));
 
-        let bad = ports("A A_N Y Y_N VBN VDD VSS");
+        let bad = pins("A A_N Y Y_N VBN VDD VSS");
         let broken = Fscl { ports: &bad, ..bench };
-        assert!(delay(&corner(), "", &broken, &chain()).unwrap_err().contains("no port VBP"));
-        let extra = ports("A A_N Y Y_N VBN VBP VDD VSS SUB");
+        assert!(delay(&corner(), "", &broken, &roles, &chain()).unwrap_err().contains("no port VBP"));
+        let extra = pins("A A_N Y Y_N VBN VBP VDD VSS SUB");
         let broken = Fscl { ports: &extra, ..broken };
-        assert!(delay(&corner(), "", &broken, &chain()).unwrap_err().contains("no net for port SUB"));
+        assert!(delay(&corner(), "", &broken, &roles, &chain()).unwrap_err().contains("no net for port SUB"));
+    }
+
+    #[test]
+    fn held_inputs_sit_on_their_levels_in_every_cell() {
+        let library = library();
+        let (cell_ports, bias) = (pins("A A_N B B_N C C_N Y Y_N VBN VBP VDD VSS"), pins("IREF VBN VBP VDD VSS"));
+        let p = parts(SHIFTED, "fscl_and2_1", &pins("A A_N B B_N"), &pins("Y Y_N")).unwrap();
+        let bench = Fscl {
+            library: &library,
+            cell: "fscl_maj3_1",
+            netlist: "/n/maj.spice",
+            ports: &cell_ports,
+            bias_netlist: "/n/bias.spice",
+            bias_ports: &bias,
+            parts: &p,
+            edge_ps: 50.0,
+        };
+        let roles = Roles {
+            input: "C".into(),
+            input_n: "C_N".into(),
+            output: "Y".into(),
+            output_n: "Y_N".into(),
+            held: vec![("A".into(), true), ("B".into(), false)],
+        };
+        let deck = delay(&corner(), "", &bench, &roles, &chain()).unwrap();
+        assert!(deck.contains("Vheld_high held_high 0 2.584\nVheld_low held_low 0 2.137\n"));
+        assert!(deck.contains("Xs2 held_high held_low held_low held_high s1_Y s1_Y_N s2_Y s2_Y_N VBN VBP VDD VSS fscl_maj3_1\n"));
+        assert!(deck.contains("Xdut held_high held_low held_low held_high C C_N Y Y_N VBN VBP vdd_cell VSS fscl_maj3_1\n"));
+        assert!(deck.contains("Xs3d1 held_high held_low held_low held_high Y Y_N s3d1_Y s3d1_Y_N VBN VBP VDD VSS fscl_maj3_1\n"));
+        assert!(deck.contains("Vprobe_C s2_Y C 0\n") && deck.contains("charge1_C_N integ i(Vprobe_C_N)"));
+        assert_eq!(instances(&deck, "fscl_maj3_1").len(), 21);
+        let deck = statics(&corner(), "", &bench, &roles).unwrap();
+        assert!(deck.contains("VC C 0 DC 2.137\nVC_N C_N 0 DC 2.584\n"));
+        assert!(deck.contains(
+            "let shifters = abs(@n.xdut.xfb.nsg13_hv_nmos[ids]) + abs(@n.xdut.xfbn.nsg13_hv_nmos[ids]) + abs(@n.xdut.xqfb.nsg13_hv_pmos[ids])\n"
+        ));
+        assert!(deck.contains("let out_n = v(Y_N)\necho \"result out_n_high $&out_n\"\n"));
+
+        // an input neither switched nor held has no net
+        let open = Roles { held: vec![("A".into(), true)], ..roles };
+        assert!(delay(&corner(), "", &bench, &open, &chain()).unwrap_err().contains("no net for port B"));
     }
 
     #[test]
@@ -746,9 +1037,18 @@ mod tests {
 
     #[test]
     fn the_kit_chain_is_the_same() {
-        let ports = ports("X A VDD VSS");
-        let bench =
-            Kit { cell: "sg13g2_buf_1", netlist: "/k/cells.spice", ports: &ports, input: "A", output: "X", positive: true, edge_ps: 50.0 };
+        let ports = pins("X A VDD VSS");
+        let bench = Kit {
+            cell: "sg13g2_buf_1",
+            netlist: "/k/cells.spice",
+            definition: None,
+            ports: &ports,
+            input: "A",
+            output: "X",
+            held: &[],
+            positive: true,
+            edge_ps: 50.0,
+        };
         let deck = kit_toggle(&corner(), "", &bench, &chain(), 100.0).unwrap();
         assert!(deck.contains("Xs1 s1_X src VDD VSS sg13g2_buf_1\n"));
         assert!(deck.contains("Vprobe_A s2_X A 0\n"));
@@ -764,17 +1064,24 @@ mod tests {
             assert!(deck.contains(&format!("echo \"result {name} ")), "{name}");
         }
         // an inverter's output rises after its input falls
-        let inverter = Kit { cell: "sg13g2_inv_1", positive: false, output: "Y", ..bench };
-        let ports = ports_of_inverter();
-        let inverter = Kit { ports: &ports, ..inverter };
+        let ports = pins("Y A VDD VSS");
+        let inverter = Kit { cell: "sg13g2_inv_1", positive: false, output: "Y", ports: &ports, ..bench };
         let deck = kit_toggle(&corner(), "", &inverter, &chain(), 100.0).unwrap();
         assert!(deck.contains("meas tran in_rise when v(A)=1.65 fall=1 td=30n\n"));
         assert!(deck.contains("meas tran out_fall when v(Y)=1.65 fall=1 td=$&in_fall\n"));
         assert!(deck.contains("meas tran in_fall when v(A)=1.65 rise=1 td=30n\n"));
-    }
 
-    fn ports_of_inverter() -> Vec<String> {
-        ports("Y A VDD VSS")
+        // a subcircuit of its own with two inputs held
+        let ports = pins("a b c y VDD VSS");
+        let held = [("a".to_string(), true), ("b".to_string(), false)];
+        let definition = ".subckt kit_maj3 a b c y VDD VSS\n.ends kit_maj3\n";
+        let mapped = Kit { cell: "kit_maj3", definition: Some(definition), ports: &ports, input: "c", output: "y", held: &held, ..bench };
+        let deck = kit_toggle(&corner(), "", &mapped, &chain(), 100.0).unwrap();
+        assert!(deck.contains(".include /k/cells.spice\n.subckt kit_maj3 a b c y VDD VSS\n"));
+        assert!(deck.contains("Xdut VDD VSS c y vdd_cell VSS kit_maj3\n"));
+        assert!(deck.contains("Xs3d2 VDD VSS y s3d2_y VDD VSS kit_maj3\n"));
+        let open = Kit { held: &held[..1], ..mapped };
+        assert!(kit_toggle(&corner(), "", &open, &chain(), 100.0).unwrap_err().contains("no net for port b"));
     }
 
     #[test]

@@ -27,6 +27,11 @@ pub const KIT_DELAY_SHARE: f64 = 0.25;
 /// simulates the same circuit with other measures and time steps. The two
 /// agreed within 0.05% when the share was set.
 pub const SECOND_DECK_SHARE: f64 = 0.005;
+/// A kit mapping's delays in its chain against a deck written apart that
+/// runs two periods of the same wave. The two agreed within 0.02% when the
+/// share was set, and a deck read on its first period, from rest, lay 1.2%
+/// apart.
+pub const KIT_SECOND_DECK_SHARE: f64 = 0.01;
 /// The ripple against the delay bench's supply current over both edges.
 pub const RIPPLE_SHARE: f64 = 0.25;
 /// A kit cell's power while toggling against its Liberty figures. The
@@ -34,6 +39,14 @@ pub const RIPPLE_SHARE: f64 = 0.25;
 /// Liberty pin capacitance holds, so the simulation lies about 30% above
 /// the Liberty figure for the inverter.
 pub const KIT_POWER_SHARE: f64 = 0.40;
+
+/// The shifters' current against a mirror of the tail current by their
+/// sinks' W/L.
+pub const SHIFTER_SHARE: f64 = 0.10;
+
+/// A mapping's summed Liberty area against the area that Yosys reported,
+/// which it rounds to six decimals.
+pub const MAPPED_AREA_SHARE: f64 = 0.001;
 
 /// Whether `value` lies within `share` of `reference`.
 pub fn within(value: f64, reference: f64, share: f64) -> bool {
@@ -49,6 +62,14 @@ pub fn within_factor(value: f64, reference: f64, factor: f64) -> bool {
 /// two Qp, so the supply current is twice the current of a Qp replica.
 pub fn supply_current(qp_replica: f64) -> f64 {
     2.0 * qp_replica
+}
+
+/// The sinks of the shifters and the tail share VBN, so the shifters'
+/// current is the tail current scaled by their sinks' W/L over the tail's.
+/// Each shifter's follower and feed together carry exactly its sink's
+/// current.
+pub fn shifter_current(sink_ratio: f64, tail: f64) -> f64 {
+    sink_ratio * tail
 }
 
 /// The load of `fanout` copies of a pin, in F.

@@ -1,19 +1,19 @@
-//! The datasheet's settings (cells/datasheet.toml): the cell and its chain,
-//! the rates of the toggle bursts, the kit's cells and their corners, and
-//! signoff's rows of the cell's levels.
+//! The datasheet's settings (cells/datasheet.toml): the chain and the rates
+//! of its toggle bursts, the kit and its corners, and for each cell the
+//! input pair that its chain switches, the levels of its other inputs,
+//! signoff's rows of its levels and the kit's cells beside it.
 
 use std::collections::BTreeMap;
 
 use serde::Deserialize;
 
-use crate::benches::Chain;
+use crate::benches::{Chain, Roles};
 use crate::corner::{check_sections, Corner, KIT};
 use crate::library::ascending;
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct File {
-    cell: String,
     fanout: usize,
     stages: usize,
     stage: usize,
@@ -22,14 +22,13 @@ struct File {
     steady_mhz: f64,
     source_edge_ps: f64,
     kit: String,
-    kit_cells: Vec<String>,
     kit_netlist: String,
     kit_liberty: String,
     #[serde(default)]
     kit_corner: Vec<KitCornerFile>,
-    #[serde(default)]
-    levels: BTreeMap<String, LevelRows>,
     replicas: Replicas,
+    #[serde(default)]
+    cell: Vec<CellFile>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -43,6 +42,45 @@ struct KitCornerFile {
     res: String,
     cap: String,
     hbt: String,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CellFile {
+    name: String,
+    description: String,
+    input: String,
+    output: String,
+    #[serde(default)]
+    held: BTreeMap<String, String>,
+    rates_mhz: Option<Vec<f64>>,
+    #[serde(default)]
+    steady: bool,
+    #[serde(default)]
+    levels: BTreeMap<String, LevelRows>,
+    #[serde(default)]
+    other: Vec<OtherFile>,
+    #[serde(default)]
+    kit: Vec<KitFile>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct OtherFile {
+    input: String,
+    #[serde(default)]
+    held: BTreeMap<String, String>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct KitFile {
+    name: String,
+    mapping: Option<String>,
+    input: Option<String>,
+    #[serde(default)]
+    held: BTreeMap<String, String>,
+    sense: Option<String>,
 }
 
 /// Rows of signoff's specification that hold one output's levels: its
@@ -71,24 +109,110 @@ pub struct KitCorner {
     pub beside: String,
 }
 
+/// A kit cell, or a netlist of kit cells that Yosys mapped, beside an FSCL
+/// cell. The switched input and the held levels are needed only where the
+/// cell has more than one input, and the sense only where the Liberty
+/// file does not give it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct KitSettings {
+    pub name: String,
+    pub mapping: Option<String>,
+    pub input: Option<String>,
+    /// each other input and whether it is held high
+    pub held: Vec<(String, bool)>,
+    /// whether the output follows the switched input's edge
+    pub positive: Option<bool>,
+}
+
+/// An FSCL cell of the datasheet.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellSettings {
+    pub name: String,
+    /// what the cell is, as the page's sentence about it reads
+    pub description: String,
+    /// the pins of the switched pair and of the output that follows it,
+    /// with the other inputs' levels
+    pub roles: Roles,
+    pub rates_mhz: Vec<f64>,
+    pub steady: bool,
+    pub levels: BTreeMap<String, LevelRows>,
+    /// other inputs measured at the first corner
+    pub others: Vec<Roles>,
+    pub kit: Vec<KitSettings>,
+}
+
+impl CellSettings {
+    /// Every chain of the cell: its own first, then the others.
+    pub fn arcs(&self) -> impl Iterator<Item = &Roles> {
+        std::iter::once(&self.roles).chain(self.others.iter())
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Settings {
-    pub cell: String,
     pub fanout: usize,
     /// cells in the row of the chain, and the one under test, from 1
     pub stages: usize,
     pub stage: usize,
-    pub rates_mhz: Vec<f64>,
     pub ripple_mhz: f64,
     /// the rate of the steady run that the bursts are compared with
     pub steady_mhz: f64,
     pub source_edge_ps: f64,
-    pub kit_cells: Vec<String>,
     pub kit_netlist: String,
     pub kit_liberty: String,
     pub kit_corners: Vec<KitCorner>,
-    pub levels: BTreeMap<String, LevelRows>,
     pub replicas: Replicas,
+    pub cells: Vec<CellSettings>,
+}
+
+/// A complement pin: the pin's name with _N.
+pub fn complement(pin: &str) -> String {
+    format!("{pin}_N")
+}
+
+fn level(what: &str, pin: &str, value: &str) -> Result<bool, String> {
+    match value {
+        "low" => Ok(false),
+        "high" => Ok(true),
+        other => Err(format!("{what}: {pin} = {other:?} is not low or high")),
+    }
+}
+
+fn held(what: &str, input: &str, map: &BTreeMap<String, String>) -> Result<Vec<(String, bool)>, String> {
+    let mut out = Vec::new();
+    for (pin, value) in map {
+        if pin == input {
+            return Err(format!("{what}: the switched input {input} is also held"));
+        }
+        out.push((pin.clone(), level(what, pin, value)?));
+    }
+    Ok(out)
+}
+
+fn fscl_roles(what: &str, input: &str, output: &str, map: &BTreeMap<String, String>) -> Result<Roles, String> {
+    let held = held(what, input, map)?;
+    for (pin, _) in &held {
+        if pin.ends_with("_N") || pin == output {
+            return Err(format!("{what}: {pin} is not the true pin of an input pair"));
+        }
+    }
+    if input.ends_with("_N") || output.ends_with("_N") {
+        return Err(format!("{what}: {input} and {output} must be true pins, not complements"));
+    }
+    Ok(Roles { input: input.into(), input_n: complement(input), output: output.into(), output_n: complement(output), held })
+}
+
+fn check_rates(what: &str, rates: &[f64], ripple_mhz: f64, edge_ps: f64) -> Result<(), String> {
+    ascending(what, rates)?;
+    if !rates.contains(&ripple_mhz) {
+        return Err(format!("{what}: ripple_mhz {ripple_mhz} is not one of its rates"));
+    }
+    // both edges of the fastest square wave must fit its period
+    let fastest_ps = 1e6 / rates[rates.len() - 1];
+    if 4.0 * edge_ps > fastest_ps {
+        return Err(format!("settings: a source edge of {edge_ps} ps takes more than a quarter of the {fastest_ps:.0} ps period"));
+    }
+    Ok(())
 }
 
 impl Settings {
@@ -100,38 +224,18 @@ impl Settings {
         if file.fanout == 0 {
             return Err("settings: fanout must be at least 1".into());
         }
-        ascending("settings: rates_mhz", &file.rates_mhz)?;
-        if !file.rates_mhz.contains(&file.ripple_mhz) {
-            return Err(format!("settings: ripple_mhz {} is not one of rates_mhz", file.ripple_mhz));
-        }
-        if !file.rates_mhz.contains(&file.steady_mhz) {
-            return Err(format!("settings: steady_mhz {} is not one of rates_mhz", file.steady_mhz));
-        }
-        // a termination of 1 F stands in until the Liberty gives the loads
-        let chain = Chain { fanout: file.fanout, stages: file.stages, stage: file.stage, termination: [1.0, 1.0] };
-        chain.check().map_err(|e| format!("settings: {e}"))?;
         if !file.source_edge_ps.is_finite() || file.source_edge_ps <= 0.0 {
             return Err("settings: source_edge_ps must be positive".into());
         }
-        // both edges of the fastest square wave must fit its period
-        let fastest_ps = 1e6 / file.rates_mhz[file.rates_mhz.len() - 1];
-        if 4.0 * file.source_edge_ps > fastest_ps {
-            return Err(format!(
-                "settings: a source edge of {} ps takes more than a quarter of the {fastest_ps:.0} ps period",
-                file.source_edge_ps
-            ));
-        }
-        if file.kit_cells.is_empty() {
-            return Err("settings: kit_cells is empty".into());
-        }
+        check_rates("settings: rates_mhz", &file.rates_mhz, file.ripple_mhz, file.source_edge_ps)?;
+        // a termination of 1 F stands in until the Liberty gives the loads
+        let chain = Chain { fanout: file.fanout, stages: file.stages, stage: file.stage, termination: [1.0, 1.0] };
+        chain.check().map_err(|e| format!("settings: {e}"))?;
         if !file.kit_liberty.contains("{corner}") {
             return Err("settings: kit_liberty must name the corner as {corner}".into());
         }
         if file.kit_corner.is_empty() {
             return Err("settings: no [[kit_corner]]".into());
-        }
-        if file.levels.is_empty() {
-            return Err("settings: no [levels.PIN] rows".into());
         }
         let mut kit_corners: Vec<KitCorner> = Vec::new();
         for c in file.kit_corner {
@@ -156,21 +260,91 @@ impl Settings {
             };
             kit_corners.push(KitCorner { corner, beside: c.beside });
         }
+
+        if file.cell.is_empty() {
+            return Err("settings: no [[cell]]".into());
+        }
+        let mut cells: Vec<CellSettings> = Vec::new();
+        for c in file.cell {
+            let what = format!("settings: cell {}", c.name);
+            if cells.iter().any(|other| other.name == c.name) {
+                return Err(format!("{what} is listed twice"));
+            }
+            let roles = fscl_roles(&what, &c.input, &c.output, &c.held)?;
+            let mut others: Vec<Roles> = Vec::new();
+            for o in &c.other {
+                let r = fscl_roles(&what, &o.input, &c.output, &o.held)?;
+                if r.input == roles.input || others.iter().any(|x| x.input == r.input) {
+                    return Err(format!("{what}: the input {} is measured twice", r.input));
+                }
+                if r.held.len() != roles.held.len() {
+                    return Err(format!(
+                        "{what}: the chain on {} holds {} inputs and the chain on {} holds {}",
+                        r.input,
+                        r.held.len(),
+                        roles.input,
+                        roles.held.len()
+                    ));
+                }
+                others.push(r);
+            }
+            let rates_mhz = c.rates_mhz.unwrap_or_else(|| file.rates_mhz.clone());
+            check_rates(&format!("{what}: rates_mhz"), &rates_mhz, file.ripple_mhz, file.source_edge_ps)?;
+            if c.steady && !rates_mhz.contains(&file.steady_mhz) {
+                return Err(format!("{what}: steady_mhz {} is not one of its rates", file.steady_mhz));
+            }
+            for pin in c.levels.keys() {
+                if *pin != roles.output && *pin != roles.output_n {
+                    return Err(format!("{what}: levels of {pin}, which is not {} or {}", roles.output, roles.output_n));
+                }
+            }
+            if c.kit.is_empty() {
+                return Err(format!("{what}: no [[cell.kit]] beside it"));
+            }
+            let mut kit = Vec::new();
+            for k in c.kit {
+                let kwhat = format!("{what}: kit {}", k.name);
+                let held = held(&kwhat, k.input.as_deref().unwrap_or(""), &k.held)?;
+                if !held.is_empty() && k.input.is_none() {
+                    return Err(format!("{kwhat}: inputs are held but none is switched"));
+                }
+                let positive = match k.sense.as_deref() {
+                    None => None,
+                    Some("positive") => Some(true),
+                    Some("negative") => Some(false),
+                    Some(other) => return Err(format!("{kwhat}: sense {other:?} is not positive or negative")),
+                };
+                if k.mapping.is_some() && (k.input.is_none() || positive.is_none()) {
+                    return Err(format!("{kwhat}: a mapping needs its switched input and its sense"));
+                }
+                kit.push(KitSettings { name: k.name, mapping: k.mapping, input: k.input, held, positive });
+            }
+            cells.push(CellSettings {
+                name: c.name,
+                description: c.description,
+                roles,
+                rates_mhz,
+                steady: c.steady,
+                levels: c.levels,
+                others,
+                kit,
+            });
+        }
+        if !cells.iter().any(|c| !c.levels.is_empty()) {
+            return Err("settings: no cell names signoff's rows of its levels".into());
+        }
         Ok(Settings {
-            cell: file.cell,
             fanout: file.fanout,
             stages: file.stages,
             stage: file.stage,
-            rates_mhz: file.rates_mhz,
             ripple_mhz: file.ripple_mhz,
             steady_mhz: file.steady_mhz,
             source_edge_ps: file.source_edge_ps,
-            kit_cells: file.kit_cells,
             kit_netlist: file.kit_netlist,
             kit_liberty: file.kit_liberty,
             kit_corners,
-            levels: file.levels,
             replicas: file.replicas,
+            cells,
         })
     }
 
@@ -185,6 +359,15 @@ impl Settings {
     /// The kit corner beside an FSCL corner.
     pub fn kit_corner(&self, fscl: &str) -> Result<&KitCorner, String> {
         self.kit_corners.iter().find(|k| k.beside == fscl).ok_or_else(|| format!("settings: no kit corner beside {fscl}"))
+    }
+
+    /// The rows of signoff's swings of every cell that names them.
+    pub fn swing_rows(&self) -> Vec<&str> {
+        self.cells.iter().flat_map(|c| c.levels.values().map(|r| r.swing.as_str())).collect()
+    }
+
+    pub fn cell(&self, name: &str) -> Result<&CellSettings, String> {
+        self.cells.iter().find(|c| c.name == name).ok_or_else(|| format!("settings: no cell {name}"))
     }
 }
 
@@ -234,17 +417,32 @@ mod tests {
     #[test]
     fn reads_the_project_settings() {
         let s = Settings::parse(&project()).unwrap();
-        assert_eq!(s.cell, "fscl_buf_1");
         assert_eq!(s.fanout, 4);
         assert_eq!((s.stages, s.stage), (5, 3));
-        assert!(s.rates_mhz.contains(&s.steady_mhz));
         assert_eq!(s.chain([12e-15, 12e-15]).unwrap().cells(), 21);
         assert!(s.chain([0.0, 12e-15]).is_err());
         assert_eq!(s.kit_corner("slow_3p0V_125C").unwrap().corner.name, "slow_1p08V_125C");
         assert_eq!(s.kit_corner("typ_3p3V_25C").unwrap().corner.vdd, 1.2);
         assert!(s.kit_corner("fast_3p6V_m40C").is_err());
-        assert_eq!(s.levels["Y_N"].swing, "yn_swing");
-        assert!(s.rates_mhz.contains(&s.ripple_mhz));
+
+        let buf = s.cell("fscl_buf_1").unwrap();
+        assert_eq!((buf.roles.input_n.as_str(), buf.roles.output_n.as_str()), ("A_N", "Y_N"));
+        assert!(buf.roles.held.is_empty() && buf.steady && buf.others.is_empty());
+        assert_eq!(buf.levels["Y_N"].swing, "yn_swing");
+        assert!(buf.rates_mhz.contains(&s.steady_mhz) && buf.rates_mhz.contains(&s.ripple_mhz));
+        assert_eq!(buf.kit.iter().map(|k| k.name.as_str()).collect::<Vec<_>>(), ["sg13g2_buf_1", "sg13g2_inv_1"]);
+        assert_eq!(buf.kit[0].positive, None);
+
+        let maj = s.cell("fscl_maj3_1").unwrap();
+        assert_eq!(maj.roles.input, "B");
+        assert_eq!(maj.roles.held, vec![("A".to_string(), true), ("C".to_string(), false)]);
+        assert_eq!(maj.arcs().map(|r| r.input.as_str()).collect::<Vec<_>>(), ["B", "C", "A"]);
+        assert!(!maj.steady && maj.levels.is_empty());
+        assert!(maj.description.starts_with("the carry of a full adder"));
+        let mapped = &maj.kit[0];
+        assert_eq!((mapped.input.as_deref(), mapped.positive), (Some("b"), Some(true)));
+        assert_eq!(mapped.mapping.as_deref(), Some("cells/datasheet/maj3_kit.v"));
+        assert_eq!(s.swing_rows(), ["y_swing", "yn_swing"]);
     }
 
     #[test]
@@ -259,8 +457,8 @@ mod tests {
         for (from, to, says) in [
             ("rates_mhz = [100, 125,", "rates_mhz = [125, 100,", "ascend"),
             ("rates_mhz = [100,", "rates_mhz = [-100,", "positive"),
-            ("ripple_mhz = 100", "ripple_mhz = 110", "not one of rates_mhz"),
-            ("steady_mhz = 250", "steady_mhz = 260", "steady_mhz 260 is not one of rates_mhz"),
+            ("ripple_mhz = 100", "ripple_mhz = 110", "not one of its rates"),
+            ("steady_mhz = 250", "steady_mhz = 260", "steady_mhz 260 is not one of its rates"),
             ("stage = 3", "stage = 2", "stage 2 of 5"),
             ("stage = 3", "stage = 5", "stage 5 of 5"),
             ("stages = 5", "stages = 3", "stage 3 of 3"),
@@ -270,14 +468,43 @@ mod tests {
             ("beside = \"slow_3p0V_125C\"", "beside = \"typ_3p3V_25C\"", "a second kit corner"),
             ("_{corner}.lib", "_typ.lib", "{corner}"),
             ("source_edge_ps = 50", "source_edge_ps = 0", "positive"),
-            ("cell = \"fscl_buf_1\"", "cell = \"fscl_buf_1\"\nspeed = 1", "unknown field"),
+            ("name = \"fscl_buf_1\"", "name = \"fscl_buf_1\"\nspeed = 1", "unknown field"),
+            ("name = \"fscl_xor2_1\"", "name = \"fscl_buf_1\"", "listed twice"),
+            ("held = { A = \"low\" }\noutput", "held = { A = \"off\" }\noutput", "is not low or high"),
+            ("held = { A = \"low\" }\noutput", "held = { B = \"low\" }\noutput", "the switched input B is also held"),
+            ("held = { A = \"low\" }\noutput", "held = { A_N = \"low\" }\noutput", "A_N is not the true pin"),
+            ("input = \"B\"\nheld = { A = \"high\", C", "input = \"C\"\nheld = { A = \"high\", C", "also held"),
+            (
+                "input = \"A\"\nheld = { B = \"high\", C = \"low\" }",
+                "input = \"C\"\nheld = { B = \"high\", A = \"low\" }",
+                "measured twice",
+            ),
+            (
+                "input = \"A\"\nheld = { B = \"high\", C = \"low\" }",
+                "input = \"A\"\nheld = { B = \"high\" }",
+                "the chain on A holds 1 inputs and the chain on B holds 2",
+            ),
+            ("[cell.levels.Y_N]", "[cell.levels.Z]", "levels of Z"),
+            ("input = \"b\"\nheld = { a = \"high\", c = \"low\" }\n", "", "needs its switched input"),
+            ("sense = \"positive\"\n\n[[cell]]", "sense = \"sideways\"\n\n[[cell]]", "not positive or negative"),
+            ("[[cell.kit]]\nname = \"sg13g2_xor2_1\"\ninput = \"B\"\n", "[[cell.kit]]\nname = \"sg13g2_xor2_1\"\n", "none is switched"),
+            ("rates_mhz = [100, 160, 200, 250]", "rates_mhz = [160, 200, 250]", "ripple_mhz 100 is not one of its rates"),
+            ("description = \"the library's", "describe = \"the library's", "unknown field"),
         ] {
             let changed = text.replacen(from, to, 1);
             assert_ne!(changed, text, "{from}");
             let e = Settings::parse(&changed).unwrap_err();
             assert!(e.contains(says), "{to}: {e}");
         }
-        assert!(Settings::parse("cell = ").is_err());
+        assert!(Settings::parse("fanout = ").is_err());
+        // every cell needs a kit cell beside it, and one cell signoff's levels
+        let bare =
+            text.replace("[[cell.kit]]\nname = \"sg13g2_xor2_1\"\ninput = \"B\"\nheld = { A = \"low\" }\nsense = \"positive\"\n", "");
+        assert!(Settings::parse(&bare).unwrap_err().contains("fscl_xor2_1: no [[cell.kit]]"));
+        let start = text.find("[cell.levels.Y]").unwrap();
+        let end = text.find("[[cell.kit]]").unwrap();
+        let unlevelled = format!("{}{}", &text[..start], &text[end..]);
+        assert!(Settings::parse(&unlevelled).unwrap_err().contains("no cell names signoff's rows"));
     }
 
     #[test]

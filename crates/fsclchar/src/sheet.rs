@@ -5,7 +5,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use crate::benches::{self, Burst, Fscl, Kit, Roles};
+use crate::benches::{self, Burst, Fscl, Kit, Parts, Roles};
 use crate::checks;
 use crate::corner::{self, Corner, KIT};
 use crate::deck;
@@ -14,9 +14,10 @@ use crate::figures::{self, Figure, KitSquare, Square, Sweep, Value};
 use crate::liberty;
 use crate::library::Library;
 use crate::lookup::{fo4, Fo4, Liberty};
+use crate::mapping::Mapping;
 use crate::netlist;
 use crate::run::{self, Job};
-use crate::settings::{self, KitCorner, Settings};
+use crate::settings::{self, CellSettings, KitCorner, KitSettings, Settings};
 
 /// Paths and options of a run, as given on the command line.
 #[derive(Debug, Clone)]
@@ -36,7 +37,7 @@ pub struct Inputs {
     pub pdk_root: PathBuf,
 }
 
-/// Levels of one output from signoff's values.
+/// Levels of one output.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Levels {
     pub high: f64,
@@ -44,19 +45,24 @@ pub struct Levels {
     pub swing: f64,
 }
 
-/// Everything measured or read for the FSCL cell at one corner.
+/// Everything measured or read for an FSCL cell at one corner.
 #[derive(Debug, Clone)]
 pub struct FsclCorner {
     pub corner: Corner,
+    /// signoff's levels where the settings name its rows, else the static
+    /// bench's
     pub levels: BTreeMap<String, Levels>,
-    /// the cell's own supply current and the tail current with the input
-    /// pair low and high, in A
+    /// the cell's own supply current, its shares through Qp and through
+    /// the shifters, and the tail current, with the switched pair low and
+    /// high, in A
     pub supply: [f64; 2],
+    pub qp: [f64; 2],
+    pub shifters: [f64; 2],
     pub tail: [f64; 2],
     /// the delay bench's figures in the chain
     pub delay: BTreeMap<String, f64>,
-    /// each input's charge over swing in the chain on its rising and its
-    /// falling edge, and its Liberty pin capacitance, in F
+    /// each switched input's charge over swing in the chain on its rising
+    /// and its falling edge, and its Liberty pin capacitance, in F
     pub input_cap: BTreeMap<String, [f64; 2]>,
     pub pin_cap: BTreeMap<String, f64>,
     /// the capacitor on each dummy output of the chain, in F
@@ -64,31 +70,63 @@ pub struct FsclCorner {
     pub rates: Vec<(f64, Square)>,
     pub sweep: Sweep,
     pub square: Square,
-    /// the run at the steady rate alone
-    pub steady: Square,
-    pub liberty: Fo4,
-    pub liberty_n: Fo4,
+    /// the run at the steady rate alone, for the cells that ask for it
+    pub steady: Option<Square>,
+    /// the Liberty delays at a fanout of four of the true output and of
+    /// its complement, for cells of one input pair
+    pub liberty: Option<[Fo4; 2]>,
     pub leakage: f64,
     /// signoff's replicas of Qp and the tail on the bias lines, in A
     pub qp_replica: f64,
     pub tail_replica: f64,
-    /// second values of the checks
+    /// second values of the checks; the Liberty ones for cells of one
+    /// input pair only
     pub single_reference: BTreeMap<String, f64>,
-    pub diff_reference: [f64; 2],
+    pub diff_reference: Option<[f64; 2]>,
     pub slowest_edge: f64,
     pub rate_reference: f64,
+    /// the shifters' current from their sinks' W/L over the tail's and the
+    /// tail current, in A
+    pub shifter_reference: f64,
 }
 
-/// A kit cell at one of its corners.
+/// Another input of a cell switched in a chain of its own at the first
+/// corner, with the delay bench's figures.
+#[derive(Debug, Clone)]
+pub struct OtherInput {
+    pub roles: Roles,
+    pub delay: BTreeMap<String, f64>,
+}
+
+/// A kit cell, or a mapping of kit cells, at one of its corners.
 #[derive(Debug, Clone)]
 pub struct KitResult {
-    pub cell: String,
+    pub name: String,
+    /// the kit cells that it holds and their number
+    pub cells: BTreeMap<String, usize>,
+    pub mapping: Option<String>,
+    pub input: String,
+    pub held: Vec<(String, bool)>,
     pub corner: KitCorner,
     pub square: KitSquare,
-    pub liberty: Fo4,
+    /// Liberty figures of a kit cell of one input
+    pub liberty: Option<Fo4>,
+    pub power_reference: Option<f64>,
     pub leakage: f64,
     pub area: f64,
-    pub power_reference: f64,
+    /// the area that Yosys gave for a mapping, in um2
+    pub recorded_area: Option<f64>,
+}
+
+/// One FSCL cell of the datasheet with the kit's cells beside it.
+#[derive(Debug, Clone)]
+pub struct CellSheet {
+    pub settings: CellSettings,
+    pub area: f64,
+    pub parts: Parts,
+    pub corners: Vec<FsclCorner>,
+    pub others: Vec<OtherInput>,
+    pub kit: Vec<KitResult>,
 }
 
 /// The whole datasheet.
@@ -96,11 +134,8 @@ pub struct KitResult {
 pub struct Sheet {
     pub library: Library,
     pub settings: Settings,
-    pub roles: Roles,
     pub stated_swing: f64,
-    pub area: f64,
-    pub corners: Vec<FsclCorner>,
-    pub kit: Vec<KitResult>,
+    pub cells: Vec<CellSheet>,
     pub runs: usize,
     pub simulated_ns: u64,
     pub inputs: Inputs,
@@ -141,20 +176,171 @@ fn same_supply(liberty: f64, corner: f64) -> Result<(), String> {
     Ok(())
 }
 
+/// The currents of Qp and of the shifters must add up to the cell's
+/// supply within this share, or a device from VDD was missed.
+pub const CLOSURE_SHARE: f64 = 0.01;
+
+/// Every pin of the roles must be a port, and every logic input must be
+/// switched or held.
+fn check_roles(cell: &str, ports: &[String], roles: &Roles) -> Result<(), String> {
+    let mut named = vec![roles.input.clone(), roles.input_n.clone(), roles.output.clone(), roles.output_n.clone()];
+    for (pin, _) in &roles.held {
+        named.push(pin.clone());
+        named.push(settings::complement(pin));
+    }
+    for pin in &named {
+        if !ports.contains(pin) {
+            return Err(format!("settings: {cell} has no port {pin}"));
+        }
+    }
+    for port in ports {
+        if !named.contains(port) && !["VBN", "VBP", "VDD", "VSS"].contains(&port.as_str()) {
+            return Err(format!("settings: {port} of {cell} is neither switched nor held when {} is switched", roles.input));
+        }
+    }
+    Ok(())
+}
+
+fn held_text(held: &[(String, bool)]) -> String {
+    held.iter().map(|(p, h)| format!("{p} {}", if *h { "high" } else { "low" })).collect::<Vec<_>>().join(", ")
+}
+
+/// The greatest single-ended delay of the delay bench, the chain's
+/// slowest arc.
+pub fn worst_delay(delay: &BTreeMap<String, f64>, roles: &Roles) -> f64 {
+    [&roles.output, &roles.output_n]
+        .iter()
+        .flat_map(|o| ["rise", "fall"].map(|d| delay.get(&format!("delay_{o}_{d}")).copied().unwrap_or(f64::NAN)))
+        .fold(f64::NEG_INFINITY, f64::max)
+}
+
 enum Key {
-    Statics(usize),
-    Delay(usize),
-    Toggle(usize),
-    Steady(usize),
+    Statics(usize, usize),
+    Delay(usize, usize),
+    Toggle(usize, usize),
+    Steady(usize, usize),
+    Other(usize, usize),
     Kit(usize, usize),
 }
 
+/// A kit entry as the benches run it.
 struct KitCell {
-    name: String,
+    settings: KitSettings,
+    mapping: Option<Mapping>,
+    cells: BTreeMap<String, usize>,
     ports: Vec<String>,
+    definition: Option<String>,
     input: String,
     output: String,
     positive: bool,
+    /// the Liberty figures hold for a cell of one input only
+    single: bool,
+    area: f64,
+    recorded_area: Option<f64>,
+}
+
+/// Everything of an FSCL cell that the runs need.
+struct CellInput {
+    netlist: String,
+    ports: Vec<String>,
+    parts: Parts,
+    area: f64,
+    /// the chain of each corner, and of each other input at the first
+    chains: Vec<benches::Chain>,
+    other_chains: Vec<benches::Chain>,
+}
+
+fn kit_cell(k: &KitSettings, kit_text: &str, kit_netlist: &Path, kit_libs: &[Liberty]) -> Result<KitCell, String> {
+    let lib = &kit_libs[0];
+    let what = format!("kit {}", k.name);
+    if let Some(path) = &k.mapping {
+        let text = read(Path::new(path))?;
+        let mapping = Mapping::parse(&text).map_err(|e| format!("{path}: {e}"))?;
+        let recorded_area = crate::mapping::recorded_area(&text).map_err(|e| format!("{path}: {e}"))?;
+        if mapping.module != k.name {
+            return Err(format!("{path}: the module is {}, the settings name {}", mapping.module, k.name));
+        }
+        let mut kit_ports = BTreeMap::new();
+        for cell in mapping.cells().keys() {
+            kit_ports.insert(cell.clone(), netlist::ports(kit_text, cell).map_err(|e| format!("{}: {e}", kit_netlist.display()))?);
+        }
+        let input = k.input.clone().ok_or_else(|| format!("{what}: no switched input"))?;
+        for pin in std::iter::once(&input).chain(k.held.iter().map(|(p, _)| p)) {
+            if !mapping.inputs.contains(pin) {
+                return Err(format!("{what}: {pin} is not an input of {path}"));
+            }
+        }
+        if mapping.inputs.len() != 1 + k.held.len() {
+            return Err(format!("{what}: every input but {input} must be held"));
+        }
+        return Ok(KitCell {
+            settings: k.clone(),
+            cells: mapping.cells(),
+            ports: mapping.ports(),
+            definition: Some(mapping.subckt(&kit_ports).map_err(|e| format!("{path}: {e}"))?),
+            input,
+            output: mapping.outputs[0].clone(),
+            positive: k.positive.ok_or_else(|| format!("{what}: no sense"))?,
+            single: false,
+            area: mapping.area(lib).map_err(|e| format!("{what}: {e}"))?,
+            recorded_area: Some(recorded_area),
+            mapping: Some(mapping),
+        });
+    }
+    let ports = netlist::ports(kit_text, &k.name).map_err(|e| format!("{}: {e}", kit_netlist.display()))?;
+    let pins = lib.pins(&k.name)?;
+    let of = |d: &str| pins.iter().filter(|(_, dir)| dir == d).map(|(p, _)| p.clone()).collect::<Vec<_>>();
+    let (ins, outs) = (of("input"), of("output"));
+    let [output] = outs.as_slice() else {
+        return Err(format!("{what}: the datasheet handles kit cells of one output, not {outs:?}"));
+    };
+    let input = match (&k.input, ins.as_slice()) {
+        (Some(i), _) => i.clone(),
+        (None, [only]) => only.clone(),
+        (None, _) => return Err(format!("{what}: name the switched input among {ins:?}")),
+    };
+    for pin in std::iter::once(&input).chain(k.held.iter().map(|(p, _)| p)) {
+        if !ins.contains(pin) {
+            return Err(format!("{what}: {pin} is not an input of the cell"));
+        }
+    }
+    if ins.len() != 1 + k.held.len() {
+        return Err(format!("{what}: every input but {input} must be held"));
+    }
+    let single = ins.len() == 1;
+    let positive = match (k.positive, single) {
+        (Some(p), _) => p,
+        (None, true) => lib.timing(&k.name, output, &input, "cell_rise")?.1 == "positive_unate",
+        (None, false) => return Err(format!("{what}: give the sense of {output} from {input}")),
+    };
+    Ok(KitCell {
+        settings: k.clone(),
+        mapping: None,
+        cells: [(k.name.clone(), 1)].into_iter().collect(),
+        ports,
+        definition: None,
+        input,
+        output: output.clone(),
+        positive,
+        single,
+        area: lib.area(&k.name)?,
+        recorded_area: None,
+    })
+}
+
+/// The kit entry's input capacitance in F, at one corner's Liberty.
+fn kit_input_cap(kc: &KitCell, lib: &Liberty) -> Result<f64, String> {
+    match &kc.mapping {
+        Some(mapping) => mapping.capacitance_f(lib, &kc.input),
+        None => lib.capacitance_f(&kc.settings.name, &kc.input),
+    }
+}
+
+fn kit_leakage(kc: &KitCell, lib: &Liberty) -> Result<f64, String> {
+    match &kc.mapping {
+        Some(mapping) => mapping.leakage_w(lib),
+        None => lib.leakage_w(&kc.settings.name),
+    }
 }
 
 /// Runs the datasheet and writes its files. The counts of ngspice runs and
@@ -169,19 +355,7 @@ pub fn generate(inputs: &Inputs) -> Result<Sheet, String> {
     let settings = Settings::parse(&read(&inputs.settings)?)?;
     let limits = read(&inputs.limits)?;
     let corners = corner::parse(&limits)?;
-    let swing_rows: Vec<&str> = settings.levels.values().map(|r| r.swing.as_str()).collect();
-    let stated_swing = settings::stated_swing(&limits, &swing_rows)?;
-    let cell = library
-        .cells
-        .iter()
-        .find(|c| c.name == settings.cell)
-        .ok_or_else(|| format!("settings: the cell {} is not in the library", settings.cell))?;
-    let roles = benches::roles(cell)?;
-    for pin in settings.levels.keys() {
-        if !cell.outputs.iter().any(|o| &o.pin == pin) {
-            return Err(format!("settings: levels of {pin}, which is not an output of {}", cell.name));
-        }
-    }
+    let stated_swing = settings::stated_swing(&limits, &settings.swing_rows())?;
     for kc in &settings.kit_corners {
         if !corners.iter().any(|c| c.name == kc.beside) {
             return Err(format!(
@@ -191,14 +365,10 @@ pub fn generate(inputs: &Inputs) -> Result<Sheet, String> {
         }
     }
 
-    // the extracted netlists
-    let cell_path = inputs.netlists.join(format!("{}.spice", cell.name));
-    let cell_text = read(&cell_path)?;
-    let ports = netlist::ports(&cell_text, &cell.name).map_err(|e| format!("{}: {e}", cell_path.display()))?;
-    let tails = benches::tails(&cell_text, &cell.name).map_err(|e| format!("{}: {e}", cell_path.display()))?;
+    // the bias fixture
     let bias_path = inputs.netlists.join(format!("{}.spice", library.bias_cell));
     let bias_ports = netlist::ports(&read(&bias_path)?, &library.bias_cell).map_err(|e| format!("{}: {e}", bias_path.display()))?;
-    let (cell_abs, bias_abs) = (absolute(&cell_path)?, absolute(&bias_path)?);
+    let bias_abs = absolute(&bias_path)?;
 
     // the kit
     let kit_root = inputs.pdk_root.join(KIT);
@@ -212,118 +382,155 @@ pub fn generate(inputs: &Inputs) -> Result<Sheet, String> {
     let mut kit_libs = Vec::new();
     for kc in &settings.kit_corners {
         let path = kit_root.join(settings.kit_liberty.replace("{corner}", &kc.corner.name));
-        kit_libs.push(Liberty::read(&read(&path)?).map_err(|e| format!("{}: {e}", path.display()))?);
+        let lib = Liberty::read(&read(&path)?).map_err(|e| format!("{}: {e}", path.display()))?;
+        same_supply(lib.voltage, kc.corner.vdd).map_err(|e| format!("{}: {e}", path.display()))?;
+        kit_libs.push(lib);
     }
-    let mut kit_cells = Vec::new();
-    for name in &settings.kit_cells {
-        let ports = netlist::ports(&kit_text, name).map_err(|e| format!("{}: {e}", kit_netlist.display()))?;
-        let pins = kit_libs[0].pins(name)?;
-        let of = |d: &str| pins.iter().filter(|(_, dir)| dir == d).map(|(p, _)| p.clone()).collect::<Vec<_>>();
-        let (ins, outs) = (of("input"), of("output"));
-        let ([input], [output]) = (ins.as_slice(), outs.as_slice()) else {
-            return Err(format!("{name}: the datasheet handles kit cells of one input and one output, not {ins:?} and {outs:?}"));
-        };
-        let (_, sense) = kit_libs[0].timing(name, output, input, "cell_rise")?;
-        kit_cells.push(KitCell {
-            name: name.clone(),
-            ports,
-            input: input.clone(),
-            output: output.clone(),
-            positive: sense == "positive_unate",
-        });
+    let mut kit_cells: Vec<KitCell> = Vec::new();
+    // each FSCL cell's kit entries as indices into kit_cells
+    let mut beside: Vec<Vec<usize>> = Vec::new();
+    for cs in &settings.cells {
+        let mut list = Vec::new();
+        for k in &cs.kit {
+            let index = match kit_cells.iter().position(|kc| kc.settings.name == k.name) {
+                Some(i) if kit_cells[i].settings == *k => i,
+                Some(_) => return Err(format!("settings: kit {} is given twice with other pins", k.name)),
+                None => {
+                    kit_cells.push(kit_cell(k, &kit_text, &kit_netlist, &kit_libs)?);
+                    kit_cells.len() - 1
+                }
+            };
+            list.push(index);
+        }
+        beside.push(list);
     }
 
     // the library's own views and signoff's figures
-    let lef_path = inputs.lef.join(format!("{}.lef", cell.name));
-    let area = netlist::lef_area(&read(&lef_path)?, &cell.name).map_err(|e| format!("{}: {e}", lef_path.display()))?;
     let mut own_libs = Vec::new();
     for c in &corners {
         let path = inputs.lib.join(format!("{}.lib", liberty::library_name(c)));
-        let lib = Liberty::read(&read(&path)?).map_err(|e| format!("{}: {e}", path.display()))?;
-        same_area(area, lib.area(&cell.name)?, &path)?;
-        own_libs.push(lib);
+        own_libs.push((path.clone(), Liberty::read(&read(&path)?).map_err(|e| format!("{}: {e}", path.display()))?));
     }
     let levels = figures::values(&read(&inputs.levels)?).map_err(|e| format!("{}: {e}", inputs.levels.display()))?;
     let replicas = figures::values(&read(&inputs.replicas)?).map_err(|e| format!("{}: {e}", inputs.replicas.display()))?;
 
-    // every run; each dummy output of a chain carries the Liberty
-    // capacitance of `fanout` input pins, so its input charge follows an
-    // output loaded like every stage's
-    let bench = Fscl {
-        library: &library,
-        cell,
-        netlist: &cell_abs,
-        ports: &ports,
-        bias_netlist: &bias_abs,
-        bias_ports: &bias_ports,
-        tails: &tails,
-        edge_ps: settings.source_edge_ps,
-    };
+    // each FSCL cell's netlist, devices, area and chains; each dummy output
+    // of a chain carries the Liberty capacitance of `fanout` input pins, so
+    // its input charge follows an output loaded like every stage's
     let fanout = settings.fanout as f64;
-    let mut chains = Vec::new();
-    for lib in &own_libs {
-        let load = |pin: &str| lib.capacitance_f(&cell.name, pin).map(|c| fanout * c);
-        chains.push(settings.chain([load(&roles.input)?, load(&roles.input_n)?])?);
-    }
-    let mut kit_chains = BTreeMap::new();
-    for (i, lib) in kit_libs.iter().enumerate() {
-        for (k, kcell) in kit_cells.iter().enumerate() {
-            let load = fanout * lib.capacitance_f(&kcell.name, &kcell.input)?;
-            kit_chains.insert((i, k), settings.chain([load, load])?);
+    let mut cell_inputs = Vec::new();
+    for cs in &settings.cells {
+        let path = inputs.netlists.join(format!("{}.spice", cs.name));
+        let text = read(&path)?;
+        let ports = netlist::ports(&text, &cs.name).map_err(|e| format!("{}: {e}", path.display()))?;
+        for roles in cs.arcs() {
+            check_roles(&cs.name, &ports, roles)?;
         }
+        let outputs = vec![cs.roles.output.clone(), cs.roles.output_n.clone()];
+        let logic_inputs: Vec<String> =
+            ports.iter().filter(|p| !outputs.contains(p) && !["VBN", "VBP", "VDD", "VSS"].contains(&p.as_str())).cloned().collect();
+        let parts = benches::parts(&text, &cs.name, &logic_inputs, &outputs).map_err(|e| format!("{}: {e}", path.display()))?;
+        let lef_path = inputs.lef.join(format!("{}.lef", cs.name));
+        let area = netlist::lef_area(&read(&lef_path)?, &cs.name).map_err(|e| format!("{}: {e}", lef_path.display()))?;
+        let mut chains = Vec::new();
+        for (path, lib) in &own_libs {
+            same_area(area, lib.area(&cs.name).map_err(|e| format!("{}: {e}", path.display()))?, path)?;
+            let load = |pin: &str| lib.capacitance_f(&cs.name, pin).map(|c| fanout * c).map_err(|e| format!("{}: {e}", path.display()));
+            chains.push(settings.chain([load(&cs.roles.input)?, load(&cs.roles.input_n)?])?);
+        }
+        let mut other_chains = Vec::new();
+        for roles in &cs.others {
+            let lib = &own_libs[0].1;
+            let load = |pin: &str| lib.capacitance_f(&cs.name, pin).map(|c| fanout * c);
+            other_chains.push(settings.chain([load(&roles.input)?, load(&roles.input_n)?])?);
+        }
+        cell_inputs.push(CellInput { netlist: absolute(&path)?, ports, parts, area, chains, other_chains });
     }
+
+    // every run
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
-    for (i, c) in corners.iter().enumerate() {
-        let header = c.header(&inputs.pdk_root);
-        let folder = inputs.out.join(&c.name).join(&cell.name);
-        let chain = &chains[i];
-        jobs.push(Job {
-            folder: folder.join("static"),
-            deck: benches::statics(c, &header, &bench)?,
-            expected: benches::statics_results(),
-            stop: None,
-        });
-        keys.push(Key::Statics(i));
-        let (_, _, stop) = benches::delay_timing();
-        jobs.push(Job {
-            folder: folder.join("delay"),
-            deck: benches::delay(c, &header, &bench, chain)?,
-            expected: benches::delay_results(cell)?,
-            stop: Some(stop * 1e-9),
-        });
-        keys.push(Key::Delay(i));
-        jobs.push(Job {
-            folder: folder.join("toggle"),
-            deck: benches::toggle(c, &header, &bench, chain, &settings.rates_mhz)?,
-            expected: benches::toggle_results(settings.rates_mhz.len()),
-            stop: Some(benches::toggle_stop(&settings.rates_mhz)? * 1e-9),
-        });
-        keys.push(Key::Toggle(i));
-        let steady = [settings.steady_mhz];
-        jobs.push(Job {
-            folder: folder.join("steady"),
-            deck: benches::toggle(c, &header, &bench, chain, &steady)?,
-            expected: benches::toggle_results(1),
-            stop: Some(benches::toggle_stop(&steady)? * 1e-9),
-        });
-        keys.push(Key::Steady(i));
+    for (n, cs) in settings.cells.iter().enumerate() {
+        let ci = &cell_inputs[n];
+        let bench = Fscl {
+            library: &library,
+            cell: &cs.name,
+            netlist: &ci.netlist,
+            ports: &ci.ports,
+            bias_netlist: &bias_abs,
+            bias_ports: &bias_ports,
+            parts: &ci.parts,
+            edge_ps: settings.source_edge_ps,
+        };
+        let (_, _, delay_stop) = benches::delay_timing();
+        for (i, c) in corners.iter().enumerate() {
+            let header = c.header(&inputs.pdk_root);
+            let folder = inputs.out.join(&c.name).join(&cs.name);
+            let chain = &ci.chains[i];
+            jobs.push(Job {
+                folder: folder.join("static"),
+                deck: benches::statics(c, &header, &bench, &cs.roles)?,
+                expected: benches::statics_results(),
+                stop: None,
+            });
+            keys.push(Key::Statics(n, i));
+            jobs.push(Job {
+                folder: folder.join("delay"),
+                deck: benches::delay(c, &header, &bench, &cs.roles, chain)?,
+                expected: benches::delay_results(&cs.roles),
+                stop: Some(delay_stop * 1e-9),
+            });
+            keys.push(Key::Delay(n, i));
+            jobs.push(Job {
+                folder: folder.join("toggle"),
+                deck: benches::toggle(c, &header, &bench, &cs.roles, chain, &cs.rates_mhz)?,
+                expected: benches::toggle_results(cs.rates_mhz.len()),
+                stop: Some(benches::toggle_stop(&cs.rates_mhz)? * 1e-9),
+            });
+            keys.push(Key::Toggle(n, i));
+            if cs.steady {
+                let steady = [settings.steady_mhz];
+                jobs.push(Job {
+                    folder: folder.join("steady"),
+                    deck: benches::toggle(c, &header, &bench, &cs.roles, chain, &steady)?,
+                    expected: benches::toggle_results(1),
+                    stop: Some(benches::toggle_stop(&steady)? * 1e-9),
+                });
+                keys.push(Key::Steady(n, i));
+            }
+        }
+        let first = &corners[0];
+        let header = first.header(&inputs.pdk_root);
+        for (o, roles) in cs.others.iter().enumerate() {
+            jobs.push(Job {
+                folder: inputs.out.join(&first.name).join(&cs.name).join(format!("delay_{}", roles.input)),
+                deck: benches::delay(first, &header, &bench, roles, &ci.other_chains[o])?,
+                expected: benches::delay_results(roles),
+                stop: Some(delay_stop * 1e-9),
+            });
+            keys.push(Key::Other(n, o));
+        }
     }
     for (i, kc) in settings.kit_corners.iter().enumerate() {
         let header = kc.corner.header(&inputs.pdk_root);
+        let lib = &kit_libs[i];
         for (k, kcell) in kit_cells.iter().enumerate() {
+            let load = fanout * kit_input_cap(kcell, lib).map_err(|e| format!("kit {}: {e}", kcell.settings.name))?;
+            let chain = settings.chain([load, load])?;
             let kit = Kit {
-                cell: &kcell.name,
+                cell: &kcell.settings.name,
                 netlist: &kit_abs,
+                definition: kcell.definition.as_deref(),
                 ports: &kcell.ports,
                 input: &kcell.input,
                 output: &kcell.output,
+                held: &kcell.settings.held,
                 positive: kcell.positive,
                 edge_ps: settings.source_edge_ps,
             };
             jobs.push(Job {
-                folder: inputs.out.join(&kc.corner.name).join(&kcell.name).join("toggle"),
-                deck: benches::kit_toggle(&kc.corner, &header, &kit, &kit_chains[&(i, k)], settings.ripple_mhz)?,
+                folder: inputs.out.join(&kc.corner.name).join(&kcell.settings.name).join("toggle"),
+                deck: benches::kit_toggle(&kc.corner, &header, &kit, &chain, settings.ripple_mhz)?,
                 expected: benches::kit_toggle_results(),
                 stop: Some(benches::toggle_stop(&[settings.ripple_mhz])? * 1e-9),
             });
@@ -336,154 +543,247 @@ pub fn generate(inputs: &Inputs) -> Result<Sheet, String> {
     println!("datasheet: {simulated_ns} simulated ns in all");
 
     let mut failures = Vec::new();
-    let mut statics: BTreeMap<usize, BTreeMap<String, f64>> = BTreeMap::new();
-    let mut delays: BTreeMap<usize, BTreeMap<String, f64>> = BTreeMap::new();
-    let mut toggles: BTreeMap<usize, BTreeMap<String, f64>> = BTreeMap::new();
-    let mut steadies: BTreeMap<usize, BTreeMap<String, f64>> = BTreeMap::new();
-    let mut kits: BTreeMap<(usize, usize), BTreeMap<String, f64>> = BTreeMap::new();
+    let mut results: BTreeMap<(u8, usize, usize), BTreeMap<String, f64>> = BTreeMap::new();
     for (key, outcome) in keys.iter().zip(outcomes) {
-        let what = match key {
-            Key::Statics(i) => format!("{} static at {}", cell.name, corners[*i].name),
-            Key::Delay(i) => format!("{} delay at {}", cell.name, corners[*i].name),
-            Key::Toggle(i) => format!("{} bursts at {}", cell.name, corners[*i].name),
-            Key::Steady(i) => format!("{} at {} MHz alone at {}", cell.name, settings.steady_mhz, corners[*i].name),
-            Key::Kit(i, k) => format!("{} at {}", kit_cells[*k].name, settings.kit_corners[*i].corner.name),
+        let (what, slot) = match key {
+            Key::Statics(n, i) => (format!("{} static at {}", settings.cells[*n].name, corners[*i].name), (0, *n, *i)),
+            Key::Delay(n, i) => (format!("{} delay at {}", settings.cells[*n].name, corners[*i].name), (1, *n, *i)),
+            Key::Toggle(n, i) => (format!("{} bursts at {}", settings.cells[*n].name, corners[*i].name), (2, *n, *i)),
+            Key::Steady(n, i) => {
+                (format!("{} at {} MHz alone at {}", settings.cells[*n].name, settings.steady_mhz, corners[*i].name), (3, *n, *i))
+            }
+            Key::Other(n, o) => (
+                format!("{} switched on {} at {}", settings.cells[*n].name, settings.cells[*n].others[*o].input, corners[0].name),
+                (4, *n, *o),
+            ),
+            Key::Kit(i, k) => (format!("{} at {}", kit_cells[*k].settings.name, settings.kit_corners[*i].corner.name), (5, *i, *k)),
         };
         match outcome {
             Err(e) => failures.push(format!("{what}: {e}")),
-            Ok(values) => match key {
-                Key::Statics(i) => drop(statics.insert(*i, values)),
-                Key::Delay(i) => drop(delays.insert(*i, values)),
-                Key::Toggle(i) => drop(toggles.insert(*i, values)),
-                Key::Steady(i) => drop(steadies.insert(*i, values)),
-                Key::Kit(i, k) => drop(kits.insert((*i, *k), values)),
-            },
+            Ok(values) => drop(results.insert(slot, values)),
         }
     }
     if !failures.is_empty() {
         return Err(format!("{} runs failed, so no datasheet is written:\n  {}", failures.len(), failures.join("\n  ")));
     }
 
-    // the FSCL figures at each corner
-    let mut results = Vec::new();
-    for (i, c) in corners.iter().enumerate() {
-        let at = |e: String| format!("{} at {}: {e}", cell.name, c.name);
-        let s = &statics[&i];
-        let d = delays[&i].clone();
-        for p in [&roles.input, &roles.input_n, &roles.output, &roles.output_n] {
-            deck::check_swing(d[&format!("swing_{p}")], c).map_err(|e| at(format!("in the delay bench {p} {e}")))?;
-        }
-        let mut pin_levels = BTreeMap::new();
-        for (pin, rows) in &settings.levels {
-            pin_levels.insert(
-                pin.clone(),
-                Levels {
-                    high: c.vh + figures::value(&levels, &rows.high, &c.name)?,
-                    low: c.vl + figures::value(&levels, &rows.low, &c.name)?,
-                    swing: figures::value(&levels, &rows.swing, &c.name)?,
-                },
-            );
-        }
-        let mut rates = Vec::new();
-        for (r, rate) in settings.rates_mhz.iter().enumerate() {
-            let square = Square::read(&toggles[&i], &Burst::prefix(r)).map_err(|e| at(format!("the burst at {rate} MHz: {e}")))?;
-            rates.push((*rate, square));
-        }
-        let points: Vec<(f64, f64)> = rates.iter().map(|(r, s)| (*r, s.worst())).collect();
-        let sweep = figures::sweep(&points, stated_swing).map_err(at)?;
-        let square = rates.iter().find(|(r, _)| *r == settings.ripple_mhz).map(|(_, s)| *s).ok_or("no burst at the ripple rate")?;
-        let steady =
-            Square::read(&steadies[&i], &Burst::prefix(0)).map_err(|e| at(format!("the run at {} MHz: {e}", settings.steady_mhz)))?;
-
-        let mut input_cap = BTreeMap::new();
-        let mut pin_cap = BTreeMap::new();
-        for (pin, rises_first) in [(&roles.input, true), (&roles.input_n, false)] {
-            input_cap
-                .insert(pin.clone(), figures::input_capacitance(&d, pin, rises_first).map_err(|e| at(format!("in the delay bench {e}")))?);
-            pin_cap.insert(pin.clone(), own_libs[i].capacitance_f(&cell.name, pin)?);
-        }
-
-        let lib = &own_libs[i];
-        let load = |pin: &str| checks::pin_load(lib, &cell.name, pin, settings.fanout);
-        let lib_fo4 = fo4(lib, &cell.name, &roles.output, &roles.input, load(&roles.input)?)?;
-        let lib_fo4_n = fo4(lib, &cell.name, &roles.output_n, &roles.input, load(&roles.input_n)?)?;
-        let mut diff_reference = [0.0; 2];
-        for (k, dir) in ["rise", "fall"].iter().enumerate() {
-            let slew = d[&format!("slew_{}_{dir}", roles.input)];
-            diff_reference[k] = checks::differential_delay(lib, &cell.name, &roles, settings.fanout, slew, *dir == "rise").map_err(at)?;
-        }
-        let (slew_rise, slew_fall) = (d[&format!("slew_{}_rise", roles.input)], d[&format!("slew_{}_fall", roles.input)]);
-        let single_reference: BTreeMap<String, f64> =
-            checks::single_ended_delays(lib, &cell.name, &roles, settings.fanout, slew_rise, slew_fall).map_err(at)?.into_iter().collect();
-        let edges: Vec<f64> =
-            [&roles.output, &roles.output_n].iter().flat_map(|o| ["rise", "fall"].map(|dir| d[&format!("slew_{o}_{dir}")])).collect();
-        let slowest_edge = checks::slowest(&edges)?;
-        let static_swings: Vec<f64> = pin_levels.values().map(|l| l.swing).collect();
-        let static_swing = figures::least(&static_swings).ok_or("no levels")?;
-        let rate_reference = checks::single_pole_rate(slowest_edge, static_swing, stated_swing).map_err(at)?;
-
-        results.push(FsclCorner {
-            corner: c.clone(),
-            levels: pin_levels,
-            supply: [s["supply_low"], s["supply_high"]],
-            tail: [s["tail_low"], s["tail_high"]],
-            delay: d,
-            input_cap,
-            pin_cap,
-            termination: chains[i].termination,
-            rates,
-            sweep,
-            square,
-            steady,
-            liberty: lib_fo4,
-            liberty_n: lib_fo4_n,
-            leakage: lib.leakage_w(&cell.name)?,
-            qp_replica: uamperes(&replicas, &settings.replicas.supply, &c.name)?,
-            tail_replica: uamperes(&replicas, &settings.replicas.tail, &c.name)?,
-            single_reference,
-            diff_reference,
-            slowest_edge,
-            rate_reference,
-        });
-    }
-
-    // the kit's cells
-    let mut kit = Vec::new();
+    // the kit's figures, shared by every cell that they stand beside
+    let mut kit_results: BTreeMap<(usize, usize), KitResult> = BTreeMap::new();
     for (i, kc) in settings.kit_corners.iter().enumerate() {
         let lib = &kit_libs[i];
         for (k, kcell) in kit_cells.iter().enumerate() {
-            let at = |e: String| format!("{} at {}: {e}", kcell.name, kc.corner.name);
-            let square = KitSquare::read(&kits[&(i, k)], kc.corner.vdd, 1e-6 / settings.ripple_mhz).map_err(at)?;
-            same_supply(lib.voltage, kc.corner.vdd).map_err(at)?;
-            let load = checks::pin_load(lib, &kcell.name, &kcell.input, settings.fanout)?;
-            kit.push(KitResult {
-                cell: kcell.name.clone(),
-                corner: kc.clone(),
+            let name = &kcell.settings.name;
+            let at = |e: String| format!("{name} at {}: {e}", kc.corner.name);
+            let square = KitSquare::read(&results[&(5, i, k)], kc.corner.vdd, 1e-6 / settings.ripple_mhz).map_err(at)?;
+            let (liberty, power_reference) = if kcell.single {
+                let load = checks::pin_load(lib, name, &kcell.input, settings.fanout)?;
+                let power =
+                    checks::kit_power(lib, name, &kcell.input, &kcell.output, settings.fanout, settings.ripple_mhz * 1e6).map_err(at)?;
+                (Some(fo4(lib, name, &kcell.output, &kcell.input, load).map_err(at)?), Some(power))
+            } else {
+                (None, None)
+            };
+            kit_results.insert(
+                (i, k),
+                KitResult {
+                    name: name.clone(),
+                    cells: kcell.cells.clone(),
+                    mapping: kcell.settings.mapping.clone(),
+                    input: kcell.input.clone(),
+                    held: kcell.settings.held.clone(),
+                    corner: kc.clone(),
+                    square,
+                    liberty,
+                    power_reference,
+                    leakage: kit_leakage(kcell, lib).map_err(at)?,
+                    area: kcell.area,
+                    recorded_area: kcell.recorded_area,
+                },
+            );
+        }
+    }
+
+    // the FSCL figures of each cell at each corner
+    let mut sheets = Vec::new();
+    for (n, cs) in settings.cells.iter().enumerate() {
+        let ci = &cell_inputs[n];
+        let roles = &cs.roles;
+        let mut results_of_cell = Vec::new();
+        for (i, c) in corners.iter().enumerate() {
+            let at = |e: String| format!("{} at {}: {e}", cs.name, c.name);
+            let s = &results[&(0, n, i)];
+            let d = results[&(1, n, i)].clone();
+            // the sense first, since a wrong one also spoils the delay
+            // bench's swings
+            let (y, yn) = ([s["out_low"], s["out_high"]], [s["out_n_low"], s["out_n_high"]]);
+            if !(y[1] > yn[1] && y[0] < yn[0]) {
+                return Err(at(format!(
+                    "{} does not follow {}{}: {} is {:.3} and {:.3} V and {} {:.3} and {:.3} V with {} low and high",
+                    roles.output,
+                    roles.input,
+                    if roles.held.is_empty() { String::new() } else { format!(" with {}", held_text(&roles.held)) },
+                    roles.output,
+                    y[0],
+                    y[1],
+                    roles.output_n,
+                    yn[0],
+                    yn[1],
+                    roles.input
+                )));
+            }
+            for p in [&roles.input, &roles.input_n, &roles.output, &roles.output_n] {
+                deck::check_swing(d[&format!("swing_{p}")], c).map_err(|e| at(format!("in the delay bench {p} {e}")))?;
+            }
+            let mut pin_levels = BTreeMap::new();
+            if cs.levels.is_empty() {
+                pin_levels.insert(roles.output.clone(), Levels { high: y[1], low: y[0], swing: y[1] - y[0] });
+                pin_levels.insert(roles.output_n.clone(), Levels { high: yn[0], low: yn[1], swing: yn[0] - yn[1] });
+            }
+            for (pin, rows) in &cs.levels {
+                pin_levels.insert(
+                    pin.clone(),
+                    Levels {
+                        high: c.vh + figures::value(&levels, &rows.high, &c.name)?,
+                        low: c.vl + figures::value(&levels, &rows.low, &c.name)?,
+                        swing: figures::value(&levels, &rows.swing, &c.name)?,
+                    },
+                );
+            }
+            let supply = [s["supply_low"], s["supply_high"]];
+            let qp = [s["qp_low"], s["qp_high"]];
+            let shifters = [s["shifters_low"], s["shifters_high"]];
+            for k in 0..2 {
+                if !checks::within(qp[k] + shifters[k], supply[k], CLOSURE_SHARE) {
+                    return Err(at(format!(
+                        "Qp and the shifters carry {:.2} and {:.2} uA, which do not add up to the supply of {:.2} uA",
+                        qp[k] * 1e6,
+                        shifters[k] * 1e6,
+                        supply[k] * 1e6
+                    )));
+                }
+            }
+            let tail = [s["tail_low"], s["tail_high"]];
+
+            let mut rates = Vec::new();
+            for (r, rate) in cs.rates_mhz.iter().enumerate() {
+                let square =
+                    Square::read(&results[&(2, n, i)], &Burst::prefix(r)).map_err(|e| at(format!("the burst at {rate} MHz: {e}")))?;
+                rates.push((*rate, square));
+            }
+            let points: Vec<(f64, f64)> = rates.iter().map(|(r, s)| (*r, s.worst())).collect();
+            let sweep = figures::sweep(&points, stated_swing).map_err(at)?;
+            let square = rates.iter().find(|(r, _)| *r == settings.ripple_mhz).map(|(_, s)| *s).ok_or("no burst at the ripple rate")?;
+            let steady = match results.get(&(3, n, i)) {
+                Some(values) => {
+                    Some(Square::read(values, &Burst::prefix(0)).map_err(|e| at(format!("the run at {} MHz: {e}", settings.steady_mhz)))?)
+                }
+                None => None,
+            };
+
+            let lib = &own_libs[i].1;
+            let mut input_cap = BTreeMap::new();
+            let mut pin_cap = BTreeMap::new();
+            for (pin, rises_first) in [(&roles.input, true), (&roles.input_n, false)] {
+                input_cap.insert(
+                    pin.clone(),
+                    figures::input_capacitance(&d, pin, rises_first).map_err(|e| at(format!("in the delay bench {e}")))?,
+                );
+                pin_cap.insert(pin.clone(), lib.capacitance_f(&cs.name, pin)?);
+            }
+
+            // the Liberty tables hold one arc from each input pair only for
+            // a cell of one pair
+            let (liberty, single_reference, diff_reference) = if roles.held.is_empty() {
+                let load = |pin: &str| checks::pin_load(lib, &cs.name, pin, settings.fanout);
+                let fo4s = [
+                    fo4(lib, &cs.name, &roles.output, &roles.input, load(&roles.input)?)?,
+                    fo4(lib, &cs.name, &roles.output_n, &roles.input, load(&roles.input_n)?)?,
+                ];
+                let mut diff = [0.0; 2];
+                for (k, dir) in ["rise", "fall"].iter().enumerate() {
+                    let slew = d[&format!("slew_{}_{dir}", roles.input)];
+                    diff[k] = checks::differential_delay(lib, &cs.name, roles, settings.fanout, slew, *dir == "rise").map_err(at)?;
+                }
+                let (rise, fall) = (d[&format!("slew_{}_rise", roles.input)], d[&format!("slew_{}_fall", roles.input)]);
+                let single: BTreeMap<String, f64> =
+                    checks::single_ended_delays(lib, &cs.name, roles, settings.fanout, rise, fall).map_err(at)?.into_iter().collect();
+                (Some(fo4s), single, Some(diff))
+            } else {
+                (None, BTreeMap::new(), None)
+            };
+            let edges: Vec<f64> =
+                [&roles.output, &roles.output_n].iter().flat_map(|o| ["rise", "fall"].map(|dir| d[&format!("slew_{o}_{dir}")])).collect();
+            let slowest_edge = checks::slowest(&edges)?;
+            let static_swings: Vec<f64> = pin_levels.values().map(|l| l.swing).collect();
+            let static_swing = figures::least(&static_swings).ok_or("no levels")?;
+            let rate_reference = checks::single_pole_rate(slowest_edge, static_swing, stated_swing).map_err(at)?;
+            let shifter_reference = checks::shifter_current(ci.parts.sink_ratio(), 0.5 * (tail[0] + tail[1]));
+
+            results_of_cell.push(FsclCorner {
+                corner: c.clone(),
+                levels: pin_levels,
+                supply,
+                qp,
+                shifters,
+                tail,
+                delay: d,
+                input_cap,
+                pin_cap,
+                termination: ci.chains[i].termination,
+                rates,
+                sweep,
                 square,
-                liberty: fo4(lib, &kcell.name, &kcell.output, &kcell.input, load).map_err(at)?,
-                leakage: lib.leakage_w(&kcell.name)?,
-                area: lib.area(&kcell.name)?,
-                power_reference: checks::kit_power(
-                    lib,
-                    &kcell.name,
-                    &kcell.input,
-                    &kcell.output,
-                    settings.fanout,
-                    settings.ripple_mhz * 1e6,
-                )
-                .map_err(at)?,
+                steady,
+                liberty,
+                leakage: lib.leakage_w(&cs.name)?,
+                qp_replica: uamperes(&replicas, &settings.replicas.supply, &c.name)?,
+                tail_replica: uamperes(&replicas, &settings.replicas.tail, &c.name)?,
+                single_reference,
+                diff_reference,
+                slowest_edge,
+                rate_reference,
+                shifter_reference,
             });
         }
+
+        // the switched input must be the slowest of those measured
+        let mut others = Vec::new();
+        let own = worst_delay(&results_of_cell[0].delay, roles);
+        for (o, other) in cs.others.iter().enumerate() {
+            let d = results[&(4, n, o)].clone();
+            for p in [&other.input, &other.input_n, &other.output, &other.output_n] {
+                deck::check_swing(d[&format!("swing_{p}")], &corners[0])
+                    .map_err(|e| format!("{} switched on {} at {}: {p} {e}", cs.name, other.input, corners[0].name))?;
+            }
+            let theirs = worst_delay(&d, other);
+            if theirs > own {
+                return Err(format!(
+                    "settings: {} switches {}, whose slowest arc of {:.3} ns at {} is faster than {:.3} ns from {}",
+                    cs.name,
+                    roles.input,
+                    own * 1e9,
+                    corners[0].name,
+                    theirs * 1e9,
+                    other.input
+                ));
+            }
+            others.push(OtherInput { roles: other.clone(), delay: d });
+        }
+
+        let mut kit = Vec::new();
+        for (i, _) in settings.kit_corners.iter().enumerate() {
+            for k in &beside[n] {
+                kit.push(kit_results[&(i, *k)].clone());
+            }
+        }
+        sheets.push(CellSheet { settings: cs.clone(), area: ci.area, parts: ci.parts.clone(), corners: results_of_cell, others, kit });
     }
 
     let sheet = Sheet {
         library: library.clone(),
         settings: settings.clone(),
-        roles,
         stated_swing,
-        area,
-        corners: results,
-        kit,
+        cells: sheets,
         runs: jobs.len(),
         simulated_ns,
         inputs: inputs.clone(),
@@ -505,64 +805,89 @@ fn push(list: &mut Vec<Figure>, cell: &str, name: &str, corner: &str, value: f64
     list.push(Figure { cell: cell.into(), name: name.into(), corner: corner.into(), value, unit: unit.into() });
 }
 
+fn delay_figures(l: &mut Vec<Figure>, cell: &str, prefix: &str, corner: &str, delay: &BTreeMap<String, f64>) {
+    for (name, value) in delay {
+        if name.starts_with("delay_") || name.starts_with("diff_") || name.starts_with("slew_") || name == "edge_ripple" {
+            push(l, cell, &format!("{prefix}{name}"), corner, *value, if name == "edge_ripple" { "A" } else { "s" });
+        }
+    }
+}
+
 /// Every figure of the datasheet in SI units, for the tests.
 pub fn figure_list(sheet: &Sheet) -> Vec<Figure> {
     let mut list = Vec::new();
-    let cell = &sheet.settings.cell;
     let l = &mut list;
-    push(l, cell, "area", "all", sheet.area, "um2");
-    push(l, cell, "stated_swing", "all", sheet.stated_swing, "V");
-    for fc in &sheet.corners {
-        let c = fc.corner.name.as_str();
-        for (pin, lv) in &fc.levels {
-            push(l, cell, &format!("high_{pin}"), c, lv.high, "V");
-            push(l, cell, &format!("low_{pin}"), c, lv.low, "V");
-            push(l, cell, &format!("swing_{pin}"), c, lv.swing, "V");
+    for cs in &sheet.cells {
+        let cell = &cs.settings.name;
+        push(l, cell, "area", "all", cs.area, "um2");
+        push(l, cell, "stated_swing", "all", sheet.stated_swing, "V");
+        push(l, cell, "shifters", "all", cs.parts.shifters() as f64, "");
+        push(l, cell, "sink_ratio", "all", cs.parts.sink_ratio(), "");
+        for fc in &cs.corners {
+            let c = fc.corner.name.as_str();
+            for (pin, lv) in &fc.levels {
+                push(l, cell, &format!("high_{pin}"), c, lv.high, "V");
+                push(l, cell, &format!("low_{pin}"), c, lv.low, "V");
+                push(l, cell, &format!("swing_{pin}"), c, lv.swing, "V");
+            }
+            for (k, state) in ["low", "high"].iter().enumerate() {
+                push(l, cell, &format!("supply_{state}"), c, fc.supply[k], "A");
+                push(l, cell, &format!("qp_{state}"), c, fc.qp[k], "A");
+                push(l, cell, &format!("shifters_{state}"), c, fc.shifters[k], "A");
+                push(l, cell, &format!("tail_{state}"), c, fc.tail[k], "A");
+                push(l, cell, &format!("power_{state}"), c, fc.supply[k] * fc.corner.vdd, "W");
+            }
+            push(l, cell, "shifter_reference", c, fc.shifter_reference, "A");
+            delay_figures(l, cell, "", c, &fc.delay);
+            for (pin, [rise, fall]) in &fc.input_cap {
+                push(l, cell, &format!("input_cap_{pin}_rise"), c, *rise, "F");
+                push(l, cell, &format!("input_cap_{pin}_fall"), c, *fall, "F");
+            }
+            for (pin, cap) in &fc.pin_cap {
+                push(l, cell, &format!("pin_cap_{pin}"), c, *cap, "F");
+            }
+            for (rate, s) in &fc.rates {
+                push(l, cell, &format!("worst_swing_{rate}MHz"), c, s.worst(), "V");
+            }
+            if let Some(steady) = &fc.steady {
+                push(l, cell, &format!("steady_swing_{}MHz", sheet.settings.steady_mhz), c, steady.worst(), "V");
+            }
+            push(l, cell, "toggle_held", c, fc.sweep.held_mhz * 1e6, "Hz");
+            push(l, cell, "toggle_failed", c, fc.sweep.failed_mhz * 1e6, "Hz");
+            push(l, cell, "toggle_crossing", c, fc.sweep.crossing_mhz * 1e6, "Hz");
+            push(l, cell, "ripple", c, fc.square.ripple, "A");
+            push(l, cell, "toggle_supply", c, fc.square.mean, "A");
+            push(l, cell, "toggle_power", c, fc.square.mean * fc.corner.vdd, "W");
+            if let Some([own, _]) = &fc.liberty {
+                push(l, cell, "liberty_rise", c, own.rise, "s");
+                push(l, cell, "liberty_fall", c, own.fall, "s");
+            }
+            push(l, cell, "leakage", c, fc.leakage, "W");
         }
-        for (k, state) in ["low", "high"].iter().enumerate() {
-            push(l, cell, &format!("supply_{state}"), c, fc.supply[k], "A");
-            push(l, cell, &format!("tail_{state}"), c, fc.tail[k], "A");
-            push(l, cell, &format!("power_{state}"), c, fc.supply[k] * fc.corner.vdd, "W");
-        }
-        for (name, value) in &fc.delay {
-            if name.starts_with("delay_") || name.starts_with("diff_") || name.starts_with("slew_") || name == "edge_ripple" {
-                push(l, cell, name, c, *value, if name == "edge_ripple" { "A" } else { "s" });
+        if let Some(first) = cs.corners.first() {
+            for other in &cs.others {
+                delay_figures(l, cell, &format!("by_{}_", other.roles.input), &first.corner.name, &other.delay);
             }
         }
-        for (pin, [rise, fall]) in &fc.input_cap {
-            push(l, cell, &format!("input_cap_{pin}_rise"), c, *rise, "F");
-            push(l, cell, &format!("input_cap_{pin}_fall"), c, *fall, "F");
+        for k in &cs.kit {
+            let c = k.corner.corner.name.as_str();
+            if l.iter().any(|f| f.cell == k.name && f.name == "ripple" && f.corner == c) {
+                continue;
+            }
+            if !l.iter().any(|f| f.cell == k.name && f.name == "area") {
+                push(l, &k.name, "area", "all", k.area, "um2");
+            }
+            push(l, &k.name, "ripple", c, k.square.ripple, "A");
+            push(l, &k.name, "toggle_supply", c, k.square.mean, "A");
+            push(l, &k.name, "toggle_power", c, k.square.mean * k.corner.corner.vdd, "W");
+            push(l, &k.name, "chain_rise", c, k.square.rise, "s");
+            push(l, &k.name, "chain_fall", c, k.square.fall, "s");
+            if let Some(fo4) = &k.liberty {
+                push(l, &k.name, "liberty_rise", c, fo4.rise, "s");
+                push(l, &k.name, "liberty_fall", c, fo4.fall, "s");
+            }
+            push(l, &k.name, "leakage", c, k.leakage, "W");
         }
-        for (pin, cap) in &fc.pin_cap {
-            push(l, cell, &format!("pin_cap_{pin}"), c, *cap, "F");
-        }
-        for (rate, s) in &fc.rates {
-            push(l, cell, &format!("worst_swing_{rate}MHz"), c, s.worst(), "V");
-        }
-        push(l, cell, &format!("steady_swing_{}MHz", sheet.settings.steady_mhz), c, fc.steady.worst(), "V");
-        push(l, cell, "toggle_held", c, fc.sweep.held_mhz * 1e6, "Hz");
-        push(l, cell, "toggle_failed", c, fc.sweep.failed_mhz * 1e6, "Hz");
-        push(l, cell, "toggle_crossing", c, fc.sweep.crossing_mhz * 1e6, "Hz");
-        push(l, cell, "ripple", c, fc.square.ripple, "A");
-        push(l, cell, "toggle_supply", c, fc.square.mean, "A");
-        push(l, cell, "toggle_power", c, fc.square.mean * fc.corner.vdd, "W");
-        push(l, cell, "liberty_rise", c, fc.liberty.rise, "s");
-        push(l, cell, "liberty_fall", c, fc.liberty.fall, "s");
-        push(l, cell, "leakage", c, fc.leakage, "W");
-    }
-    for k in &sheet.kit {
-        let c = k.corner.corner.name.as_str();
-        if !l.iter().any(|f| f.cell == k.cell && f.name == "area") {
-            push(l, &k.cell, "area", "all", k.area, "um2");
-        }
-        push(l, &k.cell, "ripple", c, k.square.ripple, "A");
-        push(l, &k.cell, "toggle_supply", c, k.square.mean, "A");
-        push(l, &k.cell, "toggle_power", c, k.square.mean * k.corner.corner.vdd, "W");
-        push(l, &k.cell, "chain_rise", c, k.square.rise, "s");
-        push(l, &k.cell, "chain_fall", c, k.square.fall, "s");
-        push(l, &k.cell, "liberty_rise", c, k.liberty.rise, "s");
-        push(l, &k.cell, "liberty_fall", c, k.liberty.fall, "s");
-        push(l, &k.cell, "leakage", c, k.leakage, "W");
     }
     list
 }
@@ -594,5 +919,39 @@ mod tests {
         assert!((uamperes(&values, "bias_tail_current", "typ").unwrap() - 16.1e-6).abs() < 1e-15);
         assert!(uamperes(&values, "bias_vbn", "typ").unwrap_err().contains("not uA"));
         assert!(uamperes(&values, "bias_supply_current", "typ").is_err());
+    }
+
+    fn roles() -> Roles {
+        Roles {
+            input: "C".into(),
+            input_n: "C_N".into(),
+            output: "Y".into(),
+            output_n: "Y_N".into(),
+            held: vec![("A".into(), true), ("B".into(), false)],
+        }
+    }
+
+    #[test]
+    fn every_input_is_switched_or_held() {
+        let ports: Vec<String> = "A A_N B B_N C C_N Y Y_N VBN VBP VDD VSS".split(' ').map(String::from).collect();
+        assert!(check_roles("fscl_maj3_1", &ports, &roles()).is_ok());
+        let open = Roles { held: vec![("A".into(), true)], ..roles() };
+        assert!(check_roles("fscl_maj3_1", &ports, &open).unwrap_err().contains("B of fscl_maj3_1 is neither switched nor held"));
+        let stray = Roles { held: vec![("A".into(), true), ("D".into(), false)], ..roles() };
+        assert!(check_roles("fscl_maj3_1", &ports, &stray).unwrap_err().contains("no port D"));
+    }
+
+    #[test]
+    fn the_worst_delay_in_any_order() {
+        let delay: BTreeMap<String, f64> =
+            [("delay_Y_rise", 0.6), ("delay_Y_fall", 0.9), ("delay_Y_N_rise", 0.7), ("delay_Y_N_fall", 0.5), ("diff_rise", 2.0)]
+                .into_iter()
+                .map(|(n, v)| (n.to_string(), v))
+                .collect();
+        assert_eq!(worst_delay(&delay, &roles()), 0.9);
+        let mut missing = delay.clone();
+        missing.remove("delay_Y_fall");
+        assert_eq!(worst_delay(&missing, &roles()), 0.7);
+        assert_eq!(held_text(&roles().held), "A high, B low");
     }
 }

@@ -1,35 +1,41 @@
 //! The datasheet's figures against a hand calculation or a second
 //! simulation, one comparison for each kind that signoff does not
 //! simulate again. They read the figure list of the last `make datasheet`,
-//! signoff's values and the Liberty files, so that target must run first.
-//! A comparison that misses its share on the drawn cells stays in, listed
-//! in MISSES with a row of signoff/pending, and a listed miss that passes
-//! fails, so that its row is removed.
+//! signoff's values, the netlists and the Liberty files, so that target
+//! must run first. A comparison that misses its share on the drawn cells
+//! stays in, listed in MISSES with a row of signoff/pending, and a listed
+//! miss that passes fails, so that its row is removed.
+//!
+//! The Liberty files are read from views/lib, or from the folder that
+//! DATASHEET_LIB names when the datasheet was made from another.
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::Mutex;
 
-use fsclchar::benches::{self, Roles};
+use fsclchar::benches;
 use fsclchar::checks::{self, within, within_factor};
 use fsclchar::corner::{self, Corner};
 use fsclchar::figures::{self, figure, Figure, Value};
 use fsclchar::liberty::library_name;
-use fsclchar::library::Library;
 use fsclchar::lookup::Liberty;
+use fsclchar::mapping::{self, Mapping};
 use fsclchar::measure;
-use fsclchar::settings::Settings;
+use fsclchar::netlist;
+use fsclchar::settings::{CellSettings, Settings};
 
-/// Comparisons that miss their share, as (test, corner).
-const MISSES: &[(&str, &str)] = &[];
+/// Comparisons that miss their share, as (test, cell, corner).
+const MISSES: &[(&str, &str, &str)] = &[];
 
 /// Judges one comparison: a pass must not be listed, and a miss must be.
-fn judge(test: &str, corner: &str, ok: bool, what: String) {
-    let listed = MISSES.contains(&(test, corner));
+fn judge(test: &str, cell: &str, corner: &str, ok: bool, what: String) {
+    let listed = MISSES.contains(&(test, cell, corner));
     if ok {
-        assert!(!listed, "{test} at {corner} passes but is listed as a miss: {what}");
+        assert!(!listed, "{test} of {cell} at {corner} passes but is listed as a miss: {what}");
     } else {
-        assert!(listed, "{test} at {corner}: {what}");
-        println!("listed miss: {test} at {corner}: {what}");
+        assert!(listed, "{test} of {cell} at {corner}: {what}");
+        println!("listed miss: {test} of {cell} at {corner}: {what}");
     }
 }
 
@@ -41,30 +47,35 @@ fn read(path: &Path) -> String {
     std::fs::read_to_string(path).unwrap_or_else(|e| panic!("{}: {e} (run make datasheet first)", path.display()))
 }
 
+fn lib_folder() -> PathBuf {
+    std::env::var("DATASHEET_LIB").map(|p| root().join(p)).unwrap_or_else(|_| root().join("views/lib"))
+}
+
 struct Run {
     figures: Vec<Figure>,
     settings: Settings,
     corners: Vec<Corner>,
-    roles: Roles,
 }
 
 fn run() -> Run {
     let figures = figures::read_csv(&read(&root().join("build/datasheet/figures.csv"))).unwrap();
     let settings = Settings::parse(&read(&root().join("cells/datasheet.toml"))).unwrap();
     let corners = corner::parse(&read(&root().join("signoff/ipfold.limits.toml"))).unwrap();
-    let library = Library::parse(&read(&root().join("cells/library.toml"))).unwrap();
-    let cell = library.cells.iter().find(|c| c.name == settings.cell).unwrap();
-    let roles = benches::roles(cell).unwrap();
-    Run { figures, settings, corners, roles }
+    Run { figures, settings, corners }
 }
 
 impl Run {
-    fn own(&self, name: &str, corner: &Corner) -> f64 {
-        figure(&self.figures, &self.settings.cell, name, &corner.name).unwrap()
+    fn own(&self, cell: &CellSettings, name: &str, corner: &Corner) -> f64 {
+        figure(&self.figures, &cell.name, name, &corner.name).unwrap()
     }
 
     fn liberty(&self, corner: &Corner) -> Liberty {
-        Liberty::read(&read(&root().join("views/lib").join(format!("{}.lib", library_name(corner))))).unwrap()
+        Liberty::read(&read(&lib_folder().join(format!("{}.lib", library_name(corner))))).unwrap()
+    }
+
+    /// Cells of one input pair, whose Liberty arcs the chain follows.
+    fn single(&self) -> impl Iterator<Item = &CellSettings> {
+        self.settings.cells.iter().filter(|c| c.roles.held.is_empty())
     }
 }
 
@@ -76,24 +87,76 @@ fn kit_root() -> PathBuf {
     PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is not set")).join("ihp-sg13g2")
 }
 
-/// Every microampere of the cell's supply passes through one of its two
-/// Qp, and the tail shares VBN with signoff's tail replica.
+fn kit_liberty(run: &Run, corner: &str) -> Liberty {
+    Liberty::read(&read(&kit_root().join(run.settings.kit_liberty.replace("{corner}", corner)))).unwrap()
+}
+
+/// Every microampere of the output stage passes through one of the two
+/// Qp, the tail shares VBN with signoff's tail replica, and the shares of
+/// Qp and of the shifters make up the whole supply.
 #[test]
 fn static_currents_follow_the_bias_replicas() {
     let run = run();
     let replicas = signoff_values("bias_levels");
-    for c in &run.corners {
-        let qp = figures::value(&replicas, &run.settings.replicas.supply, &c.name).unwrap() * 1e-6;
-        let tail = figures::value(&replicas, &run.settings.replicas.tail, &c.name).unwrap() * 1e-6;
-        for state in ["low", "high"] {
-            let supply = run.own(&format!("supply_{state}"), c);
-            assert!(within(supply, checks::supply_current(qp), checks::CURRENT_SHARE), "{}: {supply} A against 2 x {qp} A", c.name);
-            let t = run.own(&format!("tail_{state}"), c);
-            assert!(within(t, tail, checks::CURRENT_SHARE), "{}: tail {t} A against {tail} A", c.name);
-            let power = run.own(&format!("power_{state}"), c);
-            assert!((power - supply * c.vdd).abs() <= 1e-9 * power, "{}: power {power} W", c.name);
+    for cell in &run.settings.cells {
+        for c in &run.corners {
+            let qp = figures::value(&replicas, &run.settings.replicas.supply, &c.name).unwrap() * 1e-6;
+            let tail = figures::value(&replicas, &run.settings.replicas.tail, &c.name).unwrap() * 1e-6;
+            for state in ["low", "high"] {
+                let at = format!("{} at {} with the input {state}", cell.name, c.name);
+                let supply = run.own(cell, &format!("supply_{state}"), c);
+                let share = run.own(cell, &format!("qp_{state}"), c);
+                let shifters = run.own(cell, &format!("shifters_{state}"), c);
+                assert!(within(share, checks::supply_current(qp), checks::CURRENT_SHARE), "{at}: Qp {share} A against 2 x {qp} A");
+                assert!(within(share + shifters, supply, 0.01), "{at}: {share} A and {shifters} A against {supply} A");
+                let t = run.own(cell, &format!("tail_{state}"), c);
+                assert!(within(t, tail, checks::CURRENT_SHARE), "{at}: tail {t} A against {tail} A");
+                let power = run.own(cell, &format!("power_{state}"), c);
+                assert!((power - supply * c.vdd).abs() <= 1e-9 * power, "{at}: power {power} W");
+            }
         }
     }
+}
+
+/// Each shifter's follower and feed carry its sink's current, and each
+/// sink mirrors the tail by its W/L, read here from the netlist.
+#[test]
+fn shifter_share_matches_the_sink_sizes() {
+    let run = run();
+    let mut seen = 0;
+    for cell in &run.settings.cells {
+        let text = read(&root().join(format!("build/extracted/{}.spice", cell.name)));
+        let ports = netlist::ports(&text, &cell.name).unwrap();
+        let outputs = vec![cell.roles.output.clone(), cell.roles.output_n.clone()];
+        let inputs: Vec<String> =
+            ports.iter().filter(|p| !outputs.contains(p) && !["VBN", "VBP", "VDD", "VSS"].contains(&p.as_str())).cloned().collect();
+        let parts = benches::parts(&text, &cell.name, &inputs, &outputs).unwrap();
+        // two shifters for each input pair below the top level
+        let expected = 2 * (inputs.len() / 2 - 1);
+        assert_eq!(parts.shifters(), expected, "{}", cell.name);
+        assert_eq!(figure(&run.figures, &cell.name, "shifters", "all").unwrap(), expected as f64);
+        if expected == 0 {
+            continue;
+        }
+        let ratio = parts.sink_ratio();
+        for c in &run.corners {
+            let tail = 0.5 * (run.own(cell, "tail_low", c) + run.own(cell, "tail_high", c));
+            let hand = ratio * tail;
+            for state in ["low", "high"] {
+                let shifters = run.own(cell, &format!("shifters_{state}"), c);
+                println!("{} at {} with the input {state}: shifters {shifters:e} A, hand {hand:e} A", cell.name, c.name);
+                judge(
+                    "shifter_share_matches_the_sink_sizes",
+                    &cell.name,
+                    &c.name,
+                    within(shifters, hand, checks::SHIFTER_SHARE),
+                    format!("{shifters} A against {ratio} x {tail} A"),
+                );
+            }
+            seen += 1;
+        }
+    }
+    assert!(seen > 0, "no cell with shifters");
 }
 
 /// The chain's single-ended delays against the characteriser's own
@@ -101,14 +164,17 @@ fn static_currents_follow_the_bias_replicas() {
 #[test]
 fn single_ended_delays_match_the_liberty_tables() {
     let run = run();
-    for c in &run.corners {
-        let lib = run.liberty(c);
-        let (rise, fall) = (run.own(&format!("slew_{}_rise", run.roles.input), c), run.own(&format!("slew_{}_fall", run.roles.input), c));
-        let references = checks::single_ended_delays(&lib, &run.settings.cell, &run.roles, run.settings.fanout, rise, fall).unwrap();
-        assert_eq!(references.len(), 4);
-        for (name, reference) in references {
-            let delay = run.own(&name, c);
-            assert!(within(delay, reference, checks::DELAY_SHARE), "{} {name}: {delay} s against {reference} s", c.name);
+    for cell in run.single() {
+        let r = &cell.roles;
+        for c in &run.corners {
+            let lib = run.liberty(c);
+            let (rise, fall) = (run.own(cell, &format!("slew_{}_rise", r.input), c), run.own(cell, &format!("slew_{}_fall", r.input), c));
+            let references = checks::single_ended_delays(&lib, &cell.name, r, run.settings.fanout, rise, fall).unwrap();
+            assert_eq!(references.len(), 4);
+            for (name, reference) in references {
+                let delay = run.own(cell, &name, c);
+                assert!(within(delay, reference, checks::DELAY_SHARE), "{} {name}: {delay} s against {reference} s", c.name);
+            }
         }
     }
 }
@@ -118,13 +184,15 @@ fn single_ended_delays_match_the_liberty_tables() {
 #[test]
 fn differential_delay_is_the_mean_of_the_liberty_delays() {
     let run = run();
-    for c in &run.corners {
-        let lib = run.liberty(c);
-        for (dir, rising) in [("rise", true), ("fall", false)] {
-            let slew = run.own(&format!("slew_{}_{dir}", run.roles.input), c);
-            let reference = checks::differential_delay(&lib, &run.settings.cell, &run.roles, run.settings.fanout, slew, rising).unwrap();
-            let delay = run.own(&format!("diff_{dir}"), c);
-            assert!(within(delay, reference, checks::DIFFERENTIAL_SHARE), "{} diff_{dir}: {delay} s against {reference} s", c.name);
+    for cell in run.single() {
+        for c in &run.corners {
+            let lib = run.liberty(c);
+            for (dir, rising) in [("rise", true), ("fall", false)] {
+                let slew = run.own(cell, &format!("slew_{}_{dir}", cell.roles.input), c);
+                let reference = checks::differential_delay(&lib, &cell.name, &cell.roles, run.settings.fanout, slew, rising).unwrap();
+                let delay = run.own(cell, &format!("diff_{dir}"), c);
+                assert!(within(delay, reference, checks::DIFFERENTIAL_SHARE), "{} diff_{dir}: {delay} s against {reference} s", c.name);
+            }
         }
     }
 }
@@ -135,21 +203,30 @@ fn differential_delay_is_the_mean_of_the_liberty_delays() {
 fn toggle_rate_matches_a_single_pole_output() {
     let run = run();
     let levels = signoff_values("buf_levels");
-    let stated = figure(&run.figures, &run.settings.cell, "stated_swing", "all").unwrap();
-    for c in &run.corners {
-        let edges: Vec<f64> = [&run.roles.output, &run.roles.output_n]
-            .iter()
-            .flat_map(|o| ["rise", "fall"].map(|d| run.own(&format!("slew_{o}_{d}"), c)))
-            .collect();
-        let swings: Vec<f64> = run.settings.levels.values().map(|r| figures::value(&levels, &r.swing, &c.name).unwrap()).collect();
-        let hand = checks::single_pole_rate(checks::slowest(&edges).unwrap(), figures::least(&swings).unwrap(), stated).unwrap();
-        let (held, crossing, failed) = (run.own("toggle_held", c), run.own("toggle_crossing", c), run.own("toggle_failed", c));
-        assert!(held <= crossing && crossing < failed, "{}: {held} Hz, {crossing} Hz, {failed} Hz", c.name);
-        assert!(
-            within_factor(crossing, hand, checks::RATE_FACTOR),
-            "{}: {crossing} Hz against the single-pole estimate of {hand} Hz",
-            c.name
-        );
+    for cell in &run.settings.cells {
+        let r = &cell.roles;
+        let stated = figure(&run.figures, &cell.name, "stated_swing", "all").unwrap();
+        for c in &run.corners {
+            let edges: Vec<f64> = [&r.output, &r.output_n]
+                .iter()
+                .flat_map(|o| ["rise", "fall"].map(|d| run.own(cell, &format!("slew_{o}_{d}"), c)))
+                .collect();
+            let swings: Vec<f64> = if cell.levels.is_empty() {
+                [&r.output, &r.output_n].iter().map(|o| run.own(cell, &format!("swing_{o}"), c)).collect()
+            } else {
+                cell.levels.values().map(|rows| figures::value(&levels, &rows.swing, &c.name).unwrap()).collect()
+            };
+            let hand = checks::single_pole_rate(checks::slowest(&edges).unwrap(), figures::least(&swings).unwrap(), stated).unwrap();
+            let (held, crossing, failed) =
+                (run.own(cell, "toggle_held", c), run.own(cell, "toggle_crossing", c), run.own(cell, "toggle_failed", c));
+            assert!(held <= crossing && crossing < failed, "{} at {}: {held} Hz, {crossing} Hz, {failed} Hz", cell.name, c.name);
+            assert!(
+                within_factor(crossing, hand, checks::RATE_FACTOR),
+                "{} at {}: {crossing} Hz against the single-pole estimate of {hand} Hz",
+                cell.name,
+                c.name
+            );
+        }
     }
 }
 
@@ -158,30 +235,40 @@ fn toggle_rate_matches_a_single_pole_output() {
 #[test]
 fn ripple_matches_the_delay_bench() {
     let run = run();
-    for c in &run.corners {
-        let (ripple, edge) = (run.own("ripple", c), run.own("edge_ripple", c));
-        judge(
-            "ripple_matches_the_delay_bench",
-            &c.name,
-            within(ripple, edge, checks::RIPPLE_SHARE),
-            format!("{ripple} A against {edge} A"),
-        );
+    for cell in &run.settings.cells {
+        for c in &run.corners {
+            let (ripple, edge) = (run.own(cell, "ripple", c), run.own(cell, "edge_ripple", c));
+            judge(
+                "ripple_matches_the_delay_bench",
+                &cell.name,
+                &c.name,
+                within(ripple, edge, checks::RIPPLE_SHARE),
+                format!("{ripple} A against {edge} A"),
+            );
+        }
     }
 }
 
-/// The charge over swing of each input of the cell under test in the
-/// chain against the characteriser's pin capacitance in views/lib.
+/// The charge over swing of each switched input of the cell under test in
+/// the chain against the characteriser's pin capacitance.
 #[test]
 fn input_charge_matches_the_liberty_capacitance() {
     let run = run();
-    for c in &run.corners {
-        let lib = run.liberty(c);
-        for pin in [&run.roles.input, &run.roles.input_n] {
-            let liberty = lib.capacitance_f(&run.settings.cell, pin).unwrap();
-            assert_eq!(run.own(&format!("pin_cap_{pin}"), c), liberty, "{} {pin}", c.name);
-            for dir in ["rise", "fall"] {
-                let chain = run.own(&format!("input_cap_{pin}_{dir}"), c);
-                assert!(within(chain, liberty, checks::INPUT_CAP_SHARE), "{} {pin} {dir}: {chain} F against {liberty} F", c.name);
+    for cell in &run.settings.cells {
+        for c in &run.corners {
+            let lib = run.liberty(c);
+            for pin in [&cell.roles.input, &cell.roles.input_n] {
+                let liberty = lib.capacitance_f(&cell.name, pin).unwrap();
+                assert_eq!(run.own(cell, &format!("pin_cap_{pin}"), c), liberty, "{} {} {pin}", cell.name, c.name);
+                for dir in ["rise", "fall"] {
+                    let chain = run.own(cell, &format!("input_cap_{pin}_{dir}"), c);
+                    assert!(
+                        within(chain, liberty, checks::INPUT_CAP_SHARE),
+                        "{} {} {pin} {dir}: {chain} F against {liberty} F",
+                        cell.name,
+                        c.name
+                    );
+                }
             }
         }
     }
@@ -192,10 +279,48 @@ fn input_charge_matches_the_liberty_capacitance() {
 fn a_burst_matches_a_run_at_its_rate_alone() {
     let run = run();
     let rate = run.settings.steady_mhz;
-    for c in &run.corners {
-        let (burst, steady) = (run.own(&format!("worst_swing_{rate}MHz"), c), run.own(&format!("steady_swing_{rate}MHz"), c));
-        assert!(within(burst, steady, checks::STEADY_SHARE), "{}: {burst} V against {steady} V", c.name);
+    let mut seen = 0;
+    for cell in run.settings.cells.iter().filter(|c| c.steady) {
+        for c in &run.corners {
+            let (burst, steady) =
+                (run.own(cell, &format!("worst_swing_{rate}MHz"), c), run.own(cell, &format!("steady_swing_{rate}MHz"), c));
+            assert!(within(burst, steady, checks::STEADY_SHARE), "{} at {}: {burst} V against {steady} V", cell.name, c.name);
+            seen += 1;
+        }
     }
+    assert!(seen > 0);
+}
+
+/// The switched input of a cell of several inputs is its slowest, and
+/// every other input pair was measured.
+#[test]
+fn the_switched_input_is_the_slowest() {
+    let run = run();
+    let first = &run.corners[0];
+    let mut seen = 0;
+    for cell in run.settings.cells.iter().filter(|c| !c.roles.held.is_empty()) {
+        let text = read(&root().join(format!("build/extracted/{}.spice", cell.name)));
+        let ports = netlist::ports(&text, &cell.name).unwrap();
+        let pairs = ports
+            .iter()
+            .filter(|p| !p.ends_with("_N") && **p != cell.roles.output && !["VBN", "VBP", "VDD", "VSS"].contains(&p.as_str()))
+            .count();
+        assert_eq!(1 + cell.others.len(), pairs, "{}: an input pair is not measured", cell.name);
+        let worst = |prefix: &str| {
+            ["delay_Y_rise", "delay_Y_fall", "delay_Y_N_rise", "delay_Y_N_fall"]
+                .iter()
+                .map(|n| run.own(cell, &format!("{prefix}{n}"), first))
+                .fold(f64::NEG_INFINITY, f64::max)
+        };
+        let own = worst("");
+        for other in &cell.others {
+            let theirs = worst(&format!("by_{}_", other.input));
+            println!("{}: {} {own:e} s, {} {theirs:e} s", cell.name, cell.roles.input, other.input);
+            assert!(theirs <= own, "{}: {} is slower than {}", cell.name, other.input, cell.roles.input);
+        }
+        seen += 1;
+    }
+    assert!(seen > 0);
 }
 
 /// A kit cell's delays in its own chain against its Liberty tables at the
@@ -205,9 +330,9 @@ fn kit_chain_delays_match_the_kit_liberty() {
     let run = run();
     let mut seen = 0;
     for kc in &run.settings.kit_corners {
-        let path = kit_root().join(run.settings.kit_liberty.replace("{corner}", &kc.corner.name));
-        let lib = Liberty::read(&read(&path)).unwrap();
-        for cell in &run.settings.kit_cells {
+        let lib = kit_liberty(&run, &kc.corner.name);
+        for kit in run.settings.cells.iter().flat_map(|c| c.kit.iter()).filter(|k| k.mapping.is_none() && k.held.is_empty()) {
+            let cell = &kit.name;
             let pins = lib.pins(cell).unwrap();
             let input = &pins.iter().find(|(_, d)| d == "input").unwrap().0;
             let output = &pins.iter().find(|(_, d)| d == "output").unwrap().0;
@@ -224,50 +349,66 @@ fn kit_chain_delays_match_the_kit_liberty() {
             seen += 1;
         }
     }
-    assert_eq!(seen, run.settings.kit_cells.len() * run.settings.kit_corners.len());
+    assert!(seen >= 2 * run.settings.kit_corners.len(), "{seen} kit cells of one input");
 }
 
-/// Figures of the deck written apart, the same as the datasheet names
-/// them.
-const SECOND_DECK: [&str; 14] = [
-    "delay_Y_rise",
-    "delay_Y_fall",
-    "delay_Y_N_fall",
-    "delay_Y_N_rise",
-    "diff_rise",
-    "diff_fall",
-    "slew_Y_rise",
-    "slew_Y_fall",
-    "slew_Y_N_rise",
-    "slew_Y_N_fall",
-    "input_cap_A_rise",
-    "input_cap_A_fall",
-    "input_cap_A_N_rise",
-    "input_cap_A_N_fall",
-];
-
-/// The chain of the typical corner simulated again from a deck written
-/// apart (tests/cases/datasheet/fo4_chain.sp), whose dummies carry four
-/// Liberty pin capacitances as the datasheet's do.
+/// The kit benches' supply current against the kit's own Liberty figures,
+/// so the ripple ratio rests on a kit bench that draws what it should.
 #[test]
-fn the_chain_matches_a_deck_written_apart() {
+fn kit_power_matches_the_kit_liberty() {
     let run = run();
-    let c = run.corners.iter().find(|c| c.name == "typ_3p3V_25C").expect("no typ_3p3V_25C corner");
-    // the deck is written for this corner, cell and chain
-    assert_eq!((c.process.as_str(), c.vdd, c.temp, c.vh, c.vl), ("tt", 3.3, 25.0, 2.584, 2.137), "the corner is not the deck's");
-    assert_eq!((run.settings.fanout, run.settings.stages, run.settings.stage), (4, 5, 3), "the chain is not the deck's");
-    assert_eq!((run.settings.cell.as_str(), run.settings.source_edge_ps), ("fscl_buf_1", 50.0));
-    let lib = run.liberty(c);
-    let term = |pin: &str| format!("{:.4}", 4.0 * lib.capacitance_f(&run.settings.cell, pin).unwrap() * 1e15);
+    let mut seen = 0;
+    for kc in &run.settings.kit_corners {
+        let lib = kit_liberty(&run, &kc.corner.name);
+        for kit in run.settings.cells.iter().flat_map(|c| c.kit.iter()).filter(|k| k.mapping.is_none() && k.held.is_empty()) {
+            let cell = &kit.name;
+            let pins = lib.pins(cell).unwrap();
+            let input = &pins.iter().find(|(_, d)| d == "input").unwrap().0;
+            let output = &pins.iter().find(|(_, d)| d == "output").unwrap().0;
+            let hand = checks::kit_power(&lib, cell, input, output, run.settings.fanout, run.settings.ripple_mhz * 1e6).unwrap();
+            let power = figure(&run.figures, cell, "toggle_power", &kc.corner.name).unwrap();
+            assert!(within(power, hand, checks::KIT_POWER_SHARE), "{cell} at {}: {power} W against {hand} W", kc.corner.name);
+            seen += 1;
+        }
+    }
+    assert!(seen >= 2 * run.settings.kit_corners.len());
+}
 
-    let folder = root().join("build/tests/fo4_chain");
+/// The mapped kit cells' summed area against the area that Yosys's stat
+/// reported for the same netlist, and against the Liberty areas summed
+/// here.
+#[test]
+fn the_mapped_area_matches_yosys_stat() {
+    let run = run();
+    let mut seen = 0;
+    let lib = kit_liberty(&run, &run.settings.kit_corners[0].corner.name);
+    for kit in run.settings.cells.iter().flat_map(|c| c.kit.iter()) {
+        let Some(path) = &kit.mapping else { continue };
+        let text = read(&root().join(path));
+        let recorded = mapping::recorded_area(&text).unwrap();
+        let m = Mapping::parse(&text).unwrap();
+        let mut summed = 0.0;
+        for i in &m.instances {
+            summed += lib.area(&i.cell).unwrap();
+        }
+        let area = figure(&run.figures, &kit.name, "area", "all").unwrap();
+        println!("{}: datasheet {area} um2, summed here {summed} um2, yosys {recorded} um2", kit.name);
+        assert!(within(area, recorded, checks::MAPPED_AREA_SHARE), "{}: {area} um2 against {recorded} um2", kit.name);
+        assert!((area - summed).abs() < 1e-9, "{}: {area} um2 against {summed} um2", kit.name);
+        seen += 1;
+    }
+    assert!(seen > 0, "no kit mapping");
+}
+
+/// The decks written apart run one at a time, whatever the test threads,
+/// so that the tests take no more cores than a single ngspice.
+static NGSPICE: Mutex<()> = Mutex::new(());
+
+/// Runs a deck in build/tests/NAME and reads its results.
+fn second_deck(name: &str, deck: String, names: &[&str]) -> BTreeMap<String, f64> {
+    let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
+    let folder = root().join("build/tests").join(name);
     std::fs::create_dir_all(&folder).unwrap();
-    let models = kit_root().join("libs.tech/ngspice/models");
-    let deck = read(&root().join("tests/cases/datasheet/fo4_chain.sp"))
-        .replace("PDKMODELS", &models.display().to_string())
-        .replace("EXTRACTED", &root().join("build/extracted").canonicalize().unwrap().display().to_string())
-        .replace("TERM_YN", &term(&run.roles.input_n))
-        .replace("TERM_Y", &term(&run.roles.input));
     std::fs::write(folder.join("deck.sp"), deck).unwrap();
     std::fs::copy(kit_root().join("libs.tech/ngspice/.spiceinit"), folder.join(".spiceinit")).unwrap();
     let output = Command::new("ngspice")
@@ -280,66 +421,178 @@ fn the_chain_matches_a_deck_written_apart() {
     let text = String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr);
     std::fs::write(folder.join("out.txt"), &text).unwrap();
     assert!(output.status.success(), "ngspice exited with {} (see {})", output.status, folder.join("out.txt").display());
-    let names: Vec<String> = SECOND_DECK.iter().map(|n| n.to_string()).collect();
-    let second = measure::parse(&text, &names).unwrap_or_else(|e| panic!("{}: {e}", folder.join("out.txt").display()));
-
-    let mut missed = Vec::new();
-    for name in SECOND_DECK {
-        let (own, other) = (run.own(name, c), second[name]);
-        println!("{name}: datasheet {own:e}, deck written apart {other:e}, {:+.3}%", (own / other - 1.0) * 100.0);
-        if !within(own, other, checks::SECOND_DECK_SHARE) {
-            missed.push(name);
-        }
-    }
-    assert!(missed.is_empty(), "outside {}% of the deck written apart: {missed:?}", checks::SECOND_DECK_SHARE * 100.0);
+    let names: Vec<String> = names.iter().map(|n| n.to_string()).collect();
+    measure::parse(&text, &names).unwrap_or_else(|e| panic!("{}: {e}", folder.join("out.txt").display())).into_iter().collect()
 }
 
-/// The kit benches' supply current against the kit's own Liberty figures,
-/// so the ripple ratio rests on a kit bench that draws what it should.
-#[test]
-fn kit_power_matches_the_kit_liberty() {
-    let run = run();
-    let mut seen = 0;
-    for kc in &run.settings.kit_corners {
-        let path = kit_root().join(run.settings.kit_liberty.replace("{corner}", &kc.corner.name));
-        let lib = Liberty::read(&read(&path)).unwrap();
-        for cell in &run.settings.kit_cells {
-            let pins = lib.pins(cell).unwrap();
-            let input = &pins.iter().find(|(_, d)| d == "input").unwrap().0;
-            let output = &pins.iter().find(|(_, d)| d == "output").unwrap().0;
-            let hand = checks::kit_power(&lib, cell, input, output, run.settings.fanout, run.settings.ripple_mhz * 1e6).unwrap();
-            let power = figure(&run.figures, cell, "toggle_power", &kc.corner.name).unwrap();
-            assert!(within(power, hand, checks::KIT_POWER_SHARE), "{cell} at {}: {power} W against {hand} W", kc.corner.name);
-            seen += 1;
+fn models() -> String {
+    kit_root().join("libs.tech/ngspice/models").display().to_string()
+}
+
+fn extracted() -> String {
+    root().join("build/extracted").canonicalize().unwrap().display().to_string()
+}
+
+/// The typical corner, as the decks written apart are written for it.
+fn typical(run: &Run) -> &Corner {
+    let c = run.corners.iter().find(|c| c.name == "typ_3p3V_25C").expect("no typ_3p3V_25C corner");
+    assert_eq!((c.process.as_str(), c.vdd, c.temp, c.vh, c.vl), ("tt", 3.3, 25.0, 2.584, 2.137), "the corner is not the decks'");
+    assert_eq!((run.settings.fanout, run.settings.stages, run.settings.stage), (4, 5, 3), "the chain is not the decks'");
+    assert_eq!(run.settings.source_edge_ps, 50.0);
+    c
+}
+
+/// Compares the figures of a deck written apart with the datasheet's.
+fn agree(run: &Run, cell: &CellSettings, c: &Corner, second: &BTreeMap<String, f64>, names: &[&str]) {
+    let mut missed = Vec::new();
+    for name in names {
+        let (own, other) = (run.own(cell, name, c), second[*name]);
+        println!("{name}: datasheet {own:e}, deck written apart {other:e}, {:+.3}%", (own / other - 1.0) * 100.0);
+        if !within(own, other, checks::SECOND_DECK_SHARE) {
+            missed.push(*name);
         }
     }
-    assert_eq!(seen, run.settings.kit_cells.len() * run.settings.kit_corners.len());
+    assert!(missed.is_empty(), "{}: outside {}% of the deck written apart: {missed:?}", cell.name, checks::SECOND_DECK_SHARE * 100.0);
+}
+
+/// The figures of a deck written apart, the same as the datasheet names
+/// them, for a chain switched on `input`.
+fn chain_figures(input: &str) -> Vec<String> {
+    let mut names: Vec<String> = ["delay_Y_rise", "delay_Y_fall", "delay_Y_N_fall", "delay_Y_N_rise", "diff_rise", "diff_fall"]
+        .iter()
+        .chain(&["slew_Y_rise", "slew_Y_fall", "slew_Y_N_rise", "slew_Y_N_fall"])
+        .map(|n| n.to_string())
+        .collect();
+    for pin in [input.to_string(), format!("{input}_N")] {
+        names.push(format!("input_cap_{pin}_rise"));
+        names.push(format!("input_cap_{pin}_fall"));
+    }
+    names
+}
+
+/// The buffer's chain at typical simulated again from a deck written apart
+/// (tests/cases/datasheet/fo4_chain.sp), whose dummies carry four Liberty
+/// pin capacitances as the datasheet's do.
+#[test]
+fn the_chain_matches_a_deck_written_apart() {
+    let run = run();
+    let c = typical(&run);
+    let cell = run.settings.cell("fscl_buf_1").unwrap();
+    assert_eq!((cell.roles.input.as_str(), cell.roles.output.as_str()), ("A", "Y"), "the chain is not the deck's");
+    let lib = run.liberty(c);
+    let term = |pin: &str| format!("{:.4}", 4.0 * lib.capacitance_f(&cell.name, pin).unwrap() * 1e15);
+    let deck = read(&root().join("tests/cases/datasheet/fo4_chain.sp"))
+        .replace("PDKMODELS", &models())
+        .replace("EXTRACTED", &extracted())
+        .replace("TERM_YN", &term(&cell.roles.input_n))
+        .replace("TERM_Y", &term(&cell.roles.input));
+    let names = chain_figures("A");
+    let names: Vec<&str> = names.iter().map(String::as_str).collect();
+    let second = second_deck("fo4_chain", deck, &names);
+    agree(&run, cell, c, &second, &names);
+}
+
+/// The majority cell's chain at typical, switched on B with A and C held,
+/// simulated again from a deck written apart
+/// (tests/cases/datasheet/maj3_chain.sp).
+#[test]
+fn the_maj3_chain_matches_a_deck_written_apart() {
+    let run = run();
+    let c = typical(&run);
+    let cell = run.settings.cell("fscl_maj3_1").unwrap();
+    let held = vec![("A".to_string(), true), ("C".to_string(), false)];
+    assert_eq!((cell.roles.input.as_str(), &cell.roles.held), ("B", &held), "the chain is not the deck's");
+    let lib = run.liberty(c);
+    let term = |pin: &str| format!("{:.4}", 4.0 * lib.capacitance_f(&cell.name, pin).unwrap() * 1e15);
+    let deck = read(&root().join("tests/cases/datasheet/maj3_chain.sp"))
+        .replace("PDKMODELS", &models())
+        .replace("EXTRACTED", &extracted())
+        .replace("TERM_BN", &term("B_N"))
+        .replace("TERM_B", &term("B"));
+    let names = chain_figures("B");
+    let names: Vec<&str> = names.iter().map(String::as_str).collect();
+    let second = second_deck("maj3_chain", deck, &names);
+    agree(&run, cell, c, &second, &names);
+}
+
+/// The kit's mapping of the majority function at its typical corner,
+/// simulated again from a deck written apart
+/// (tests/cases/datasheet/kit_maj3_chain.sp) with two periods of the wave,
+/// and its delays through two cells in series.
+#[test]
+fn the_kit_maj3_chain_matches_a_deck_written_apart() {
+    let run = run();
+    typical(&run);
+    let kit = run.settings.cells.iter().flat_map(|c| c.kit.iter()).find(|k| k.name == "kit_maj3").expect("no kit_maj3");
+    let held = vec![("a".to_string(), true), ("c".to_string(), false)];
+    assert_eq!((kit.input.as_deref(), &kit.held), (Some("b"), &held), "the chain is not the deck's");
+    let kc = &run.settings.kit_corners[0].corner;
+    assert_eq!(
+        (kc.name.as_str(), kc.process.as_str(), kc.vdd, kc.temp),
+        ("typ_1p20V_25C", "tt", 1.2, 25.0),
+        "the corner is not the deck's"
+    );
+
+    // the deck is written for this netlist of the mapping
+    let m = Mapping::parse(&read(&root().join(kit.mapping.as_ref().unwrap()))).unwrap();
+    let kit_text = read(&kit_root().join(&run.settings.kit_netlist));
+    let ports: BTreeMap<String, Vec<String>> = m.cells().keys().map(|c| (c.clone(), netlist::ports(&kit_text, c).unwrap())).collect();
+    assert_eq!(
+        m.subckt(&ports).unwrap(),
+        ".subckt kit_maj3 a b c y VDD VSS\nXu0 _0_ b c VDD VSS sg13g2_nand2_1\nXu1 _1_ b c a VDD VSS sg13g2_o21ai_1\n\
+         Xu2 y _0_ _1_ VDD VSS sg13g2_nand2_1\n.ends kit_maj3\n",
+        "the mapping is not the deck's"
+    );
+
+    let lib = kit_liberty(&run, &kc.name);
+    let term = 4.0 * (lib.capacitance_f("sg13g2_o21ai_1", "A1").unwrap() + lib.capacitance_f("sg13g2_nand2_1", "A").unwrap());
+    let deck = read(&root().join("tests/cases/datasheet/kit_maj3_chain.sp"))
+        .replace("PDKMODELS", &models())
+        .replace("KITNETLIST", &kit_root().join(&run.settings.kit_netlist).display().to_string())
+        .replace("TERM", &format!("{:.4}", term * 1e15));
+    let second = second_deck("kit_maj3_chain", deck, &["delay_rise", "delay_fall"]);
+    for dir in ["rise", "fall"] {
+        let own = figure(&run.figures, &kit.name, &format!("chain_{dir}"), &kc.name).unwrap();
+        let other = second[&format!("delay_{dir}")];
+        println!("delay_{dir}: datasheet {own:e}, deck written apart {other:e}, {:+.3}%", (own / other - 1.0) * 100.0);
+        assert!(within(own, other, checks::KIT_SECOND_DECK_SHARE), "{dir}: {own} s against {other} s");
+    }
 }
 
 /// The committed page names its generator, holds every section and meets
-/// every share but the listed misses.
+/// every share of its table of comparisons but the listed misses.
 #[test]
 fn the_datasheet_is_whole() {
+    let run = run();
     let text = read(&root().join("doc/datasheet.rst"));
     assert!(text.starts_with(".. Generated by `make datasheet`"), "no generator line");
+    let mut sections: Vec<(String, char)> = vec![("Benches".into(), '-')];
+    for cell in &run.settings.cells {
+        sections.push((cell.name.clone(), '-'));
+    }
+    sections.extend([("Cross-checks".to_string(), '-'), ("Limitations".to_string(), '-')]);
     for section in [
         "Levels and currents",
-        "Chain at a fanout of four",
         "Delay at a fanout of four",
         "Input capacitance",
         "Toggle rate",
         "Supply-current ripple",
         "Comparison with the kit's cells",
-        "Cross-checks",
-        "Limitations",
     ] {
-        assert!(text.contains(&format!("\n{section}\n{}\n", "-".repeat(section.len()))), "no section {section}");
+        let heading = format!("\n{section}\n{}\n", "~".repeat(section.len()));
+        assert_eq!(text.matches(&heading).count(), run.settings.cells.len(), "the section {section} is not in every cell's");
     }
-    // the ripple's paragraph is the one listed miss that the page states
-    let listed = MISSES.iter().any(|(test, _)| *test == "ripple_matches_the_delay_bench");
-    for paragraph in text.split("\n\n") {
-        if ["does not lie within", "do not all lie within", "does not always lie within"].iter().any(|v| paragraph.contains(v)) {
-            assert!(listed && paragraph.starts_with("The delay bench, a separate run"), "a comparison failed: {paragraph}");
-        }
+    for (section, mark) in sections {
+        assert!(text.contains(&format!("\n{section}\n{}\n", mark.to_string().repeat(section.len()))), "no section {section}");
+    }
+    // the last column of the comparisons' table says whether each is met
+    let table = text.split("\nCross-checks\n").nth(1).unwrap().split("\nLimitations\n").next().unwrap();
+    let rows: Vec<&str> = table.split("\n   * - ").skip(2).collect();
+    assert!(rows.len() > 10, "the table of comparisons holds {} rows", rows.len());
+    for row in rows {
+        let cells: Vec<&str> = row.lines().map(|l| l.trim().trim_start_matches("- ").trim()).collect();
+        let verdict = cells.get(6).copied().unwrap_or("");
+        let listed = MISSES.iter().any(|(_, cell, corner)| cells.get(1) == Some(cell) && cells.get(2) == Some(corner));
+        assert!(verdict == "yes" || (verdict == "no" && listed), "a comparison failed: {cells:?}");
     }
 }
