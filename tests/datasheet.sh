@@ -2,7 +2,9 @@
 # Failure cases of the datasheet generator on broken copies of its inputs.
 # Run from the repository root after `make datasheet`. Each case must stop
 # the generator with its message and leave neither a datasheet nor a
-# figure list.
+# figure list. The committed kit mapping must also be what
+# cells/datasheet/map.sh writes. DATASHEET_LIB and DATASHEET_LEF name other
+# folders of views than views/lib and views/lef.
 set -u
 
 out=build/tests/datasheet
@@ -10,6 +12,8 @@ rm -rf "$out"
 mkdir -p "$out"
 sheet=target/release/datasheet
 cases=tests/cases/datasheet
+lib=${DATASHEET_LIB:-views/lib}
+lef=${DATASHEET_LEF:-views/lef}
 buf_values=build/signoff/ipfold.sim.buf_levels/spec/values.csv
 bias_values=build/signoff/ipfold.sim.bias_levels/spec/values.csv
 passed=0
@@ -18,8 +22,9 @@ failed=0
 pass() { passed=$((passed + 1)); echo "ok   $1"; }
 fail() { failed=$((failed + 1)); echo "FAIL $1"; }
 
-for need in "$sheet" build/extracted/fscl_buf_1.spice build/extracted/fscl_bias_1.spice "$buf_values" "$bias_values" \
-    "$cases/settings.toml" "$cases/limits.toml" "$cases/garbled.spice"; do
+for need in "$sheet" build/extracted/fscl_buf_1.spice build/extracted/fscl_bias_1.spice build/extracted/fscl_xor2_1.spice \
+    "$buf_values" "$bias_values" "$cases/settings.toml" "$cases/xor2.toml" "$cases/limits.toml" "$cases/garbled.spice" \
+    cells/datasheet/maj3_kit.v; do
     if [ ! -e "$need" ]; then
         echo "datasheet tests: $need is missing"
         echo "0 passed, 1 failed"
@@ -27,22 +32,24 @@ for need in "$sheet" build/extracted/fscl_buf_1.spice build/extracted/fscl_bias_
     fi
 done
 
-# prepare NAME: a folder with both cells' extracted netlists and the inputs
+# prepare NAME [SETTINGS]: a folder with the cells' extracted netlists and
+# the inputs, the settings from tests/cases/datasheet/SETTINGS.toml
 prepare() {
     mkdir -p "$out/$1/net"
-    cp build/extracted/fscl_buf_1.spice build/extracted/fscl_bias_1.spice "$out/$1/net/"
-    cp "$cases/settings.toml" "$cases/limits.toml" "$buf_values" "$out/$1/"
+    cp build/extracted/fscl_buf_1.spice build/extracted/fscl_xor2_1.spice build/extracted/fscl_bias_1.spice "$out/$1/net/"
+    cp "$cases/limits.toml" "$buf_values" "$out/$1/"
+    cp "$cases/${2:-settings}.toml" "$out/$1/settings.toml"
 }
 
 # expect NAME PATTERN [LIB]: the generator fails, says PATTERN, and writes
 # no datasheet and no figure list, whatever an earlier run left
 expect() {
-    local name=$1 pattern=$2 lib=${3:-views/lib}
+    local name=$1 pattern=$2 libs=${3:-$lib}
     local dir=$out/$name
     echo stale >"$dir/figures.csv"
     if "$sheet" --library cells/library.toml --settings "$dir/settings.toml" --limits "$dir/limits.toml" \
-        --netlists "$dir/net" --lib "$lib" --lef views/lef --levels "$dir/values.csv" --replicas "$bias_values" \
-        --out "$dir/runs" --doc "$dir/datasheet.rst" --figures "$dir/figures.csv" --jobs 4 >"$dir/log" 2>&1; then
+        --netlists "$dir/net" --lib "$libs" --lef "$lef" --levels "$dir/values.csv" --replicas "$bias_values" \
+        --out "$dir/runs" --doc "$dir/datasheet.rst" --figures "$dir/figures.csv" --jobs 2 >"$dir/log" 2>&1; then
         fail "$name: exited 0"
     elif ! grep -Eq -- "$pattern" "$dir/log"; then
         fail "$name: no '$pattern' in $(tail -3 "$dir/log")"
@@ -85,7 +92,7 @@ expect measure "delay.*(delay_Y_N|failed|not a number)"
 prepare liberty
 mkdir -p "$out/liberty/lib"
 awk '/pin \(A_N\)/ { skip = 1 } skip && /capacitance :/ { skip = 0; next } { print }' \
-    views/lib/ipfold_fscl_typ_3p3V_25C.lib >"$out/liberty/lib/ipfold_fscl_typ_3p3V_25C.lib"
+    "$lib/ipfold_fscl_typ_3p3V_25C.lib" >"$out/liberty/lib/ipfold_fscl_typ_3p3V_25C.lib"
 expect liberty "pin \(A_N\) has no capacitance" "$out/liberty/lib"
 
 # the limits file names a kit that is not the project's
@@ -102,6 +109,41 @@ expect nokit_settings "settings: kit nokit is not ihp-sg13g2"
 prepare values
 grep -v '^yn_swing,' "$buf_values" >"$out/values/values.csv"
 expect values "values: no yn_swing at typ_3p3V_25C"
+
+# the kit mapping names a file that is not there
+prepare mapping_missing
+printf '\n[[cell.kit]]\nname = "kit_maj3"\nmapping = "%s"\ninput = "b"\nheld = { a = "high", c = "low" }\nsense = "positive"\n' \
+    "$out/mapping_missing/none.v" >>"$out/mapping_missing/settings.toml"
+expect mapping_missing "none.v: No such file"
+
+# the kit mapping stops before its end
+prepare mapping_garbled
+head -n -3 cells/datasheet/maj3_kit.v >"$out/mapping_garbled/maj3_kit.v"
+printf '\n[[cell.kit]]\nname = "kit_maj3"\nmapping = "%s"\ninput = "b"\nheld = { a = "high", c = "low" }\nsense = "positive"\n' \
+    "$out/mapping_garbled/maj3_kit.v" >>"$out/mapping_garbled/settings.toml"
+expect mapping_garbled "maj3_kit.v: .*(not closed|no endmodule)"
+
+# an input of fscl_xor2_1 that is neither switched nor held
+prepare unswitched xor2
+sed -i -e '0,/^held = { A = "low" }$/{//d}' -e '/^held = { B = "low" }$/d' "$out/unswitched/settings.toml"
+expect unswitched "A of fscl_xor2_1 is neither switched nor held when B is switched"
+
+# with A held high, Y follows B_N and not B
+prepare sense xor2
+sed -i '0,/^held = { A = "low" }$/s//held = { A = "high" }/' "$out/sense/settings.toml"
+expect sense "fscl_xor2_1 at typ_3p3V_25C: Y does not follow B with A high"
+
+# A, the faster input, is switched in place of B
+prepare slowest xor2
+sed -i '/^\[\[cell.kit\]\]/,$!{s/"A"/"T"/; s/"B"/"A"/; s/"T"/"B"/; s/{ A =/{ T =/; s/{ B =/{ A =/; s/{ T =/{ B =/}' "$out/slowest/settings.toml"
+expect slowest "settings: fscl_xor2_1 switches A, whose slowest arc of .* is faster than .* from B"
+
+# the committed kit mapping is what its script writes
+if cells/datasheet/map.sh "$out/maj3_kit.v" >"$out/map.log" 2>&1 && cmp -s "$out/maj3_kit.v" cells/datasheet/maj3_kit.v; then
+    pass "mapping"
+else
+    fail "mapping: cells/datasheet/map.sh does not write the committed cells/datasheet/maj3_kit.v ($(tail -1 "$out/map.log"))"
+fi
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

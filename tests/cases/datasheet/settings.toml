@@ -1,7 +1,6 @@
 # Settings for the datasheet's failure tests: the buffer at one corner in
-# a chain of four, two rates and one kit cell, so each case takes five runs.
+# a chain of four, two rates and one kit cell, so each case takes four runs.
 
-cell = "fscl_buf_1"
 fanout = 4
 stages = 4
 stage = 3
@@ -11,7 +10,6 @@ steady_mhz = 500
 source_edge_ps = 50
 
 kit = "ihp-sg13g2"
-kit_cells = ["sg13g2_inv_1"]
 kit_netlist = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 kit_liberty = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 
@@ -25,16 +23,25 @@ res = "typ"
 cap = "typ"
 hbt = "typ"
 
-[levels.Y]
+[replicas]
+supply = "bias_supply_current"
+tail = "bias_tail_current"
+
+[[cell]]
+name = "fscl_buf_1"
+description = "the library's buffer and inverter (Y = A, Y_N = !A)"
+input = "A"
+output = "Y"
+
+[cell.levels.Y]
 swing = "y_swing"
 high = "y_high_level"
 low = "y_low_level"
 
-[levels.Y_N]
+[cell.levels.Y_N]
 swing = "yn_swing"
 high = "yn_high_level"
 low = "yn_low_level"
 
-[replicas]
-supply = "bias_supply_current"
-tail = "bias_tail_current"
+[[cell.kit]]
+name = "sg13g2_inv_1"
