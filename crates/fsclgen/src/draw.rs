@@ -367,9 +367,11 @@ pub fn draw(
         let shift = (lo - a).max(0) - (b - hi).max(0);
         extent.insert(net, (a + shift, b + shift));
     }
-    for &(x, xn) in &twisted_pairs(problem) {
+    // A pair whose vias all lie on one side of its twist still reaches
+    // over the crossing, which the solver keeps inside the pair's extent.
+    for &(x, xn, tw, _) in &twists {
         if let (Some(&(a0, b0)), Some(&(a1, b1))) = (extent.get(&x), extent.get(&xn)) {
-            let both = (a0.min(a1), b0.max(b1));
+            let both = (a0.min(a1).min(tw - geo.twist_reach), b0.max(b1).max(tw + geo.twist_reach));
             extent.insert(x, both);
             extent.insert(xn, both);
         }

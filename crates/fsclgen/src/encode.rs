@@ -425,7 +425,7 @@ fn wiring(s: &mut String, problem: &Problem, template: &Template, contact: (i64,
         if problem.symmetry.is_some() {
             let _ = writeln!(s, "(assert (= (* 2 tw_{x}) {}))", width * site);
         }
-        let end = g(geo.twist_zone);
+        let end = g(geo.twist_reach);
         let _ = writeln!(s, "(assert (and (>= tw_{x} (+ lo_{x} {end})) (<= tw_{x} (- hi_{x} {end}))))");
         let _ = writeln!(
             s,

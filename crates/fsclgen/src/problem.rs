@@ -148,12 +148,19 @@ pub struct Geometry {
     /// side keeps as much track.
     pub twist_via: i64,
     pub twist_zone: i64,
+    /// track that a twisted pair keeps either side of its crossing, so
+    /// that X_N's two Metal2 pieces each hold the least Metal2 area
+    pub twist_reach: i64,
 }
 
 impl Geometry {
     pub fn new(rules: &Rules, template: &Template) -> Geometry {
         let cont = rules.nm("Cnt.a");
         let via = rules.nm("V1.a");
+        let m2_end = via / 2 + rules.nm("M2.c1");
+        let m2_min_len = (rules.nm("M2.d") + template.track_width - 1) / template.track_width;
+        let twist_via = template.track_width / 2 + rules.nm("M2.b") + via / 2 + rules.nm("M2.c1");
+        let twist_zone = template.track_width / 2 + rules.nm("M2.b") + via + 2 * rules.nm("M2.c1") + GRID_NM * 2;
         Geometry {
             sd_end: rules.nm("Cnt.c") + cont + rules.nm("Cnt.f"),
             sd_half: rules.nm("Cnt.f") + cont / 2,
@@ -164,11 +171,12 @@ impl Geometry {
             via_pad_half_h: via / 2 + rules.nm("V1.c1"),
             m1_space: rules.nm("M1.b"),
             m2_space: rules.nm("M2.b"),
-            m2_end: via / 2 + rules.nm("M2.c1"),
-            m2_min_len: (rules.nm("M2.d") + template.track_width - 1) / template.track_width,
+            m2_end,
+            m2_min_len,
             access_half: via / 2 + rules.nm("V1.c1").max(rules.nm("M2.c1")),
-            twist_via: template.track_width / 2 + rules.nm("M2.b") + via / 2 + rules.nm("M2.c1"),
-            twist_zone: template.track_width / 2 + rules.nm("M2.b") + via + 2 * rules.nm("M2.c1") + GRID_NM * 2,
+            twist_via,
+            twist_zone,
+            twist_reach: twist_zone.max(twist_via - m2_end + m2_min_len),
         }
     }
 }
