@@ -1,5 +1,5 @@
 * three-level FSCL gate, its shifters, a driving buffer and the bias diodes
-* device wrappers nch, pch and res come from the candidate file (hv.cir or lv.cir)
+* device wrappers nch and pch come from the candidate file (hv.cir or lv.cir)
 
 .subckt stage y yn vdd vss vbp
 xqp1 y vbp vdd vdd pch w={qp_w} l={qp_l} ng={qp_ng}
@@ -27,12 +27,18 @@ xm3b y cn n3 vss nch w={pair_w} l={pair_l} ng={pair_ng}
 xtail n3 vbn vss vss nch w={tail_w} l={tail_l} ng={tail_ng}
 .ends
 
-* two-tap shifter, t2 feeds a second-level gate and t3 a third-level gate
-.subckt shift in t2 t3 vdd vss vbp vbn
+* second-level shifter, t2 feeds a second-level pair
+.subckt shift2 in t2 t3 vdd vss vbp vbn
 xfeed t2 vbp vdd vdd pch w={feed_w} l={feed_l} ng={feed_ng}
-xr t2 t3 vss res w={res_w} l={res_l}
+xdiode t2 t2 t3 vss nch w={diode_w} l={diode_l} ng={diode_ng}
 xfollower vdd in t3 vss nch w={follower_w} l={follower_l} ng={follower_ng}
 xsink t3 vbn vss vss nch w={sink_w} l={sink_l} ng={sink_ng}
+.ends
+
+* third-level shifter, t3 feeds a third-level pair
+.subckt shift3 in t3 vdd vss vbn
+xfollower vdd in t3 vss nch w={follower_w} l={follower_l} ng={follower_ng}
+xsink t3 vbn vss vss nch w={third_sink_w} l={third_sink_l} ng={third_sink_ng}
 .ends
 
 vdd vdd 0 {vdd}
@@ -47,10 +53,10 @@ xbp vbp vbp vdd vdd pch w={qp_w} l={qp_l} ng={qp_ng}
 xd0 vdd 0 d0y d0yn vdd 0 vbp vbn buf
 xd1 d0y d0yn vh vl vdd 0 vbp vbn buf
 
-xsb vh b2 b3 vdd 0 vbp vbn shift
-xsbn vl bn2 bn3 vdd 0 vbp vbn shift
-xsc vh c2 c3 vdd 0 vbp vbn shift
-xscn vl cn2 cn3 vdd 0 vbp vbn shift
+xsb vh b2 b3 vdd 0 vbp vbn shift2
+xsbn vl bn2 bn3 vdd 0 vbp vbn shift2
+xsc vh c3 vdd 0 vbn shift3
+xscn vl cn3 vdd 0 vbn shift3
 
 * g1 has A high (Y high), g2 has A low (Y low), both with B and C high
 xg1 vh vl b2 bn2 c3 cn3 g1y g1yn vdd 0 vbp vbn gate3

@@ -8,59 +8,74 @@ pub const SWING_LIMIT_UV: i64 = 350_000;
 /// Largest difference between a level in sizes.toml and the run, in microvolts.
 pub const LEVEL_TOLERANCE_UV: i64 = 1_000;
 
-/// Every device that the deck prints: bias diodes, the driving buffer d1, the four shifters and
-/// the gate in both states (g1 with Y high, g2 with Y low).
-pub const DEVICES: [&str; 43] = [
-    "xbn",
-    "xbp",
-    "xd1.xm1a",
-    "xd1.xm1b",
-    "xd1.xtail",
-    "xd1.xout.xqp1",
-    "xd1.xout.xqp2",
-    "xd1.xout.xqb1",
-    "xd1.xout.xqb2",
-    "xsb.xfeed",
-    "xsb.xfollower",
-    "xsb.xsink",
-    "xsbn.xfeed",
-    "xsbn.xfollower",
-    "xsbn.xsink",
-    "xsc.xfeed",
-    "xsc.xfollower",
-    "xsc.xsink",
-    "xscn.xfeed",
-    "xscn.xfollower",
-    "xscn.xsink",
-    "xg1.xm1a",
-    "xg1.xm1b",
-    "xg1.xm2a",
-    "xg1.xm2b",
-    "xg1.xm3a",
-    "xg1.xm3b",
-    "xg1.xtail",
-    "xg1.xout.xqp1",
-    "xg1.xout.xqp2",
-    "xg1.xout.xqb1",
-    "xg1.xout.xqb2",
-    "xg2.xm1a",
-    "xg2.xm1b",
-    "xg2.xm2a",
-    "xg2.xm2b",
-    "xg2.xm3a",
-    "xg2.xm3b",
-    "xg2.xtail",
-    "xg2.xout.xqp1",
-    "xg2.xout.xqp2",
-    "xg2.xout.xqb1",
-    "xg2.xout.xqb2",
+/// Every device that the deck prints, with the part it plays: bias diodes, the driving buffer d1,
+/// the two second-level shifters (B), the two third-level shifters (C) and the gate in both states
+/// (g1 with Y high, g2 with Y low).
+pub const DEVICES: [(&str, &str); 43] = [
+    ("xbn", "VBN diode"),
+    ("xbp", "VBP diode"),
+    ("xd1.xm1a", "buffer pair"),
+    ("xd1.xm1b", "buffer pair"),
+    ("xd1.xtail", "buffer tail"),
+    ("xd1.xout.xqp1", "buffer Qp"),
+    ("xd1.xout.xqp2", "buffer Qp"),
+    ("xd1.xout.xqb1", "buffer Qb"),
+    ("xd1.xout.xqb2", "buffer Qb"),
+    ("xsb.xfeed", "shifter feed"),
+    ("xsb.xdiode", "shifter diode"),
+    ("xsb.xfollower", "second-level follower"),
+    ("xsb.xsink", "second-level sink"),
+    ("xsbn.xfeed", "shifter feed"),
+    ("xsbn.xdiode", "shifter diode"),
+    ("xsbn.xfollower", "second-level follower"),
+    ("xsbn.xsink", "second-level sink"),
+    ("xsc.xfollower", "third-level follower"),
+    ("xsc.xsink", "third-level sink"),
+    ("xscn.xfollower", "third-level follower"),
+    ("xscn.xsink", "third-level sink"),
+    ("xg1.xm1a", "top pair"),
+    ("xg1.xm1b", "top pair"),
+    ("xg1.xm2a", "second-level pair"),
+    ("xg1.xm2b", "second-level pair"),
+    ("xg1.xm3a", "third-level pair"),
+    ("xg1.xm3b", "third-level pair"),
+    ("xg1.xtail", "tail"),
+    ("xg1.xout.xqp1", "Qp"),
+    ("xg1.xout.xqp2", "Qp"),
+    ("xg1.xout.xqb1", "Qb"),
+    ("xg1.xout.xqb2", "Qb"),
+    ("xg2.xm1a", "top pair"),
+    ("xg2.xm1b", "top pair"),
+    ("xg2.xm2a", "second-level pair"),
+    ("xg2.xm2b", "second-level pair"),
+    ("xg2.xm3a", "third-level pair"),
+    ("xg2.xm3b", "third-level pair"),
+    ("xg2.xtail", "tail"),
+    ("xg2.xout.xqp1", "Qp"),
+    ("xg2.xout.xqp2", "Qp"),
+    ("xg2.xout.xqb1", "Qb"),
+    ("xg2.xout.xqb2", "Qb"),
 ];
+
+/// The part that a device of the deck plays.
+pub fn part(name: &str) -> &'static str {
+    DEVICES.iter().find(|(n, _)| *n == name).map_or("unknown", |(_, p)| p)
+}
 
 /// Swing of the driving buffer and of both outputs of the gate.
 pub const SWINGS: [&str; 3] = ["d1", "y", "y_n"];
 
 /// Output levels of the driving buffer.
 pub const LEVELS: [&str; 2] = ["vh", "vl"];
+
+/// Drain currents of the shifters' sinks and feeds. A shifter draws its sink's current from VDD,
+/// and a second-level shifter's feed current flows through its diode.
+pub const CURRENTS: [&str; 6] =
+    ["xsb.xsink", "xsbn.xsink", "xsc.xsink", "xscn.xsink", "xsb.xfeed", "xsbn.xfeed"];
+
+/// Shifter taps among the deck's nodes: the second-level taps of B and B_N and the third-level
+/// taps of C and C_N.
+pub const TAPS: [&str; 4] = ["b2", "bn2", "c3", "cn3"];
 
 pub fn microvolts(volts: f64) -> i64 {
     (volts * 1e6).round() as i64
@@ -100,6 +115,8 @@ pub struct CornerResult {
     pub margins: Vec<Margin>,
     pub swings: Vec<Swing>,
     pub levels: Levels,
+    pub currents: Vec<(String, f64)>,
+    pub taps: Vec<(String, f64)>,
 }
 
 /// The item with the least key. On equal keys the first one wins, so the result does not depend
@@ -118,19 +135,20 @@ impl CornerResult {
     /// Checks that the run printed exactly the expected names and computes the margins.
     pub fn evaluate(out: &RunOutput) -> Result<CornerResult, String> {
         let where_ = format!("{} {}", out.candidate, out.corner);
-        for name in DEVICES {
+        for (name, _) in DEVICES {
             if !out.devices.iter().any(|d| d.name == name) {
                 return Err(format!("{where_}: device {name} is missing"));
             }
         }
         for device in &out.devices {
-            if !DEVICES.contains(&device.name.as_str()) {
+            if !DEVICES.iter().any(|(n, _)| *n == device.name) {
                 return Err(format!("{where_}: unknown device {}", device.name));
             }
         }
         for (kind, expected, given) in [
             ("swing", &SWINGS[..], &out.swings),
             ("level", &LEVELS[..], &out.levels),
+            ("current", &CURRENTS[..], &out.currents),
         ] {
             for name in expected {
                 if !given.iter().any(|(n, _)| n == name) {
@@ -141,6 +159,14 @@ impl CornerResult {
                 if !expected.contains(&name.as_str()) {
                     return Err(format!("{where_}: unknown {kind} {name}"));
                 }
+            }
+        }
+
+        let mut taps = Vec::new();
+        for name in TAPS {
+            match out.nodes.iter().find(|(n, _)| n == name) {
+                Some(node) => taps.push(node.clone()),
+                None => return Err(format!("{where_}: tap {name} is missing")),
             }
         }
 
@@ -166,7 +192,27 @@ impl CornerResult {
             margins,
             swings,
             levels: Levels { vh: level("vh").unwrap(), vl: level("vl").unwrap() },
+            currents: out.currents.clone(),
+            taps,
         })
+    }
+
+    pub fn current(&self, name: &str) -> f64 {
+        self.currents.iter().find(|(n, _)| n == name).map(|(_, v)| *v).expect("a run has every current")
+    }
+
+    pub fn tap(&self, name: &str) -> f64 {
+        self.taps.iter().find(|(n, _)| n == name).map(|(_, v)| *v).expect("a run has every tap")
+    }
+
+    /// Shifter current of a three-level gate: two second-level and two third-level shifters.
+    pub fn three_level_shifters(&self) -> f64 {
+        ["xsb.xsink", "xsbn.xsink", "xsc.xsink", "xscn.xsink"].iter().map(|n| self.current(n)).sum()
+    }
+
+    /// Depth of the B input's second-level tap below VH, where the top gate of g1 sits.
+    pub fn second_level_depth(&self) -> f64 {
+        self.levels.vh - self.tap("b2")
     }
 
     pub fn worst(&self) -> &Margin {
@@ -267,10 +313,10 @@ mod tests {
     #[test]
     fn swing_just_below_and_above_the_limit() {
         let text = case("hv_slow.txt");
-        let low = text.replace("swing y_n=0.466065", "swing y_n=0.349");
+        let low = text.replace("swing y_n=0.462097", "swing y_n=0.349");
         assert!(!evaluate(&low).unwrap().pass());
         assert_eq!(evaluate(&low).unwrap().least_swing().name, "y_n");
-        let high = text.replace("swing y_n=0.466065", "swing y_n=0.351");
+        let high = text.replace("swing y_n=0.462097", "swing y_n=0.351");
         assert!(evaluate(&high).unwrap().pass());
     }
 
@@ -311,10 +357,35 @@ mod tests {
     #[test]
     fn missing_swing_and_level_fail() {
         let text = case("hv_slow.txt");
-        let swing = text.replace("swing y=0.468014\n", "");
+        let swing = text.replace("swing y=0.463904\n", "");
         assert!(evaluate(&swing).unwrap_err().contains("swing y is missing"));
-        let level = text.replace("level vl=2.08838\n", "");
+        let level = text.replace("level vl=2.16984\n", "");
         assert!(evaluate(&level).unwrap_err().contains("level vl is missing"));
+    }
+
+    #[test]
+    fn shifter_devices_currents_and_taps() {
+        let result = evaluate(&case("hv_slow.txt")).unwrap();
+        assert_eq!(part("xsb.xdiode"), "shifter diode");
+        assert_eq!(part("xscn.xsink"), "third-level sink");
+        assert!(result.margins.iter().any(|m| m.name == "xsbn.xdiode"));
+        assert!(!result.margins.iter().any(|m| m.name == "xsc.xfeed"));
+        let sinks = ["xsb.xsink", "xsbn.xsink", "xsc.xsink", "xscn.xsink"];
+        assert_eq!(result.three_level_shifters(), sinks.iter().map(|n| result.current(n)).sum::<f64>());
+        assert_eq!(result.second_level_depth(), result.levels.vh - result.tap("b2"));
+    }
+
+    #[test]
+    fn missing_current_or_tap_fails() {
+        let text = case("hv_slow.txt");
+        let line = text.lines().find(|l| l.starts_with("current xsc.xsink=")).unwrap();
+        let current = text.replace(&format!("{line}\n"), "");
+        assert!(evaluate(&current).unwrap_err().contains("current xsc.xsink is missing"));
+        let unknown = text.replace("current xsc.xsink=", "current xsc.xfeed=1e-6\ncurrent xsc.xsink=");
+        assert!(evaluate(&unknown).unwrap_err().contains("unknown current xsc.xfeed"));
+        let line = text.lines().find(|l| l.starts_with("node b2=")).unwrap();
+        let tap = text.replace(&format!("{line}\n"), "");
+        assert!(evaluate(&tap).unwrap_err().contains("tap b2 is missing"));
     }
 
     #[test]
@@ -342,11 +413,11 @@ mod tests {
         typ.levels = sizes.levels.typ;
 
         let mut near = sizes.clone();
-        near.levels.slow = Levels { vh: 2.57752 + 0.0009, vl: 2.08838 - 0.0009 };
+        near.levels.slow = Levels { vh: 2.67036 + 0.0009, vl: 2.16984 - 0.0009 };
         assert!(level_problems(&near, &[typ.clone(), slow.clone()]).is_empty());
 
         let mut far = sizes.clone();
-        far.levels.slow = Levels { vh: 2.57752 + 0.0011, vl: 2.08838 };
+        far.levels.slow = Levels { vh: 2.67036 + 0.0011, vl: 2.16984 };
         let problems = level_problems(&far, &[typ.clone(), slow.clone()]);
         assert_eq!(problems.len(), 1);
         assert!(problems[0].contains("levels.slow.vh"));

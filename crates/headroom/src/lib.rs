@@ -9,22 +9,24 @@
 //!
 //! ngspice prints other lines before and after, which are ignored. The block that is read starts
 //! with exactly one header line and ends with a line `end`. Every line between them must have one
-//! of these forms, with values in volts:
+//! of these forms, with values in volts or, for currents, in amperes:
 //!
 //! ```text
 //! headroom candidate=hv corner=slow
 //! dev xg1.xtail vds=0.587717 vdss=0.29508
+//! current xsb.xsink=1.52396E-05
 //! level vh=2.57752
 //! swing y=0.468014
-//! node xg1.n3=0.587717
+//! node b2=2.19595
 //! end
 //! ```
 //!
-//! PMOS values are printed as magnitudes. `node` lines are informational. Every device of
-//! [`check::DEVICES`], every swing of [`check::SWINGS`] and every level of [`check::LEVELS`] must
-//! appear exactly once, and no other device, swing or level may. A missing header, a missing
-//! `end`, an unknown or repeated name, a line of any other form or a value that is not a finite
-//! number makes the run fail.
+//! PMOS values are printed as magnitudes. Every device of
+//! [`check::DEVICES`], every current of [`check::CURRENTS`], every swing of [`check::SWINGS`] and
+//! every level of [`check::LEVELS`] must appear exactly once, and no other device, current, swing
+//! or level may. `node` lines are informational, except that the shifter taps of [`check::TAPS`]
+//! must be among them. A missing header, a missing `end`, an unknown or repeated name, a line of
+//! any other form or a value that is not a finite number makes the run fail.
 //!
 //! # Pass rule
 //!

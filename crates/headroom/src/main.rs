@@ -3,7 +3,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use headroom::check::{level_problems, CornerResult, MARGIN_LIMIT_UV, SWING_LIMIT_UV};
+use headroom::check::{level_problems, microvolts, part, CornerResult, MARGIN_LIMIT_UV, SWING_LIMIT_UV, TAPS};
 use headroom::output::RunOutput;
 use fsclcore::template::Template;
 use headroom::plan::{self, runs};
@@ -104,14 +104,19 @@ fn millivolts(uv: i64) -> String {
     format!("{:.1}", uv as f64 / 1000.0)
 }
 
+fn microamps(amps: f64) -> String {
+    format!("{:.2}", amps * 1e6)
+}
+
 fn print_corner(result: &CornerResult) {
     println!("{} {}", result.candidate, result.corner);
-    println!("  {:<16} {:>9} {:>9} {:>10}", "device", "vds V", "vdss V", "margin mV");
+    println!("  {:<16} {:<22} {:>9} {:>9} {:>10}", "device", "part", "vds V", "vdss V", "margin mV");
     for m in &result.margins {
         let flag = if m.pass() { "" } else { "  below 50 mV" };
         println!(
-            "  {:<16} {:>9.4} {:>9.4} {:>10}{flag}",
+            "  {:<16} {:<22} {:>9.4} {:>9.4} {:>10}{flag}",
             m.name,
+            part(&m.name),
             m.vds,
             m.vdss,
             millivolts(m.margin_uv)
@@ -122,7 +127,76 @@ fn print_corner(result: &CornerResult) {
         println!("  swing {:<10} {:.4} V{flag}", s.name, s.swing_uv as f64 / 1e6);
     }
     println!("  levels vh {:.4} V, vl {:.4} V", result.levels.vh, result.levels.vl);
+    println!(
+        "  shifter currents: second-level {} and {} uA (feeds {} and {} uA), third-level {} and {} uA, \
+         {} uA for a three-level gate",
+        microamps(result.current("xsb.xsink")),
+        microamps(result.current("xsbn.xsink")),
+        microamps(result.current("xsb.xfeed")),
+        microamps(result.current("xsbn.xfeed")),
+        microamps(result.current("xsc.xsink")),
+        microamps(result.current("xscn.xsink")),
+        microamps(result.three_level_shifters())
+    );
+    let taps: Vec<String> = TAPS.iter().map(|t| format!("{t} {:.4} V", result.tap(t))).collect();
+    println!("  taps {}, b2 {:.4} V below vh", taps.join(", "), result.second_level_depth());
     println!();
+}
+
+/// Least and greatest of a value over the runs, with the corners where they fall.
+fn span<'a>(
+    runs: &[&'a CornerResult],
+    value: impl Fn(&CornerResult) -> f64,
+) -> Option<((f64, &'a str), (f64, &'a str))> {
+    let mut low: Option<(f64, &str)> = None;
+    let mut high: Option<(f64, &str)> = None;
+    for r in runs {
+        let v = value(r);
+        if low.is_none_or(|(l, _)| v < l) {
+            low = Some((v, &r.corner));
+        }
+        if high.is_none_or(|(h, _)| v > h) {
+            high = Some((v, &r.corner));
+        }
+    }
+    Some((low?, high?))
+}
+
+fn print_spans(candidate: &str, own: &[&CornerResult]) {
+    if let Some(typ) = own.iter().find(|r| r.corner == "typ") {
+        println!(
+            "candidate {candidate}: shifter currents at typ: second-level {} and {} uA (feeds {} and {} uA), \
+             third-level {} and {} uA, {} uA for a three-level gate",
+            microamps(typ.current("xsb.xsink")),
+            microamps(typ.current("xsbn.xsink")),
+            microamps(typ.current("xsb.xfeed")),
+            microamps(typ.current("xsbn.xfeed")),
+            microamps(typ.current("xsc.xsink")),
+            microamps(typ.current("xscn.xsink")),
+            microamps(typ.three_level_shifters())
+        );
+    }
+    if let Some(((low, at_low), (high, at_high))) = span(own, CornerResult::three_level_shifters) {
+        println!(
+            "candidate {candidate}: a three-level gate's shifters draw {} uA ({at_low}) to {} uA ({at_high}) \
+             over {} corners",
+            microamps(low),
+            microamps(high),
+            own.len()
+        );
+    }
+    let taps = span(own, |r| r.tap("b2"));
+    let depths = span(own, CornerResult::second_level_depth);
+    for (what, found) in [("second-level tap b2", taps), ("b2 below vh", depths)] {
+        if let Some(((low, at_low), (high, at_high))) = found {
+            println!(
+                "candidate {candidate}: {what} from {low:.4} V ({at_low}) to {high:.4} V ({at_high}), \
+                 spread {} mV over {} corners",
+                millivolts(microvolts(high) - microvolts(low)),
+                own.len()
+            );
+        }
+    }
 }
 
 fn check(args: &Args) -> Result<bool, String> {
@@ -166,16 +240,17 @@ fn check(args: &Args) -> Result<bool, String> {
         MARGIN_LIMIT_UV / 1000,
         SWING_LIMIT_UV as f64 / 1e6
     );
-    println!("| candidate | corner | worst device | margin (mV) | least swing (V) | result |");
-    println!("|---|---|---|---|---|---|");
+    println!("| candidate | corner | worst device | part | margin (mV) | least swing (V) | result |");
+    println!("|---|---|---|---|---|---|---|");
     for r in &results {
         let worst = r.worst();
         let swing = r.least_swing();
         println!(
-            "| {} | {} | {} | {} | {:.3} ({}) | {} |",
+            "| {} | {} | {} | {} | {} | {:.3} ({}) | {} |",
             r.candidate,
             r.corner,
             worst.name,
+            part(&worst.name),
             millivolts(worst.margin_uv),
             swing.swing_uv as f64 / 1e6,
             swing.name,
@@ -200,7 +275,13 @@ fn check(args: &Args) -> Result<bool, String> {
             .min_by_key(|(_, s)| s.swing_uv);
         let mut line = format!("candidate {}: {}", candidate.name, if pass { "PASS" } else { "FAIL" });
         if let Some((r, m)) = worst {
-            line += &format!(", worst margin {} mV ({} at {})", millivolts(m.margin_uv), m.name, r.corner);
+            line += &format!(
+                ", worst margin {} mV ({}, {}, at {})",
+                millivolts(m.margin_uv),
+                part(&m.name),
+                m.name,
+                r.corner
+            );
         }
         if let Some((r, s)) = swing {
             line += &format!(", least swing {:.3} V ({} at {})", s.swing_uv as f64 / 1e6, s.name, r.corner);
@@ -209,6 +290,7 @@ fn check(args: &Args) -> Result<bool, String> {
             line += &format!(", {failed_runs} runs unreadable");
         }
         println!("{line}");
+        print_spans(candidate.name, &own);
         if pass {
             passing.push(candidate.name);
         } else if args.require.iter().any(|c| c == candidate.name) {

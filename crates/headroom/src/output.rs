@@ -16,6 +16,7 @@ pub struct RunOutput {
     pub devices: Vec<DevicePoint>,
     pub levels: Vec<(String, f64)>,
     pub swings: Vec<(String, f64)>,
+    pub currents: Vec<(String, f64)>,
     pub nodes: Vec<(String, f64)>,
 }
 
@@ -92,6 +93,12 @@ impl RunOutput {
                     out.swings.push(entry);
                     ("swing", name)
                 }
+                ["current", pair] => {
+                    let entry = named(pair, line)?;
+                    let name = entry.0.clone();
+                    out.currents.push(entry);
+                    ("current", name)
+                }
                 ["node", pair] => {
                     let entry = named(pair, line)?;
                     let name = entry.0.clone();
@@ -125,6 +132,7 @@ mod tests {
         dev xg1.xout.xqp1 vds=0.426018 vdss=2.95514E-01\n\
         level vh=2.57752\n\
         swing y=0.468014\n\
+        current xsb.xsink=1.52396E-05\n\
         node xg1.n3=0.587717\n\
         end\n\
         Note: Simulation executed from .control section\n";
@@ -138,6 +146,7 @@ mod tests {
         assert_eq!(out.devices[1].vdss, 0.295514);
         assert_eq!(out.levels, vec![("vh".to_string(), 2.57752)]);
         assert_eq!(out.swings, vec![("y".to_string(), 0.468014)]);
+        assert_eq!(out.currents, vec![("xsb.xsink".to_string(), 1.52396e-5)]);
         assert_eq!(out.nodes.len(), 1);
     }
 
@@ -169,6 +178,7 @@ mod tests {
             ("vdss=0.29508", "vdss=0.29508 extra"),
             ("vdss=0.29508", "vsat=0.29508"),
             ("swing y=0.468014", "swing y 0.468014"),
+            ("current xsb.xsink=1.52396E-05", "current xsb.xsink=1.5e-05 A"),
             ("level vh=2.57752", "level vh=nan"),
             ("node xg1.n3=0.587717", "Error: no such vector"),
             ("corner=slow", "corner slow"),

@@ -38,7 +38,8 @@ pub struct Corner {
 }
 
 /// Typical, slow and fast, then both skewed MOS corners with both resistor extremes, each at the
-/// typical, the slow (hot) and the fast (cold) supply and temperature.
+/// typical, the slow (hot) and the fast (cold) supply and temperature. The deck holds no resistor,
+/// so the resistor section changes nothing but the corner's name.
 pub fn corners() -> Vec<Corner> {
     let mut list = vec![
         Corner { name: "typ".into(), mos: "tt", res: "typ", supply: Supply::Typ, temp: 25 },
@@ -92,12 +93,7 @@ impl Run {
         lines.push(".control".into());
         lines.push(format!("set corner = {}", corner.name));
         lines.push(".endc".into());
-        for file in [
-            format!("{name}.cir"),
-            format!("res_{}.cir", sizes.resistor.kind),
-            "gate.cir".to_string(),
-            "control.cir".to_string(),
-        ] {
+        for file in [format!("{name}.cir"), "gate.cir".to_string(), "control.cir".to_string()] {
             lines.push(format!(".include {}", cells.join(file).display()));
         }
         lines.push(".end".into());
@@ -138,7 +134,9 @@ mod tests {
         let deck = run.deck(&sizes, Path::new("/cells"));
         assert!(deck.starts_with("* headroom deck for hv at slow"));
         assert!(deck.contains(".lib cornerMOShv.lib mos_ss\n.lib cornerRES.lib res_wcs\n.temp 125\n.param vdd=3\n"));
-        assert!(deck.contains(".include /cells/res_rhigh.cir\n"));
+        assert!(deck.contains(".param diode_w=10u diode_l=0.45u diode_ng=5\n"));
+        assert!(deck.contains(".include /cells/hv.cir\n.include /cells/gate.cir\n"));
+        assert!(!deck.contains("res_w="));
         assert!(deck.ends_with(".include /cells/control.cir\n.end\n"));
     }
 

@@ -14,15 +14,6 @@ pub struct Device {
     pub ng: u32,
 }
 
-#[derive(Debug, Clone, PartialEq, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct Resistor {
-    pub kind: String,
-    pub w: f64,
-    pub l: f64,
-    pub ng: u32,
-}
-
 #[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Levels {
@@ -52,11 +43,12 @@ pub struct Sizes {
     pub follower: Device,
     pub sink: Device,
     pub feed: Device,
+    pub diode: Device,
+    pub third_sink: Device,
     pub mirror: Device,
     pub vbn_feed: Device,
     pub decap_n: Device,
     pub decap_p: Device,
-    pub resistor: Resistor,
     pub levels: LevelTable,
 }
 
@@ -99,7 +91,7 @@ impl Sizes {
     }
 
     /// The devices that the headroom deck simulates.
-    pub fn devices(&self) -> [(&'static str, &Device); 7] {
+    pub fn devices(&self) -> [(&'static str, &Device); 9] {
         [
             ("qp", &self.qp),
             ("qb", &self.qb),
@@ -108,6 +100,8 @@ impl Sizes {
             ("follower", &self.follower),
             ("sink", &self.sink),
             ("feed", &self.feed),
+            ("diode", &self.diode),
+            ("third_sink", &self.third_sink),
         ]
     }
 
@@ -125,16 +119,6 @@ impl Sizes {
             ("decap_p", &self.decap_p),
         ] {
             check_device(role, device)?;
-        }
-
-        let resistor = &self.resistor;
-        if resistor.kind != "rhigh" && resistor.kind != "rppd" {
-            return Err(format!("resistor.kind {} is neither rhigh nor rppd", resistor.kind));
-        }
-        check_length("resistor", "w", resistor.w)?;
-        check_length("resistor", "l", resistor.l)?;
-        if resistor.ng != 1 {
-            return Err("resistor.ng must be 1, the resistor has a single body".to_string());
         }
 
         check_current("iee", self.iee)?;
@@ -185,10 +169,6 @@ impl Sizes {
                 device.w, device.l, device.ng
             ));
         }
-        lines.push(format!(
-            ".param res_w={}u res_l={}u",
-            self.resistor.w, self.resistor.l
-        ));
         lines
     }
 }
@@ -207,10 +187,12 @@ mod tests {
         let sizes = Sizes::parse(&case()).unwrap();
         assert_eq!(sizes.candidate, "hv");
         assert_eq!(sizes.qp, Device { w: 6.4, l: 0.4, ng: 2 });
-        assert_eq!(sizes.resistor.kind, "rhigh");
+        assert_eq!(sizes.diode, Device { w: 10.0, l: 0.45, ng: 5 });
         let params = sizes.params();
         assert!(params.contains(&".param qp_w=6.4u qp_l=0.4u qp_ng=2".to_string()));
-        assert!(params.contains(&".param res_w=0.5u res_l=22.5u".to_string()));
+        assert!(params.contains(&".param diode_w=10u diode_l=0.45u diode_ng=5".to_string()));
+        assert!(params.contains(&".param third_sink_w=4u third_sink_l=2u third_sink_ng=2".to_string()));
+        assert!(!params.iter().any(|p| p.contains("res_")));
     }
 
     #[test]
@@ -261,10 +243,22 @@ mod tests {
     }
 
     #[test]
-    fn resistor_kind_and_fingers() {
-        let kind = case().replace("kind = \"rhigh\"", "kind = \"rsil\"");
-        assert!(Sizes::parse(&kind).is_err());
-        let fingers = case().replace("l = 22.5\nng = 1", "l = 22.5\nng = 2");
-        assert!(Sizes::parse(&fingers).is_err());
+    fn resistor_record_is_refused() {
+        let text = case() + "\n[resistor]\nkind = \"rhigh\"\nw = 0.5\nl = 22.5\nng = 1\n";
+        assert!(Sizes::parse(&text).unwrap_err().contains("resistor"));
+    }
+
+    #[test]
+    fn shifter_records_missing_or_garbled() {
+        for (role, record) in [("diode", "w = 10.0\nl = 0.45\nng = 5\n"), ("third_sink", "w = 4.0\nl = 2.0\nng = 2\n")] {
+            let whole = format!("[{role}]\n{record}");
+            assert!(case().contains(&whole), "{role} is not in the case");
+            let missing = case().replace(&whole, "");
+            assert!(Sizes::parse(&missing).unwrap_err().contains(role), "{role}");
+            let garbled = case().replace(&whole, &whole.replace("l = ", "l = \""));
+            assert!(Sizes::parse(&garbled).is_err(), "{role}");
+            let fingerless = case().replace(&whole, &whole.replace("\nng = ", "\nfingers = "));
+            assert!(Sizes::parse(&fingerless).is_err(), "{role}");
+        }
     }
 }

@@ -1,4 +1,4 @@
-# sizes of the hv candidate as first chosen, kept as a test case
+# sizes of the hv candidate as first chosen, with the diode shifter in place of the resistor, kept as a test case
 
 candidate = "hv"
 iee = 15e-6
@@ -40,6 +40,16 @@ w = 2.05
 l = 0.4
 ng = 1
 
+[diode]
+w = 10.0
+l = 0.45
+ng = 5
+
+[third_sink]
+w = 4.0
+l = 2.0
+ng = 2
+
 # the bias cell's PMOS diode and mirror, at iee with the current density of Qp
 [mirror]
 w = 3.84
@@ -62,12 +72,6 @@ ng = 4
 w = 8.0
 l = 2.0
 ng = 4
-
-[resistor]
-kind = "rhigh"
-w = 0.5
-l = 22.5
-ng = 1
 
 [levels.typ]
 vh = 2.561
