@@ -21,7 +21,9 @@ pub enum Role {
     Tail,
     Follower,
     Sink,
+    ThirdSink,
     Feed,
+    Diode,
     Mirror,
     VbnFeed,
     DecapN,
@@ -37,7 +39,9 @@ impl Role {
             Role::Tail => "tail",
             Role::Follower => "follower",
             Role::Sink => "sink",
+            Role::ThirdSink => "third_sink",
             Role::Feed => "feed",
+            Role::Diode => "diode",
             Role::Mirror => "mirror",
             Role::VbnFeed => "vbn_feed",
             Role::DecapN => "decap_n",
@@ -60,7 +64,9 @@ impl Role {
             Role::Tail => &sizes.tail,
             Role::Follower => &sizes.follower,
             Role::Sink => &sizes.sink,
+            Role::ThirdSink => &sizes.third_sink,
             Role::Feed => &sizes.feed,
+            Role::Diode => &sizes.diode,
             Role::Mirror => &sizes.mirror,
             Role::VbnFeed => &sizes.vbn_feed,
             Role::DecapN => &sizes.decap_n,
@@ -69,14 +75,16 @@ impl Role {
     }
 }
 
-pub const ROLES: [Role; 11] = [
+pub const ROLES: [Role; 13] = [
     Role::Qp,
     Role::Qb,
     Role::Pair,
     Role::Tail,
     Role::Follower,
     Role::Sink,
+    Role::ThirdSink,
     Role::Feed,
+    Role::Diode,
     Role::Mirror,
     Role::VbnFeed,
     Role::DecapN,
@@ -91,10 +99,13 @@ pub const ROLES: [Role; 11] = [
 /// when it is an inner net. A PMOS on VDD whose gate is a PMOS diode's, the diode included, is
 /// the bias cell's feed of its VBN diode.
 /// NMOS: gate on VBN with source and drain on VSS is a decoupling capacitor. Drain on VDD is a
-/// shifter follower. Gate on VBN with the source on VSS is a sink when its drain carries a
-/// follower's source, and a tail otherwise. A diode on VSS (the bias cell's reference) and a
-/// device on VSS whose gate is such a diode's are of the tail's size too. Every other NMOS whose
-/// gate is not a bias line and whose source is not VSS is a pair device.
+/// shifter follower. A diode (gate on its drain) whose source is a follower's source is the
+/// second-level shifter's diode. Gate on VBN with the source on VSS is a sink when its drain
+/// carries a follower's source: the second-level sink when a shifter diode's source is on it too,
+/// the third-level sink when none is. Otherwise it is a tail. A diode on VSS (the bias cell's
+/// reference) and a device on VSS whose gate is such a diode's are of the tail's size too. Any
+/// other diode has no role, and every other NMOS whose gate is not a bias line and whose source
+/// is not VSS is a pair device.
 pub fn role(cell: &Subckt, device: &Mos) -> Result<Role, String> {
     let no_role = || {
         Err(format!(
@@ -136,19 +147,39 @@ pub fn role(cell: &Subckt, device: &Mos) -> Result<Role, String> {
                     .iter()
                     .any(|d| d.kind == Kind::NmosHv && d.source == "VSS" && d.gate == net && d.drain == net)
             };
+            let follower_source = |net: &str| {
+                cell.devices
+                    .iter()
+                    .any(|d| d.kind == Kind::NmosHv && d.drain == "VDD" && d.gate != "VBN" && d.source == net)
+            };
+            let diode_source = |net: &str| {
+                follower_source(net)
+                    && cell
+                        .devices
+                        .iter()
+                        .any(|d| d.kind == Kind::NmosHv && d.gate == d.drain && d.source == net)
+            };
             if device.gate == "VBN" && device.source == "VSS" && device.drain == "VSS" {
                 Ok(Role::DecapN)
             } else if device.drain == "VDD" && device.gate != "VBN" {
                 Ok(Role::Follower)
+            } else if device.gate == device.drain && follower_source(&device.source) {
+                Ok(Role::Diode)
             } else if device.gate == "VBN" && device.source == "VSS" {
-                let follows = cell
-                    .devices
-                    .iter()
-                    .any(|d| d.kind == Kind::NmosHv && d.drain == "VDD" && d.source == device.drain);
-                Ok(if follows { Role::Sink } else { Role::Tail })
+                Ok(if diode_source(&device.drain) {
+                    Role::Sink
+                } else if follower_source(&device.drain) {
+                    Role::ThirdSink
+                } else {
+                    Role::Tail
+                })
             } else if device.source == "VSS" && device.gate != "VBP" && diode_gate(&device.gate) {
                 Ok(Role::Tail)
-            } else if device.gate == "VBN" || device.gate == "VBP" || device.source == "VSS" {
+            } else if device.gate == device.drain
+                || device.gate == "VBN"
+                || device.gate == "VBP"
+                || device.source == "VSS"
+            {
                 no_role()
             } else {
                 Ok(Role::Pair)
@@ -287,9 +318,13 @@ mod tests {
         Template::parse(&std::fs::read_to_string(path).unwrap()).unwrap()
     }
 
+    fn all_cells() -> Vec<Subckt> {
+        ["cells.cdl", "fscl_xor2_1.cdl", "fscl_maj3_1.cdl"].iter().flat_map(|f| cells(&case(f))).collect()
+    }
+
     #[test]
     fn the_cases_pass() {
-        for cell in cells(&case("cells.cdl")) {
+        for cell in all_cells() {
             assert_eq!(cell_problems(&cell, &sizes()), Vec::<String>::new(), "{}", cell.name);
         }
         assert!(record_problems(&sizes(), &template()).is_empty());
@@ -298,7 +333,7 @@ mod tests {
 
     #[test]
     fn every_role_is_found() {
-        let all = cells(&case("cells.cdl"));
+        let all = all_cells();
         let mut seen: Vec<Role> = Vec::new();
         for cell in &all {
             for device in &cell.devices {
@@ -311,6 +346,7 @@ mod tests {
         let shift = all.iter().find(|c| c.name == "shift_case").unwrap();
         let by_name = |n: &str| role(shift, shift.devices.iter().find(|d| d.name == n).unwrap()).unwrap();
         assert_eq!(by_name("XMS"), Role::Sink);
+        assert_eq!(by_name("XMD"), Role::Diode);
         assert_eq!(by_name("XMT"), Role::Tail);
         assert_eq!(by_name("XQF"), Role::Feed);
         assert_eq!(by_name("XMF"), Role::Follower);
@@ -360,6 +396,72 @@ mod tests {
         assert!(cell_problems(&short, &sizes())[0].contains("l=445 nm"));
     }
 
+    fn shifter_cell(file: &str, from: &str, to: &str) -> Subckt {
+        let text = case(file);
+        assert!(text.contains(from), "{from} is not in {file}");
+        cells(&text.replacen(from, to, 1)).remove(0)
+    }
+
+    fn roles_of(file: &str, names: &[&str]) -> Vec<Role> {
+        let cell = cells(&case(file)).remove(0);
+        names.iter().map(|n| role(&cell, cell.devices.iter().find(|d| d.name == *n).unwrap()).unwrap()).collect()
+    }
+
+    #[test]
+    fn shifter_roles_from_connections() {
+        assert_eq!(
+            roles_of("fscl_xor2_1.cdl", &["MQFB", "MDB", "MFB", "MSB", "MB1"]),
+            [Role::Feed, Role::Diode, Role::Follower, Role::Sink, Role::Pair]
+        );
+        assert_eq!(
+            roles_of("fscl_maj3_1.cdl", &["MDBN", "MSBN", "MFC", "MSC", "MSCN", "MC1"]),
+            [Role::Diode, Role::Sink, Role::Follower, Role::ThirdSink, Role::ThirdSink, Role::Pair]
+        );
+    }
+
+    #[test]
+    fn shifter_sizes_5_nm_past() {
+        let diode = "MDB b2 b2 b3 VSS sg13_hv_nmos";
+        let sink = "MSC c3 VBN VSS VSS sg13_hv_nmos";
+        // the sink's two fingers take 5 nm each, since 5 nm in all would not split between them
+        for (file, device, from, to, says) in [
+            ("fscl_xor2_1.cdl", diode, "w=10u", "w=10.005u", "MDB (diode) is w=10005 nm l=450 nm ng=5"),
+            ("fscl_xor2_1.cdl", diode, "l=0.45u", "l=0.455u", "MDB (diode) is w=10000 nm l=455 nm ng=5"),
+            ("fscl_maj3_1.cdl", sink, "w=4u", "w=4.01u", "MSC (third_sink) is w=4010 nm l=2000 nm ng=2"),
+            ("fscl_maj3_1.cdl", sink, "l=2u", "l=2.005u", "MSC (third_sink) is w=4000 nm l=2005 nm ng=2"),
+        ] {
+            let line = case(file).lines().find(|l| l.starts_with(device)).unwrap().to_string();
+            let cell = shifter_cell(file, &line, &line.replace(from, to));
+            let problems = cell_problems(&cell, &sizes());
+            assert_eq!(problems.len(), 1, "{problems:?}");
+            assert!(problems[0].contains(says), "{problems:?}");
+        }
+        let odd = case("fscl_maj3_1.cdl").replacen("w=4u l=2u ng=2", "w=4.005u l=2u ng=2", 1);
+        assert!(cdl::parse(&odd).unwrap_err().0.contains("equal fingers"));
+    }
+
+    #[test]
+    fn third_level_sink_of_the_second_level_size_fails() {
+        let full = shifter_cell(
+            "fscl_maj3_1.cdl",
+            "MSCN c3_N VBN VSS VSS sg13_hv_nmos w=4u l=2u ng=2",
+            "MSCN c3_N VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=4",
+        );
+        let problems = cell_problems(&full, &sizes());
+        assert_eq!(problems.len(), 1, "{problems:?}");
+        assert!(problems[0].contains("MSCN (third_sink) is w=8000 nm l=2000 nm ng=4"), "{problems:?}");
+    }
+
+    #[test]
+    fn diode_off_the_follower_has_no_role() {
+        // its sink then has no diode and is held to the third-level record
+        let moved = shifter_cell("fscl_xor2_1.cdl", "MDB b2 b2 b3 VSS", "MDB b2 b2 tail VSS");
+        let problems = cell_problems(&moved, &sizes());
+        assert_eq!(problems.len(), 2, "{problems:?}");
+        assert!(problems[0].contains("MDB") && problems[0].contains("has no role"), "{problems:?}");
+        assert!(problems[1].contains("MSB (third_sink) is w=8000 nm"), "{problems:?}");
+    }
+
     #[test]
     fn finger_count_differs() {
         let fingers = buffer_with("w=8u l=2u ng=4", "w=8u l=2u ng=2");
@@ -378,11 +480,18 @@ mod tests {
     #[test]
     fn missing_and_garbled_records_fail() {
         let text = case("sizes.toml");
-        let missing = text.replace("[qb]\nw = 1.0\nl = 1.5\nng = 1\n", "");
-        assert_ne!(missing, text);
-        assert!(Sizes::parse(&missing).unwrap_err().contains("qb"));
-        let garbled = text.replace("[qb]\nw = 1.0", "[qb]\nw = one");
-        assert!(Sizes::parse(&garbled).is_err());
+        for (role, record) in [
+            ("qb", "w = 1.0\nl = 1.5\nng = 1\n"),
+            ("diode", "w = 10.0\nl = 0.45\nng = 5\n"),
+            ("third_sink", "w = 4.0\nl = 2.0\nng = 2\n"),
+        ] {
+            let whole = format!("[{role}]\n{record}");
+            assert!(text.contains(&whole), "{role} is not in the case");
+            let missing = text.replace(&whole, "");
+            assert!(Sizes::parse(&missing).unwrap_err().contains(role), "{role}");
+            let garbled = text.replace(&whole, &whole.replacen("w = ", "w = wide", 1));
+            assert!(Sizes::parse(&garbled).is_err(), "{role}");
+        }
         assert!(Sizes::parse("candidate = \"hv\"\n[qp\n").is_err());
         assert!(Sizes::parse("").is_err());
     }

@@ -1,4 +1,4 @@
-* a buffer as xschem writes it, a shifter with a one-level pair under its own tail, the bias cell and the end cell
+* a buffer as xschem writes it, a second-level shifter with a one-level pair under its own tail, the bias cell and the end cell
 .subckt fscl_buf_1 A A_N Y Y_N VBN VBP VDD VSS
 XQP1 Y VBP VDD VDD sg13_hv_pmos w=8u l=0.45u ng=4 m=1
 XQP2 Y_N VBP VDD VDD sg13_hv_pmos w=8u l=0.45u ng=4 m=1
@@ -11,6 +11,7 @@ XMT tail VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=4 m=1
 
 .subckt shift_case A A_N Y Y_N VBN VBP VDD VSS
 XQF t2 VBP VDD VDD sg13_hv_pmos w=2.56u l=0.45u ng=2 m=1
+XMD t2 t2 t3 VSS sg13_hv_nmos w=10u l=0.45u ng=5 m=1
 XMF VDD A t3 VSS sg13_hv_nmos w=2u l=1.5u ng=1 m=1
 XMS t3 VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=4 m=1
 XQP1 Y VBP VDD VDD sg13_hv_pmos w=8u l=0.45u ng=4 m=1
