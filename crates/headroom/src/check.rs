@@ -205,6 +205,11 @@ impl CornerResult {
         self.taps.iter().find(|(n, _)| n == name).map(|(_, v)| *v).expect("a run has every tap")
     }
 
+    /// Shifter current of a gate whose second input is shifted (xor2): two second-level shifters.
+    pub fn two_level_shifters(&self) -> f64 {
+        self.current("xsb.xsink") + self.current("xsbn.xsink")
+    }
+
     /// Shifter current of a three-level gate: two second-level and two third-level shifters.
     pub fn three_level_shifters(&self) -> f64 {
         ["xsb.xsink", "xsbn.xsink", "xsc.xsink", "xscn.xsink"].iter().map(|n| self.current(n)).sum()
@@ -372,6 +377,7 @@ mod tests {
         assert!(!result.margins.iter().any(|m| m.name == "xsc.xfeed"));
         let sinks = ["xsb.xsink", "xsbn.xsink", "xsc.xsink", "xscn.xsink"];
         assert_eq!(result.three_level_shifters(), sinks.iter().map(|n| result.current(n)).sum::<f64>());
+        assert_eq!(result.two_level_shifters(), result.current("xsb.xsink") + result.current("xsbn.xsink"));
         assert_eq!(result.second_level_depth(), result.levels.vh - result.tap("b2"));
     }
 

@@ -166,24 +166,30 @@ fn print_spans(candidate: &str, own: &[&CornerResult]) {
     if let Some(typ) = own.iter().find(|r| r.corner == "typ") {
         println!(
             "candidate {candidate}: shifter currents at typ: second-level {} and {} uA (feeds {} and {} uA), \
-             third-level {} and {} uA, {} uA for a three-level gate",
+             third-level {} and {} uA, {} uA for a two-level gate and {} uA for a three-level gate",
             microamps(typ.current("xsb.xsink")),
             microamps(typ.current("xsbn.xsink")),
             microamps(typ.current("xsb.xfeed")),
             microamps(typ.current("xsbn.xfeed")),
             microamps(typ.current("xsc.xsink")),
             microamps(typ.current("xscn.xsink")),
+            microamps(typ.two_level_shifters()),
             microamps(typ.three_level_shifters())
         );
     }
-    if let Some(((low, at_low), (high, at_high))) = span(own, CornerResult::three_level_shifters) {
-        println!(
-            "candidate {candidate}: a three-level gate's shifters draw {} uA ({at_low}) to {} uA ({at_high}) \
-             over {} corners",
-            microamps(low),
-            microamps(high),
-            own.len()
-        );
+    for (gate, current) in [
+        ("two-level", span(own, CornerResult::two_level_shifters)),
+        ("three-level", span(own, CornerResult::three_level_shifters)),
+    ] {
+        if let Some(((low, at_low), (high, at_high))) = current {
+            println!(
+                "candidate {candidate}: a {gate} gate's shifters draw {} uA ({at_low}) to {} uA ({at_high}) \
+                 over {} corners",
+                microamps(low),
+                microamps(high),
+                own.len()
+            );
+        }
     }
     let taps = span(own, |r| r.tap("b2"));
     let depths = span(own, CornerResult::second_level_depth);
