@@ -23,6 +23,35 @@ impl Extraction {
     pub fn between(&self, a: &str, b: &str) -> f64 {
         self.coupling.get(&edge(a, b)).copied().unwrap_or(0.0)
     }
+
+    /// Spells each net as the schematic does. The extraction writes inner
+    /// nets in lower case (b2_n for b2_N), so a net that the netlist has
+    /// in another case alone takes the netlist's name; two netlist nets
+    /// that differ only in case are an error.
+    pub fn spelled_as(mut self, netlist: &BTreeSet<String>) -> Result<Extraction, String> {
+        let mut spelling: BTreeMap<String, String> = BTreeMap::new();
+        for net in netlist {
+            if let Some(other) = spelling.insert(net.to_lowercase(), net.clone()) {
+                return Err(format!("the netlist has both {other} and {net}"));
+            }
+        }
+        let respell = |net: &str| match spelling.get(&net.to_lowercase()) {
+            Some(name) => name.clone(),
+            None => net.to_string(),
+        };
+        let nets: BTreeSet<String> = self.nets.iter().map(|n| respell(n)).collect();
+        if nets.len() != self.nets.len() {
+            return Err("two extracted nets differ only in case".into());
+        }
+        let mut coupling = BTreeMap::new();
+        for ((a, b), value) in &self.coupling {
+            *coupling.entry(edge(&respell(a), &respell(b))).or_insert(0.0) += value;
+        }
+        self.ports = self.ports.iter().map(|p| respell(p)).collect();
+        self.nets = nets;
+        self.coupling = coupling;
+        Ok(self)
+    }
 }
 
 fn edge(a: &str, b: &str) -> (String, String) {
@@ -400,6 +429,20 @@ Cw7 Y Y_N 2.5e-15
         let text = BUF.replace(" Y_N ", " Y_X ");
         let e = parse(&text, "buf").unwrap();
         assert_eq!(missing_nets(&nets, &e), ["Y_N"]);
+    }
+
+    #[test]
+    fn inner_nets_take_the_netlist_spelling() {
+        let text = BUF.replace("tail", "b2_n").replace("Cw7 Y Y_N", "Cw7 b2_n b2");
+        let text = text.replace("X3 b2_n A_N Y", "X3 b2 A_N Y");
+        let netlist: BTreeSet<String> = ["Y", "Y_N", "b2", "b2_N"].iter().map(|s| s.to_string()).collect();
+        let extraction = parse(&text, "buf").unwrap().spelled_as(&netlist).unwrap();
+        assert!(extraction.nets.contains("b2_N") && !extraction.nets.contains("b2_n"));
+        assert!(extraction.between("b2", "b2_N") > 0.0);
+        assert!(missing_nets(&netlist, &extraction).is_empty());
+
+        let clash: BTreeSet<String> = ["b2_n", "b2_N"].iter().map(|s| s.to_string()).collect();
+        assert!(parse(&text, "buf").unwrap().spelled_as(&clash).is_err());
     }
 
     #[test]

@@ -45,9 +45,12 @@ fn parse_args() -> Result<Args, String> {
 fn check(args: &Args) -> Result<usize, String> {
     let netlist = cdl::read_cell(&args.cdl, &args.cell).map_err(|e| e.to_string())?;
     let text = std::fs::read_to_string(&args.netlist).map_err(|e| format!("{}: {e}", args.netlist.display()))?;
-    let extraction = coupling::parse(&text, &args.cell).map_err(|e| format!("{}: {e}", args.netlist.display()))?;
+    let nets = coupling::netlist_nets(&netlist);
+    let extraction = coupling::parse(&text, &args.cell)
+        .and_then(|extraction| extraction.spelled_as(&nets))
+        .map_err(|e| format!("{}: {e}", args.netlist.display()))?;
 
-    let missing = coupling::missing_nets(&coupling::netlist_nets(&netlist), &extraction);
+    let missing = coupling::missing_nets(&nets, &extraction);
     if !missing.is_empty() {
         return Err(format!(
             "{}: no net {} of the netlist's complementary pairs",

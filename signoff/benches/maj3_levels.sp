@@ -1,0 +1,119 @@
+fscl_maj3_1 output levels in every input state, with the inputs at the corner's vh and vl
+
+* the bias cell with its nominal reference current, on its own rails VDD
+* and VSS
+Iref VDD iref 15u
+XBIAS iref VBN VBP VDD VSS fscl_bias_1
+
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VHIGH hi 0 {vh}
+VLOW lo 0 {vl}
+
+* rails offset by the rail-drop limit against the bias cell's, in each sign
+* combination (p: 3 mV above, m: 3 mV below)
+.param drop=3m
+VDDPP vdd_pp 0 {vdd + drop}
+VSSPP vss_pp 0 {drop}
+VDDPM vdd_pm 0 {vdd + drop}
+VSSPM vss_pm 0 {-drop}
+VDDMP vdd_mp 0 {vdd - drop}
+VSSMP vss_mp 0 {drop}
+VDDMM vdd_mm 0 {vdd - drop}
+VSSMM vss_mm 0 {-drop}
+
+* one copy in each input state (the number's bits from the least are A, B and C),
+* on the bias cell's rails (nom) and on each pair of offset rails
+XNOM0 lo hi lo hi lo hi ynom0 ynnom0 VBN VBP VDD VSS fscl_maj3_1
+XPP0 lo hi lo hi lo hi ypp0 ynpp0 VBN VBP vdd_pp vss_pp fscl_maj3_1
+XPM0 lo hi lo hi lo hi ypm0 ynpm0 VBN VBP vdd_pm vss_pm fscl_maj3_1
+XMP0 lo hi lo hi lo hi ymp0 ynmp0 VBN VBP vdd_mp vss_mp fscl_maj3_1
+XMM0 lo hi lo hi lo hi ymm0 ynmm0 VBN VBP vdd_mm vss_mm fscl_maj3_1
+XNOM1 hi lo lo hi lo hi ynom1 ynnom1 VBN VBP VDD VSS fscl_maj3_1
+XPP1 hi lo lo hi lo hi ypp1 ynpp1 VBN VBP vdd_pp vss_pp fscl_maj3_1
+XPM1 hi lo lo hi lo hi ypm1 ynpm1 VBN VBP vdd_pm vss_pm fscl_maj3_1
+XMP1 hi lo lo hi lo hi ymp1 ynmp1 VBN VBP vdd_mp vss_mp fscl_maj3_1
+XMM1 hi lo lo hi lo hi ymm1 ynmm1 VBN VBP vdd_mm vss_mm fscl_maj3_1
+XNOM2 lo hi hi lo lo hi ynom2 ynnom2 VBN VBP VDD VSS fscl_maj3_1
+XPP2 lo hi hi lo lo hi ypp2 ynpp2 VBN VBP vdd_pp vss_pp fscl_maj3_1
+XPM2 lo hi hi lo lo hi ypm2 ynpm2 VBN VBP vdd_pm vss_pm fscl_maj3_1
+XMP2 lo hi hi lo lo hi ymp2 ynmp2 VBN VBP vdd_mp vss_mp fscl_maj3_1
+XMM2 lo hi hi lo lo hi ymm2 ynmm2 VBN VBP vdd_mm vss_mm fscl_maj3_1
+XNOM3 hi lo hi lo lo hi ynom3 ynnom3 VBN VBP VDD VSS fscl_maj3_1
+XPP3 hi lo hi lo lo hi ypp3 ynpp3 VBN VBP vdd_pp vss_pp fscl_maj3_1
+XPM3 hi lo hi lo lo hi ypm3 ynpm3 VBN VBP vdd_pm vss_pm fscl_maj3_1
+XMP3 hi lo hi lo lo hi ymp3 ynmp3 VBN VBP vdd_mp vss_mp fscl_maj3_1
+XMM3 hi lo hi lo lo hi ymm3 ynmm3 VBN VBP vdd_mm vss_mm fscl_maj3_1
+XNOM4 lo hi lo hi hi lo ynom4 ynnom4 VBN VBP VDD VSS fscl_maj3_1
+XPP4 lo hi lo hi hi lo ypp4 ynpp4 VBN VBP vdd_pp vss_pp fscl_maj3_1
+XPM4 lo hi lo hi hi lo ypm4 ynpm4 VBN VBP vdd_pm vss_pm fscl_maj3_1
+XMP4 lo hi lo hi hi lo ymp4 ynmp4 VBN VBP vdd_mp vss_mp fscl_maj3_1
+XMM4 lo hi lo hi hi lo ymm4 ynmm4 VBN VBP vdd_mm vss_mm fscl_maj3_1
+XNOM5 hi lo lo hi hi lo ynom5 ynnom5 VBN VBP VDD VSS fscl_maj3_1
+XPP5 hi lo lo hi hi lo ypp5 ynpp5 VBN VBP vdd_pp vss_pp fscl_maj3_1
+XPM5 hi lo lo hi hi lo ypm5 ynpm5 VBN VBP vdd_pm vss_pm fscl_maj3_1
+XMP5 hi lo lo hi hi lo ymp5 ynmp5 VBN VBP vdd_mp vss_mp fscl_maj3_1
+XMM5 hi lo lo hi hi lo ymm5 ynmm5 VBN VBP vdd_mm vss_mm fscl_maj3_1
+XNOM6 lo hi hi lo hi lo ynom6 ynnom6 VBN VBP VDD VSS fscl_maj3_1
+XPP6 lo hi hi lo hi lo ypp6 ynpp6 VBN VBP vdd_pp vss_pp fscl_maj3_1
+XPM6 lo hi hi lo hi lo ypm6 ynpm6 VBN VBP vdd_pm vss_pm fscl_maj3_1
+XMP6 lo hi hi lo hi lo ymp6 ynmp6 VBN VBP vdd_mp vss_mp fscl_maj3_1
+XMM6 lo hi hi lo hi lo ymm6 ynmm6 VBN VBP vdd_mm vss_mm fscl_maj3_1
+XNOM7 hi lo hi lo hi lo ynom7 ynnom7 VBN VBP VDD VSS fscl_maj3_1
+XPP7 hi lo hi lo hi lo ypp7 ynpp7 VBN VBP vdd_pp vss_pp fscl_maj3_1
+XPM7 hi lo hi lo hi lo ypm7 ynpm7 VBN VBP vdd_pm vss_pm fscl_maj3_1
+XMP7 hi lo hi lo hi lo ymp7 ynmp7 VBN VBP vdd_mp vss_mp fscl_maj3_1
+XMM7 hi lo hi lo hi lo ymm7 ynmm7 VBN VBP vdd_mm vss_mm fscl_maj3_1
+
+.control
+set num_threads=1
+op
+
+* every value printed under a name is judged: each state's levels, and the
+* swing of every high state against every low state
+foreach h 3 5 6 7
+  let e = v(ynom$h) - v(hi)
+  echo "y_high_error = $&e"
+  let e = v(ynnom$h) - v(lo)
+  echo "yn_low_error = $&e"
+end
+foreach l 0 1 2 4
+  let e = v(ynom$l) - v(lo)
+  echo "y_low_error = $&e"
+  let e = v(ynnom$l) - v(hi)
+  echo "yn_high_error = $&e"
+end
+foreach h 3 5 6 7
+  foreach l 0 1 2 4
+    let sw = v(ynom$h) - v(ynom$l)
+    echo "y_swing = $&sw"
+    let sw = v(ynnom$l) - v(ynnom$h)
+    echo "yn_swing = $&sw"
+  end
+end
+
+foreach s pp pm mp mm
+  foreach h 3 5 6 7
+    let e = v(y$s$h) - v(hi)
+    echo "offset_y_high_error = $&e"
+    let e = v(yn$s$h) - v(lo)
+    echo "offset_yn_low_error = $&e"
+  end
+  foreach l 0 1 2 4
+    let e = v(y$s$l) - v(lo)
+    echo "offset_y_low_error = $&e"
+    let e = v(yn$s$l) - v(hi)
+    echo "offset_yn_high_error = $&e"
+  end
+  foreach h 3 5 6 7
+    foreach l 0 1 2 4
+      let sw = v(y$s$h) - v(y$s$l)
+      echo "offset_y_swing = $&sw"
+      let sw = v(yn$s$l) - v(yn$s$h)
+      echo "offset_yn_swing = $&sw"
+    end
+  end
+end
+.endc
+
+.end
