@@ -16,6 +16,16 @@ Every row cell is 7.56 um high on the FsclSite (0.48 um). VDD and VSS are Metal1
      - A, A_N, Y, Y_N, VBN, VBP, VDD, VSS
      - 28
      - 101.61
+   * - fscl_xor2_1
+     - Y = A ^ B, Y_N = !(A ^ B)
+     - A, A_N, B, B_N, Y, Y_N, VBN, VBP, VDD, VSS
+     - 100
+     - 362.88
+   * - fscl_maj3_1
+     - carry, Y = C (A ^ B) + A B, Y_N its complement
+     - A, A_N, B, B_N, C, C_N, Y, Y_N, VBN, VBP, VDD, VSS
+     - 133
+     - 482.63
    * - fscl_bias_1
      - bias reference
      - IREF, VBN, VBP, VDD, VSS
@@ -32,7 +42,7 @@ Every row cell is 7.56 um high on the FsclSite (0.48 um). VDD and VSS are Metal1
      - 1, 2, 4, 8
      - 3.63, 7.26, 14.52, 29.03
 
-For comparison, sg13g2_buf_1 of the kit's library is 7.26 um2.
+For comparison, sg13g2_buf_1 of the kit's library is 7.26 um2 and sg13g2_xor2_1 is 14.52 um2.
 
 Widths
 ------
@@ -54,6 +64,16 @@ A width is proven minimal when it equals the bound, or when every rung below it 
      - 26
      - 26 and 27, placement unsat
      - proven
+   * - fscl_xor2_1
+     - 100
+     - 98
+     - 98 and 99, placement unsat
+     - proven
+   * - fscl_maj3_1
+     - 133
+     - 130
+     - 130, 131 and 132, placement unknown
+     - undecided
    * - fscl_bias_1
      - 82
      - 82
@@ -65,7 +85,7 @@ A width is proven minimal when it equals the bound, or when every rung below it 
      - none
      - proven
 
-A proof holds for the encoded problem. It keeps interchangeable units in netlist order, and it draws a differential cell symmetric as described below, which is what takes fscl_buf_1 two sites past its bound. The ladder also runs in the generator's tests on two placement trials of the central cells, a 15-device xor2 tree and the 25 MOS devices of fscl_maj3_1 (tests/cases/fsclgen), which take 83 sites against a bound of 81 (proven) and 136 sites against 133 (undecided: the rungs at 133 and 134 answered unsat for placement, and the rung at 135 a sat placement whose routing was unsat).
+A proof holds for the encoded problem. It keeps interchangeable units in netlist order, and it draws a differential cell symmetric as described below, which is what takes fscl_buf_1 two sites past its bound. The rungs of fscl_maj3_1 below 133 sites ran out of the project's rlimit (2e8) before an answer, so its width is undecided. The generator's tests also run the ladder on a 15-device xor2 tree without diodes (tests/cases/fsclgen/xor2_mos.cdl) at an rlimit of 6e6, where its routing rungs run out of effort and its width is recorded as undecided.
 
 Layout
 ------
@@ -80,6 +100,56 @@ Pins
 ----
 
 An input pin is a Metal1 stripe over two Metal2 tracks of the router's grid (every 0.48 um from the cell's left edge), 0.24 um high, centred on its own net's Metal2 track and joined to it by a Via1, so that its centre lies on the grid in the normal and the flipped row. X and X_N stripes sit side by side, three grid points apart in fscl_buf_1. An output's track reaches at least two grid points of the router, where a Via2 from Metal3 lands on it. The LEF gives ANTENNAMODEL OXIDE1 with ANTENNAGATEAREA and ANTENNADIFFAREA on Metal1 for every signal and analog pin, from the gate area and the diffusion area that the pin reaches.
+
+XOR and carry
+-------------
+
+fscl_xor2_1 and fscl_maj3_1 share fscl_buf_1's output stage and tail. Their trees follow "Application and Analysis of CMOS FSCL for Mixed-Mode Analog/Digital ICs", section 4.1: A is on the top level, B on the second and, in the carry, C on the third. The xor2's B pair steers the tail into one of two A pairs, whose drains are crossed. The carry is C (A'B + AB') + AB as a tree of seven pairs: the C pair chooses between two B pairs, one for C high, which pulls Y_N down when B is high, and one for C low, which pulls Y down when B is low, and the other side of each B pair goes to one A pair that both branches share. Inner nets that the upset study names are labelled on Metal1 (n0, n1 and tail in the xor2, nc0, nc1, nx and tail in the carry, and every shifter tap).
+
+A second-level input (B, B_N) reaches its pair through a shifter of four devices: an hv NMOS follower of 2/1.5 um from VDD with its source on the tap b3, a sink of the tail's size on VBN below it, and a diode-connected hv NMOS of 10/0.45 um on five fingers from b3 up to the tap b2, which a PMOS feed of 2.56/0.45 um on VBP holds at about 8 uA. The pair's gate is on b2. A third-level input (C, C_N) has a follower and a sink of 4/2 um on two fingers alone, and the pair's gate is on c3. The sizes are the headroom calculation's (cells/headroom/report.md), which runs both kinds of shifter at all 15 corners, and ``make roles`` holds every device of both cells to them.
+
+The levels benches (xor2_levels, maj3_levels) run one copy of the cell in each input state, with the extracted fscl_bias_1 on its own rails, and four more copies with the cell's rails 3 mV above or below the bias cell's in each sign combination. Every level and every swing of every state is a row of signoff/ipfold.cells.toml. The figures below are from ``signoff sim signoff/ipfold.toml xor2_levels`` and ``maj3_levels`` on the commit that holds this page. The swing is each high level of an output less each of its low levels over the states, and the level error is an output's level less the corner's vh or vl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fscl_xor2_1 typ
+     - fscl_xor2_1 slow
+     - fscl_maj3_1 typ
+     - fscl_maj3_1 slow
+   * - least swing (V)
+     - 0.455
+     - 0.498
+     - 0.430
+     - 0.467
+   * - least swing, rails offset (V)
+     - 0.437
+     - 0.479
+     - 0.414
+     - 0.449
+   * - high level error (mV)
+     - 20.9
+     - 13.3
+     - 20.7 to 21.0
+     - 12.5 to 13.8
+   * - low level error (mV)
+     - 13.2
+     - 15.1
+     - 36.9 to 37.3
+     - 43.1 to 45.4
+   * - high level error, rails offset (mV)
+     - 6.2 to 35.6
+     - 1.8 to 24.5
+     - 6.1 to 35.6
+     - 0.9 to 25.0
+   * - low level error, rails offset (mV)
+     - -20.0 to 45.4
+     - -16.3 to 45.7
+     - 5.0 to 68.3
+     - 13.2 to 74.4
+
+Every swing holds the 0.35 V bar with 64 mV or more to spare, with the rails offset too. The low level of fscl_maj3_1 lies higher than a buffer's, because its tail sits at the foot of a three-deep stack (about 0.39 V at slow against 1.16 V in fscl_xor2_1) and carries less current. With the rails offset it passes the 50 mV bar of the level rows by up to 24.4 mV, and those two rows stand in signoff/pending.
 
 Bias reference
 --------------

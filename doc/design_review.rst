@@ -3,7 +3,7 @@ Design review
 
 The plan of ipfold was reviewed before the first cell was drawn, and the design was changed for each finding. This page is the project's own record of the findings of "Design review of the architecture" (R1 to R9) and of the five cases raised by a second review of the plan. Each row gives the case that fails, the fix, and the test or run that covers it. Where no test covers a finding yet, the row of signoff/pending that holds it is named, and that row stays until a test does.
 
-Several findings are covered by the headroom calculation in cells/headroom/. It is run by ``make headroom`` and its report is cells/headroom/report.md. The deck builds a three-level gate from real hv devices (output stage, a three-deep pair tree with one path on, the tail, and the two-tap shifter with its PMOS feed on VBP) and prints each device's Vds against its vdss and the swing of both outputs at every corner it runs. The report states the supply choice, the worst margin of each candidate and the Qp and Qb sizes that the cells use.
+Several findings are covered by the headroom calculation in cells/headroom/. It is run by ``make headroom`` and its report is cells/headroom/report.md. The deck builds a three-level gate from real hv devices (output stage, a three-deep pair tree with one path on, the tail, the second-level shifter with its diode and PMOS feed on VBP, and the third-level follower with its sink) and prints each device's Vds against its vdss and the swing of both outputs at every corner it runs. The report states the supply choice, the worst margin of each candidate and the Qp and Qb sizes that the cells use.
 
 Findings of the design review
 -----------------------------
@@ -22,8 +22,8 @@ Severities are those of "Design review of the architecture". Figures in the fail
    * - R1
      - A source follower shifts by its own Vgs, at least 0.78 V at slow, but the second tree level must sit 0.36 to 0.67 V below the top gate. With the first plan's shifter the worst device margin of a three-level gate at slow was about -80 mV, so every three-level cell failed at slow.
      - high
-     - Each shifted input uses a follower with two taps. The follower's source is the third-level tap, and a resistor of about 50 kOhm above it, fed by a PMOS current source on VBP, gives the second-level tap about 0.5 V higher.
-     - Headroom calculation, with the real shifter devices and the PMOS feed, at typical, slow and fast for both supply candidates.
+     - Each shifted input uses a follower whose source is the third-level tap. The review's fix put a resistor of about 50 kOhm above it, fed by a PMOS current source on VBP, for a second-level tap about 0.5 V higher. That resistor did not fit the row, and a diode-connected hv NMOS now takes its place (U1).
+     - Headroom calculation, with the real shifter devices, the diode and the PMOS feed, at all 15 corners for both supply candidates.
    * - R2
      - The upset bench's charge check compared the measured charge with a formula built from the same pulse scaling that the planted fault halves. A halved pulse then passes the check, and every critical charge reads twice too high.
      - high
@@ -88,7 +88,7 @@ A second review read the plan and its specification without simulating and raise
      - Pending row ``plan:review:case2``.
    * - 3
      - The headroom was run at ss and ff, where the PMOS and NMOS shifts partly cancel. With fast PMOS and slow NMOS, VH falls while every Vgs below it rises, which can take the tail out of saturation. The 50 kOhm resistor was run only at one extreme for each MOS corner, though it varies on its own.
-     - Taken into the headroom calculation, which also runs the sf and fs corners, each with both resistor extremes, at the typical, hot and cold supply. On the recorded sizes no skewed corner is the worst one: their least margin is 80.5 mV (fs with bcs resistors, 3.0 V, 125 C) against 64.2 mV at slow.
+     - Taken into the headroom calculation, which also runs the sf and fs corners, each with both resistor extremes, at the typical, hot and cold supply. On the recorded sizes no skewed corner is the worst one: their least margin is 86.1 mV (the second-level pair, sf at 3.0 V and 125 C, with either resistor extreme) against 64.2 mV at slow. The shifters hold no resistor since U1, so the resistor extreme now changes only the corner's name.
      - Headroom calculation, tied to the cells by ``make roles`` as for R7.
    * - 4
      - The Metal1 rails carry every cell's supply current all the time, while VBN and VBP are set at the bias cell. In a long row the rail drop at mid-row reaches tens of millivolts on each rail, which cuts the tail and Qp currents there and can take the swing under its limit. Cells are simulated alone, so no check sees it.
@@ -123,7 +123,7 @@ A third review ran small decks on the revised plan and found four faults, each f
    * - T3
      - With 5 mV on each rail in opposite signs the three-level swing at fast fell under 0.35 V and the Qp margin at slow under 50 mV.
      - 3 mV per rail at 125 C, with the metal resistance raised for temperature, and the offset-rail levels checked in all four sign combinations.
-     - The offset rows of fscl_buf_1's levels bench, at 3 mV, with the extracted fscl_bias_1 on its own rails. The least offset swing is 0.444 V at typical, and the swing falls under 0.35 V only at an offset of 22 mV (0.349 V; 0.353 V at 21 mV). The level rows bind first: the low level moves by up to 39 mV at 3 mV and 49.8 mV at 4 mV, against the 50 mV that the rows allow. These figures are from ``signoff sim signoff/ipfold.toml buf_levels --at drop=...`` at typical, the worse of the two gating corners. Three-level cells and the block's drop check are pending (``plan:review:T3``).
+     - The offset rows of fscl_buf_1's levels bench, at 3 mV, with the extracted fscl_bias_1 on its own rails. The least offset swing is 0.444 V at typical, and the swing falls under 0.35 V only at an offset of 22 mV (0.349 V; 0.353 V at 21 mV). The level rows bind first: the low level moves by up to 39 mV at 3 mV and 49.8 mV at 4 mV, against the 50 mV that the rows allow. These figures are from ``signoff sim signoff/ipfold.toml buf_levels --at drop=...`` at typical, the worse of the two gating corners. The offset rows of fscl_xor2_1 and fscl_maj3_1 (signoff/ipfold.cells.toml) run every input state. The swing holds at 3 mV in both, at least 0.414 V (fscl_maj3_1, typical). The low level of fscl_maj3_1 does not: it lies up to 68.3 mV (typical) and 74.4 mV (slow) above vl, against 50 mV, because its three-deep tail carries less current and sits 37 to 45 mV high without any offset. Its two rows and the block's drop check are pending (``ipfold:spec:maj3_offset_y_low_level``, ``ipfold:spec:maj3_offset_yn_low_level``, ``plan:review:T3``).
    * - T4
      - The ir check puts a two-supply cell's whole power on its lower supply, so a bar tightened to 3 mV fails every block with a converter.
      - The tool's bar is left as it is, and the drop against the bias cell is a check of the project's own on the pin voltages that the ir check writes.
@@ -132,7 +132,7 @@ A third review ran small decks on the revised plan and found four faults, each f
 Review of the first built cells and block
 -----------------------------------------
 
-Four reviewers looked at the first landed library and its routed block, and a fifth read the plan as revised for their findings (V1 to V4). Finding U1 (the shifter of a three-level cell) belongs to the XOR and carry cells and is recorded with them. Each row gives the failing case that the review measured, the fix, and the test or run that covers it.
+Four reviewers looked at the first landed library and its routed block, and a fifth read the plan as revised for their findings (V1 to V4). Each row gives the failing case that the review measured, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -142,10 +142,14 @@ Four reviewers looked at the first landed library and its routed block, and a fi
      - Failing case
      - Fix
      - Covered by
+   * - U1
+     - fscl_maj3_1 needed a 0.5 by 23.5 um rhigh resistor in each of its B and B_N shifters, and the 7.56 um row had no place for it, so the first three-level cell could not be drawn.
+     - A diode-connected hv NMOS of 10/0.45 um on five fingers, from the follower's source up to the second-level tap and fed by the PMOS feed on VBP, takes the resistor's place. A third-level input has a follower and a sink of 4/2 um on two fingers alone. With the diode the headroom calculation passes all 15 corners: the worst margin is 64.2 mV (Qp at slow, which the shifter does not reach) and the least of the devices that the shifters set is 86.1 mV (second-level pair, sf, 3.0 V, 125 C). A diode of 4/0.45 um gave 33.1 mV there and 6/0.45 um 58.3 mV. The second-level tap's depth below VH moves 80.4 mV over the corners, and a three-level cell draws 45.6 uA in its shifters at typical.
+     - ``make headroom`` (cells/headroom/report.md) and ``make roles``, whose cases hold the diode and the third-level sink to their record within 5 nm. fscl_maj3_1 is drawn at 133 sites with its four shifters and passes the drawn checks of ``signoff run signoff/ipfold.toml``, as does fscl_xor2_1 at 100 sites.
    * - U2
      - The generator minimised the width with an optimize call, which answered unknown at the project's rlimit (2e8) from 15 devices up: a two-level xor2 tree after 60 s, and the 25 MOS devices of fscl_maj3_1 even at 2e9. fscl_buf_1 was widened from 26 to 27 sites after its routing answered unsat.
      - A lower bound from the devices, and ``make widths``, a ladder of plain sat questions (placement, then routing of the placement found) from the bound upward at the project's rlimit. Each cell's width is committed in cells/NAME/width.toml with the bound, every rung's answer and the netlist's hash. The optimize call and the widening are gone.
-     - The width cases of tests/fsclgen.sh: the ladder on tests/cases/fsclgen/xor2_mos.cdl (15 devices, 83 sites against a bound of 81, proven) and maj3_mos.cdl (25 devices, 136 against 133, undecided), each drawn at that width; at an rlimit of 3e6 the xor2 ladder records its routing rungs as unknown and the width as undecided. The CI stage ``widths`` asks the ladder of every cell again and compares it with the committed record.
+     - The CI stage ``widths`` asks the ladder of every cell again and compares it with the committed record: fscl_xor2_1 at 100 sites against a bound of 98 (proven) and fscl_maj3_1 at 133 against 130 (undecided, its three lower rungs answered unknown). In tests/fsclgen.sh, at an rlimit of 6e6 a 15-device xor2 tree records its routing rungs as unknown and its width as undecided.
    * - U3
      - In fscl_buf_1, Y coupled 0.472 fF to VBP and Y_N 0.188 fF, and Y 0.025 fF to VBN against 0.172 fF, because the two outputs ran over different gates. The two Qp were placed AAAA BBBB (centroids 3.3 um apart) and the input pair at both ends of the row, 10.35 um apart.
      - The devices of a matched pair form one unit, a mirror pair or a common-centroid pattern. A differential cell is drawn mirror-symmetric about its centre line, with the mirror pairs on the line and the other units in halves, and X and X_N run on neighbouring tracks that swap once on the line (doc/cells.rst, Layout).
