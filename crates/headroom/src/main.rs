@@ -128,19 +128,25 @@ fn print_corner(result: &CornerResult) {
     }
     println!("  levels vh {:.4} V, vl {:.4} V", result.levels.vh, result.levels.vl);
     println!(
-        "  shifter currents: second-level {} and {} uA (feeds {} and {} uA), third-level {} and {} uA, \
-         {} uA for a three-level gate",
-        microamps(result.current("xsb.xsink")),
-        microamps(result.current("xsbn.xsink")),
-        microamps(result.current("xsb.xfeed")),
-        microamps(result.current("xsbn.xfeed")),
-        microamps(result.current("xsc.xsink")),
-        microamps(result.current("xscn.xsink")),
+        "  shifter currents: {}, {} uA for a three-level gate",
+        shifter_currents(result),
         microamps(result.three_level_shifters())
     );
     let taps: Vec<String> = TAPS.iter().map(|t| format!("{t} {:.4} V", result.tap(t))).collect();
     println!("  taps {}, b2 {:.4} V below vh", taps.join(", "), result.second_level_depth());
     println!();
+}
+
+fn shifter_currents(result: &CornerResult) -> String {
+    format!(
+        "second-level {} and {} uA (feeds {} and {} uA), third-level {} and {} uA",
+        microamps(result.current("xsb.xsink")),
+        microamps(result.current("xsbn.xsink")),
+        microamps(result.current("xsb.xfeed")),
+        microamps(result.current("xsbn.xfeed")),
+        microamps(result.current("xsc.xsink")),
+        microamps(result.current("xscn.xsink"))
+    )
 }
 
 /// Least and greatest of a value over the runs, with the corners where they fall.
@@ -165,14 +171,9 @@ fn span<'a>(
 fn print_spans(candidate: &str, own: &[&CornerResult]) {
     if let Some(typ) = own.iter().find(|r| r.corner == "typ") {
         println!(
-            "candidate {candidate}: shifter currents at typ: second-level {} and {} uA (feeds {} and {} uA), \
-             third-level {} and {} uA, {} uA for a two-level gate and {} uA for a three-level gate",
-            microamps(typ.current("xsb.xsink")),
-            microamps(typ.current("xsbn.xsink")),
-            microamps(typ.current("xsb.xfeed")),
-            microamps(typ.current("xsbn.xfeed")),
-            microamps(typ.current("xsc.xsink")),
-            microamps(typ.current("xscn.xsink")),
+            "candidate {candidate}: shifter currents at typ: {}, {} uA for a two-level gate and {} uA for a \
+             three-level gate",
+            shifter_currents(typ),
             microamps(typ.two_level_shifters()),
             microamps(typ.three_level_shifters())
         );
