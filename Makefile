@@ -124,14 +124,15 @@ views: cells char
 	cp build/verilog/*.v views/verilog/
 
 # signoff's levels and bias replicas, then the datasheet's own benches
-BUF_VALUES := build/signoff/ipfold.sim.buf_levels/spec/values.csv
+LEVELS_BENCHES := buf_levels xor2_levels maj3_levels
+LEVELS_VALUES := $(LEVELS_BENCHES:%=build/signoff/ipfold.sim.%/spec/values.csv)
 BIAS_VALUES := build/signoff/ipfold.sim.bias_levels/spec/values.csv
 datasheet: char $(DATASHEET)
-	signoff sim signoff/ipfold.toml buf_levels
-	signoff sim signoff/ipfold.toml bias_levels
+	for bench in $(LEVELS_BENCHES) bias_levels; do signoff sim signoff/ipfold.toml $$bench || exit 1; done
 	$(DATASHEET) --library cells/library.toml --settings cells/datasheet.toml \
-	    --limits signoff/ipfold.limits.toml --netlists build/extracted --lib views/lib --lef views/lef \
-	    --levels $(BUF_VALUES) --replicas $(BIAS_VALUES) --out build/datasheet/runs \
+	    --limits signoff/ipfold.limits.toml --limits signoff/ipfold.cells.toml \
+	    --netlists build/extracted --lib views/lib --lef views/lef \
+	    $(LEVELS_VALUES:%=--levels %) --replicas $(BIAS_VALUES) --out build/datasheet/runs \
 	    --doc doc/datasheet.rst --figures build/datasheet/figures.csv --jobs $(JOBS)
 
 # the kit's cells that abc maps the majority function onto, which the

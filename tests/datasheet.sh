@@ -15,6 +15,7 @@ cases=tests/cases/datasheet
 lib=${DATASHEET_LIB:-views/lib}
 lef=${DATASHEET_LEF:-views/lef}
 buf_values=build/signoff/ipfold.sim.buf_levels/spec/values.csv
+xor2_values=build/signoff/ipfold.sim.xor2_levels/spec/values.csv
 bias_values=build/signoff/ipfold.sim.bias_levels/spec/values.csv
 passed=0
 failed=0
@@ -23,7 +24,7 @@ pass() { passed=$((passed + 1)); echo "ok   $1"; }
 fail() { failed=$((failed + 1)); echo "FAIL $1"; }
 
 for need in "$sheet" build/extracted/fscl_buf_1.spice build/extracted/fscl_bias_1.spice build/extracted/fscl_xor2_1.spice \
-    "$buf_values" "$bias_values" "$cases/settings.toml" "$cases/xor2.toml" "$cases/limits.toml" "$cases/garbled.spice" \
+    "$buf_values" "$xor2_values" "$bias_values" "$cases/settings.toml" "$cases/xor2.toml" "$cases/limits.toml" "$cases/garbled.spice" \
     cells/datasheet/maj3_kit.v; do
     if [ ! -e "$need" ]; then
         echo "datasheet tests: $need is missing"
@@ -48,7 +49,7 @@ expect() {
     local dir=$out/$name
     echo stale >"$dir/figures.csv"
     if "$sheet" --library cells/library.toml --settings "$dir/settings.toml" --limits "$dir/limits.toml" \
-        --netlists "$dir/net" --lib "$libs" --lef "$lef" --levels "$dir/values.csv" --replicas "$bias_values" \
+        --netlists "$dir/net" --lib "$libs" --lef "$lef" --levels "$dir/values.csv" --levels "$xor2_values" --replicas "$bias_values" \
         --out "$dir/runs" --doc "$dir/datasheet.rst" --figures "$dir/figures.csv" --jobs 2 >"$dir/log" 2>&1; then
         fail "$name: exited 0"
     elif ! grep -Eq -- "$pattern" "$dir/log"; then

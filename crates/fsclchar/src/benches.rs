@@ -19,8 +19,9 @@ use crate::library::Library;
 /// Periods of each burst whose figures are read, after it has settled.
 pub const PERIODS: usize = 3;
 
-/// Each edge of the delay bench is followed by 10 ns, after which the
-/// outputs lie within a few mV of their levels at slow.
+/// Each edge of the delay bench is followed by 10 ns unless the cell's
+/// settings give a longer window, after which the outputs lie within a few
+/// mV of their levels at slow.
 pub const EDGE_WINDOW_NS: f64 = 10.0;
 
 /// Time and whole periods that each burst is given, at least, to settle
@@ -474,11 +475,12 @@ pub fn statics_results() -> Vec<String> {
     names
 }
 
-/// Times of the delay bench's two source edges and its end, in ns.
-pub fn delay_timing() -> (f64, f64, f64) {
+/// Times of the delay bench's two source edges and its end, in ns, with
+/// `window` ns after each edge.
+pub fn delay_timing(window: f64) -> (f64, f64, f64) {
     let t1 = 2.0;
-    let t2 = t1 + EDGE_WINDOW_NS;
-    (t1, t2, t2 + EDGE_WINDOW_NS)
+    let t2 = t1 + window;
+    (t1, t2, t2 + window)
 }
 
 /// The delay bench: the source rises at t1 and falls at t2. Every pin of
@@ -486,8 +488,8 @@ pub fn delay_timing() -> (f64, f64, f64) {
 /// each edge, and the differential delay from the input pair's zero
 /// crossing to the outputs'. The charge of each input pin over each edge
 /// is read from its probe.
-pub fn delay(corner: &Corner, header: &str, bench: &Fscl, roles: &Roles, chain: &Chain) -> Result<String, String> {
-    let (t1, t2, stop) = delay_timing();
+pub fn delay(corner: &Corner, header: &str, bench: &Fscl, roles: &Roles, chain: &Chain, window: f64) -> Result<String, String> {
+    let (t1, t2, stop) = delay_timing(window);
     let edge = bench.edge_ps * 1e-3;
     let mut s = String::new();
     let _ = writeln!(
@@ -917,7 +919,7 @@ mod tests {
             edge_ps: 50.0,
         };
         let roles = buffer_roles();
-        let deck = delay(&corner(), "", &bench, &roles, &chain()).unwrap();
+        let deck = delay(&corner(), "", &bench, &roles, &chain(), EDGE_WINDOW_NS).unwrap();
         assert!(deck.contains("Xs2 s1_Y s1_Y_N s2_Y s2_Y_N VBN VBP VDD VSS fscl_buf_1\n"));
         assert!(deck.contains("Vprobe_A s2_Y A 0\nVprobe_A_N s2_Y_N A_N 0\n"));
         assert!(deck.contains("Xdut A A_N Y Y_N VBN VBP vdd_cell VSS fscl_buf_1\n"));
@@ -972,10 +974,10 @@ mod tests {
 
         let bad = pins("A A_N Y Y_N VBN VDD VSS");
         let broken = Fscl { ports: &bad, ..bench };
-        assert!(delay(&corner(), "", &broken, &roles, &chain()).unwrap_err().contains("no port VBP"));
+        assert!(delay(&corner(), "", &broken, &roles, &chain(), EDGE_WINDOW_NS).unwrap_err().contains("no port VBP"));
         let extra = pins("A A_N Y Y_N VBN VBP VDD VSS SUB");
         let broken = Fscl { ports: &extra, ..broken };
-        assert!(delay(&corner(), "", &broken, &roles, &chain()).unwrap_err().contains("no net for port SUB"));
+        assert!(delay(&corner(), "", &broken, &roles, &chain(), EDGE_WINDOW_NS).unwrap_err().contains("no net for port SUB"));
     }
 
     #[test]
@@ -1000,7 +1002,7 @@ mod tests {
             output_n: "Y_N".into(),
             held: vec![("A".into(), true), ("B".into(), false)],
         };
-        let deck = delay(&corner(), "", &bench, &roles, &chain()).unwrap();
+        let deck = delay(&corner(), "", &bench, &roles, &chain(), EDGE_WINDOW_NS).unwrap();
         assert!(deck.contains("Vheld_high held_high 0 2.584\nVheld_low held_low 0 2.137\n"));
         assert!(deck.contains("Xs2 held_high held_low held_low held_high s1_Y s1_Y_N s2_Y s2_Y_N VBN VBP VDD VSS fscl_maj3_1\n"));
         assert!(deck.contains("Xdut held_high held_low held_low held_high C C_N Y Y_N VBN VBP vdd_cell VSS fscl_maj3_1\n"));
@@ -1016,7 +1018,7 @@ mod tests {
 
         // an input neither switched nor held has no net
         let open = Roles { held: vec![("A".into(), true)], ..roles };
-        assert!(delay(&corner(), "", &bench, &open, &chain()).unwrap_err().contains("no net for port B"));
+        assert!(delay(&corner(), "", &bench, &open, &chain(), 30.0).unwrap_err().contains("no net for port B"));
     }
 
     #[test]

@@ -49,6 +49,19 @@ pub fn value(values: &[Value], row: &str, corner: &str) -> Result<f64, String> {
     }
 }
 
+/// Every value of a row at a corner, one for each input state that the
+/// bench gives it, simulated on the extracted netlists.
+pub fn all_values(values: &[Value], row: &str, corner: &str) -> Result<Vec<f64>, String> {
+    let found: Vec<&Value> = values.iter().filter(|v| v.row == row && v.corner == corner).collect();
+    if found.is_empty() {
+        return Err(format!("values: no {row} at {corner}"));
+    }
+    if let Some(v) = found.iter().find(|v| v.netlist != "layout") {
+        return Err(format!("values: {row} at {corner} comes from the {} netlist, not the extracted one", v.netlist));
+    }
+    Ok(found.iter().map(|v| v.value).collect())
+}
+
 /// The least of the values; None when there are none.
 pub fn least(values: &[f64]) -> Option<f64> {
     values.iter().copied().fold(None, |best, v| Some(best.map_or(v, |b: f64| b.min(v))))
@@ -435,6 +448,9 @@ mod tests {
         assert!(value(&values(&twice).unwrap(), "y_swing", "typ_3p3V_25C").unwrap_err().contains("2 values"));
         let schematic = VALUES.replace("0.50611044163,V,layout", "0.50611044163,V,schematic");
         assert!(value(&values(&schematic).unwrap(), "y_swing", "slow_3p0V_125C").unwrap_err().contains("not the extracted"));
+        assert_eq!(all_values(&values(&twice).unwrap(), "y_swing", "typ_3p3V_25C").unwrap().len(), 2);
+        assert!(all_values(&v, "yn_swing", "typ_3p3V_25C").unwrap_err().contains("no yn_swing"));
+        assert!(all_values(&values(&schematic).unwrap(), "y_swing", "slow_3p0V_125C").unwrap_err().contains("not the extracted"));
         assert!(values(&VALUES.replace("0.4615", "x0.4615")).unwrap_err().contains("not a number"));
         assert!(values(&VALUES.replace(",V,layout\ny_swing", ",V\ny_swing")).unwrap_err().contains("fields"));
         assert!(values("").unwrap_err().contains("header"));

@@ -54,8 +54,10 @@ struct CellFile {
     #[serde(default)]
     held: BTreeMap<String, String>,
     rates_mhz: Option<Vec<f64>>,
+    window_ns: Option<f64>,
     #[serde(default)]
     steady: bool,
+    levels_bench: String,
     #[serde(default)]
     levels: BTreeMap<String, LevelRows>,
     #[serde(default)]
@@ -134,7 +136,11 @@ pub struct CellSettings {
     /// with the other inputs' levels
     pub roles: Roles,
     pub rates_mhz: Vec<f64>,
+    /// the time after each edge of the delay bench, in ns
+    pub window_ns: f64,
     pub steady: bool,
+    /// signoff's bench of the cell's levels, and its rows of each output
+    pub levels_bench: String,
     pub levels: BTreeMap<String, LevelRows>,
     /// other inputs measured at the first corner
     pub others: Vec<Roles>,
@@ -290,12 +296,21 @@ impl Settings {
             }
             let rates_mhz = c.rates_mhz.unwrap_or_else(|| file.rates_mhz.clone());
             check_rates(&format!("{what}: rates_mhz"), &rates_mhz, file.ripple_mhz, file.source_edge_ps)?;
+            let window_ns = c.window_ns.unwrap_or(crate::benches::EDGE_WINDOW_NS);
+            if !(window_ns.is_finite() && window_ns >= crate::benches::EDGE_WINDOW_NS) {
+                return Err(format!("{what}: window_ns {window_ns} is shorter than {} ns", crate::benches::EDGE_WINDOW_NS));
+            }
             if c.steady && !rates_mhz.contains(&file.steady_mhz) {
                 return Err(format!("{what}: steady_mhz {} is not one of its rates", file.steady_mhz));
             }
             for pin in c.levels.keys() {
                 if *pin != roles.output && *pin != roles.output_n {
                     return Err(format!("{what}: levels of {pin}, which is not {} or {}", roles.output, roles.output_n));
+                }
+            }
+            for pin in [&roles.output, &roles.output_n] {
+                if !c.levels.contains_key(pin) {
+                    return Err(format!("{what}: no [cell.levels.{pin}] rows"));
                 }
             }
             if c.kit.is_empty() {
@@ -324,14 +339,13 @@ impl Settings {
                 description: c.description,
                 roles,
                 rates_mhz,
+                window_ns,
                 steady: c.steady,
+                levels_bench: c.levels_bench,
                 levels: c.levels,
                 others,
                 kit,
             });
-        }
-        if !cells.iter().any(|c| !c.levels.is_empty()) {
-            return Err("settings: no cell names signoff's rows of its levels".into());
         }
         Ok(Settings {
             fanout: file.fanout,
@@ -383,13 +397,17 @@ struct SpecRow {
     min: Option<f64>,
 }
 
-/// The stated swing: the least swing that the limits file's rows allow,
-/// which must be the same for every row named.
-pub fn stated_swing(limits: &str, rows: &[&str]) -> Result<f64, String> {
-    let file: Limits = toml::from_str(limits).map_err(|e| format!("limits: {e}"))?;
+/// The stated swing: the least swing that the rows of the limits files
+/// allow, which must be the same for every row named.
+pub fn stated_swing(limits: &[&str], rows: &[&str]) -> Result<f64, String> {
+    let mut specs = Vec::new();
+    for text in limits {
+        let file: Limits = toml::from_str(text).map_err(|e| format!("limits: {e}"))?;
+        specs.extend(file.spec);
+    }
     let mut stated: Option<f64> = None;
     for row in rows {
-        let spec = file.spec.iter().find(|s| s.name == *row).ok_or_else(|| format!("limits: no [[spec]] row {row}"))?;
+        let spec = specs.iter().find(|s| s.name == *row).ok_or_else(|| format!("limits: no [[spec]] row {row}"))?;
         let min = spec.min.ok_or_else(|| format!("limits: the row {row} has no min"))?;
         if !min.is_finite() || min <= 0.0 {
             return Err(format!("limits: the row {row} allows a swing of {min} V"));
@@ -428,6 +446,7 @@ mod tests {
         let buf = s.cell("fscl_buf_1").unwrap();
         assert_eq!((buf.roles.input_n.as_str(), buf.roles.output_n.as_str()), ("A_N", "Y_N"));
         assert!(buf.roles.held.is_empty() && buf.steady && buf.others.is_empty());
+        assert_eq!(buf.window_ns, 10.0);
         assert_eq!(buf.levels["Y_N"].swing, "yn_swing");
         assert!(buf.rates_mhz.contains(&s.steady_mhz) && buf.rates_mhz.contains(&s.ripple_mhz));
         assert_eq!(buf.kit.iter().map(|k| k.name.as_str()).collect::<Vec<_>>(), ["sg13g2_buf_1", "sg13g2_inv_1"]);
@@ -437,12 +456,14 @@ mod tests {
         assert_eq!(maj.roles.input, "B");
         assert_eq!(maj.roles.held, vec![("A".to_string(), true), ("C".to_string(), false)]);
         assert_eq!(maj.arcs().map(|r| r.input.as_str()).collect::<Vec<_>>(), ["B", "C", "A"]);
-        assert!(!maj.steady && maj.levels.is_empty());
+        assert!(!maj.steady);
+        assert_eq!(maj.window_ns, 30.0);
+        assert_eq!((maj.levels_bench.as_str(), maj.levels["Y_N"].low.as_str()), ("maj3_levels", "maj3_yn_low_level"));
         assert!(maj.description.starts_with("the carry of a full adder"));
         let mapped = &maj.kit[0];
         assert_eq!((mapped.input.as_deref(), mapped.positive), (Some("b"), Some(true)));
         assert_eq!(mapped.mapping.as_deref(), Some("cells/datasheet/maj3_kit.v"));
-        assert_eq!(s.swing_rows(), ["y_swing", "yn_swing"]);
+        assert_eq!(s.swing_rows(), ["y_swing", "yn_swing", "xor2_y_swing", "xor2_yn_swing", "maj3_y_swing", "maj3_yn_swing"]);
     }
 
     #[test]
@@ -485,10 +506,12 @@ mod tests {
                 "the chain on A holds 1 inputs and the chain on B holds 2",
             ),
             ("[cell.levels.Y_N]", "[cell.levels.Z]", "levels of Z"),
+            ("levels_bench = \"xor2_levels\"\n", "", "missing field `levels_bench`"),
+            ("window_ns = 30\nlevels_bench = \"xor2", "window_ns = 5\nlevels_bench = \"xor2", "window_ns 5 is shorter than 10 ns"),
             ("input = \"b\"\nheld = { a = \"high\", c = \"low\" }\n", "", "needs its switched input"),
             ("sense = \"positive\"\n\n[[cell]]", "sense = \"sideways\"\n\n[[cell]]", "not positive or negative"),
             ("[[cell.kit]]\nname = \"sg13g2_xor2_1\"\ninput = \"B\"\n", "[[cell.kit]]\nname = \"sg13g2_xor2_1\"\n", "none is switched"),
-            ("rates_mhz = [100, 160, 200, 250]", "rates_mhz = [160, 200, 250]", "ripple_mhz 100 is not one of its rates"),
+            ("rates_mhz = [63, 80, 100]", "rates_mhz = [63, 80]", "ripple_mhz 100 is not one of its rates"),
             ("description = \"the library's", "describe = \"the library's", "unknown field"),
         ] {
             let changed = text.replacen(from, to, 1);
@@ -497,14 +520,15 @@ mod tests {
             assert!(e.contains(says), "{to}: {e}");
         }
         assert!(Settings::parse("fanout = ").is_err());
-        // every cell needs a kit cell beside it, and one cell signoff's levels
+        // every cell needs a kit cell beside it and signoff's levels of both
+        // outputs
         let bare =
             text.replace("[[cell.kit]]\nname = \"sg13g2_xor2_1\"\ninput = \"B\"\nheld = { A = \"low\" }\nsense = \"positive\"\n", "");
         assert!(Settings::parse(&bare).unwrap_err().contains("fscl_xor2_1: no [[cell.kit]]"));
-        let start = text.find("[cell.levels.Y]").unwrap();
+        let start = text.find("[cell.levels.Y_N]").unwrap();
         let end = text.find("[[cell.kit]]").unwrap();
         let unlevelled = format!("{}{}", &text[..start], &text[end..]);
-        assert!(Settings::parse(&unlevelled).unwrap_err().contains("no cell names signoff's rows"));
+        assert!(Settings::parse(&unlevelled).unwrap_err().contains("fscl_buf_1: no [cell.levels.Y_N] rows"));
     }
 
     #[test]
@@ -530,12 +554,18 @@ mod tests {
 
     #[test]
     fn the_stated_swing_comes_from_the_limits() {
-        assert_eq!(stated_swing(&limits(), &["y_swing", "yn_swing"]).unwrap(), 0.35);
-        let changed = limits().replacen("min = 0.35", "min = 0.36", 1);
-        assert!(stated_swing(&changed, &["y_swing", "yn_swing"]).unwrap_err().contains("another row"));
-        assert!(stated_swing(&limits(), &["no_such_row"]).unwrap_err().contains("no [[spec]] row"));
-        assert!(stated_swing(&limits(), &["y_high_level"]).unwrap_err().contains("allows a swing"));
-        assert!(stated_swing(&limits(), &["bias_vbn_open"]).unwrap_err().contains("has no min"));
-        assert!(stated_swing(&limits(), &[]).is_err());
+        let limits = limits();
+        let both = [limits.as_str()];
+        assert_eq!(stated_swing(&both, &["y_swing", "yn_swing"]).unwrap(), 0.35);
+        let changed = limits.replacen("min = 0.35", "min = 0.36", 1);
+        assert!(stated_swing(&[&changed], &["y_swing", "yn_swing"]).unwrap_err().contains("another row"));
+        assert!(stated_swing(&both, &["no_such_row"]).unwrap_err().contains("no [[spec]] row"));
+        assert!(stated_swing(&both, &["y_high_level"]).unwrap_err().contains("allows a swing"));
+        assert!(stated_swing(&both, &["bias_vbn_open"]).unwrap_err().contains("has no min"));
+        assert!(stated_swing(&both, &[]).is_err());
+        // rows of a second file are found there
+        let cells = "[[spec]]\nname = \"xor2_y_swing\"\nmin = 0.35\n";
+        assert_eq!(stated_swing(&[&limits, cells], &["y_swing", "xor2_y_swing"]).unwrap(), 0.35);
+        assert!(stated_swing(&[&limits], &["xor2_y_swing"]).unwrap_err().contains("no [[spec]] row xor2_y_swing"));
     }
 }

@@ -24,11 +24,13 @@ use crate::settings::{self, CellSettings, KitCorner, KitSettings, Settings};
 pub struct Inputs {
     pub library: PathBuf,
     pub settings: PathBuf,
-    pub limits: PathBuf,
+    /// the limits file with the corners first, then files of further rows
+    pub limits: Vec<PathBuf>,
     pub netlists: PathBuf,
     pub lib: PathBuf,
     pub lef: PathBuf,
-    pub levels: PathBuf,
+    /// the values of signoff's levels benches, one file for each
+    pub levels: Vec<PathBuf>,
     pub replicas: PathBuf,
     pub out: PathBuf,
     pub doc: PathBuf,
@@ -49,8 +51,7 @@ pub struct Levels {
 #[derive(Debug, Clone)]
 pub struct FsclCorner {
     pub corner: Corner,
-    /// signoff's levels where the settings name its rows, else the static
-    /// bench's
+    /// signoff's levels of each output
     pub levels: BTreeMap<String, Levels>,
     /// the cell's own supply current, its shares through Qp and through
     /// the shifters, and the tail current, with the switched pair low and
@@ -353,9 +354,13 @@ pub fn generate(inputs: &Inputs) -> Result<Sheet, String> {
 
     let library = Library::parse(&read(&inputs.library)?)?;
     let settings = Settings::parse(&read(&inputs.settings)?)?;
-    let limits = read(&inputs.limits)?;
-    let corners = corner::parse(&limits)?;
-    let stated_swing = settings::stated_swing(&limits, &settings.swing_rows())?;
+    let mut limits = Vec::new();
+    for path in &inputs.limits {
+        limits.push(read(path)?);
+    }
+    let corners = corner::parse(limits.first().ok_or("no limits file")?)?;
+    let texts: Vec<&str> = limits.iter().map(String::as_str).collect();
+    let stated_swing = settings::stated_swing(&texts, &settings.swing_rows())?;
     for kc in &settings.kit_corners {
         if !corners.iter().any(|c| c.name == kc.beside) {
             return Err(format!(
@@ -411,7 +416,10 @@ pub fn generate(inputs: &Inputs) -> Result<Sheet, String> {
         let path = inputs.lib.join(format!("{}.lib", liberty::library_name(c)));
         own_libs.push((path.clone(), Liberty::read(&read(&path)?).map_err(|e| format!("{}: {e}", path.display()))?));
     }
-    let levels = figures::values(&read(&inputs.levels)?).map_err(|e| format!("{}: {e}", inputs.levels.display()))?;
+    let mut levels = Vec::new();
+    for path in &inputs.levels {
+        levels.extend(figures::values(&read(path)?).map_err(|e| format!("{}: {e}", path.display()))?);
+    }
     let replicas = figures::values(&read(&inputs.replicas)?).map_err(|e| format!("{}: {e}", inputs.replicas.display()))?;
 
     // each FSCL cell's netlist, devices, area and chains; each dummy output
@@ -462,7 +470,7 @@ pub fn generate(inputs: &Inputs) -> Result<Sheet, String> {
             parts: &ci.parts,
             edge_ps: settings.source_edge_ps,
         };
-        let (_, _, delay_stop) = benches::delay_timing();
+        let (_, _, delay_stop) = benches::delay_timing(cs.window_ns);
         for (i, c) in corners.iter().enumerate() {
             let header = c.header(&inputs.pdk_root);
             let folder = inputs.out.join(&c.name).join(&cs.name);
@@ -476,7 +484,7 @@ pub fn generate(inputs: &Inputs) -> Result<Sheet, String> {
             keys.push(Key::Statics(n, i));
             jobs.push(Job {
                 folder: folder.join("delay"),
-                deck: benches::delay(c, &header, &bench, &cs.roles, chain)?,
+                deck: benches::delay(c, &header, &bench, &cs.roles, chain, cs.window_ns)?,
                 expected: benches::delay_results(&cs.roles),
                 stop: Some(delay_stop * 1e-9),
             });
@@ -504,7 +512,7 @@ pub fn generate(inputs: &Inputs) -> Result<Sheet, String> {
         for (o, roles) in cs.others.iter().enumerate() {
             jobs.push(Job {
                 folder: inputs.out.join(&first.name).join(&cs.name).join(format!("delay_{}", roles.input)),
-                deck: benches::delay(first, &header, &bench, roles, &ci.other_chains[o])?,
+                deck: benches::delay(first, &header, &bench, roles, &ci.other_chains[o], cs.window_ns)?,
                 expected: benches::delay_results(roles),
                 stop: Some(delay_stop * 1e-9),
             });
@@ -635,17 +643,16 @@ pub fn generate(inputs: &Inputs) -> Result<Sheet, String> {
                 deck::check_swing(d[&format!("swing_{p}")], c).map_err(|e| at(format!("in the delay bench {p} {e}")))?;
             }
             let mut pin_levels = BTreeMap::new();
-            if cs.levels.is_empty() {
-                pin_levels.insert(roles.output.clone(), Levels { high: y[1], low: y[0], swing: y[1] - y[0] });
-                pin_levels.insert(roles.output_n.clone(), Levels { high: yn[0], low: yn[1], swing: yn[0] - yn[1] });
-            }
+            // the worst over the input states of the levels bench
             for (pin, rows) in &cs.levels {
+                let all = |row: &str| figures::all_values(&levels, row, &c.name);
+                let none = || format!("values: no levels of {pin}");
                 pin_levels.insert(
                     pin.clone(),
                     Levels {
-                        high: c.vh + figures::value(&levels, &rows.high, &c.name)?,
-                        low: c.vl + figures::value(&levels, &rows.low, &c.name)?,
-                        swing: figures::value(&levels, &rows.swing, &c.name)?,
+                        high: c.vh + figures::least(&all(&rows.high)?).ok_or_else(none)?,
+                        low: c.vl + figures::greatest(&all(&rows.low)?).ok_or_else(none)?,
+                        swing: figures::least(&all(&rows.swing)?).ok_or_else(none)?,
                     },
                 );
             }

@@ -32,6 +32,7 @@ name = "fscl_buf_1"
 description = "the library's buffer and inverter (Y = A, Y_N = !A)"
 input = "A"
 output = "Y"
+levels_bench = "buf_levels"
 
 [cell.levels.Y]
 swing = "y_swing"

@@ -1,7 +1,6 @@
 # Settings for the datasheet's failure tests: fscl_xor2_1 switched on B,
-# the slower input, with A held low and A measured once at the corner.
-# signoff has no levels of this cell, so the buffer's rows give the stated
-# swing. The tests break it line by line.
+# the slower input, with A held low and A measured once at the corner. The
+# tests break it line by line.
 
 fanout = 4
 stages = 4
@@ -35,16 +34,17 @@ description = "the exclusive OR of two inputs (Y = A ^ B)"
 input = "B"
 held = { A = "low" }
 output = "Y"
+levels_bench = "xor2_levels"
 
 [cell.levels.Y]
-swing = "y_swing"
-high = "y_high_level"
-low = "y_low_level"
+swing = "xor2_y_swing"
+high = "xor2_y_high_level"
+low = "xor2_y_low_level"
 
 [cell.levels.Y_N]
-swing = "yn_swing"
-high = "yn_high_level"
-low = "yn_low_level"
+swing = "xor2_yn_swing"
+high = "xor2_yn_high_level"
+low = "xor2_yn_low_level"
 
 [[cell.other]]
 input = "A"
