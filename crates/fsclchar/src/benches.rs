@@ -111,8 +111,9 @@ pub fn roles(cell: &Cell) -> Result<Roles, String> {
     let [(input, input_n)] = cell.pairs.as_slice() else {
         return Err(format!("{}: the datasheet handles cells of one input pair", cell.name));
     };
-    let output = cell.outputs.iter().find(|o| o.positive).ok_or_else(|| format!("{}: no output follows {input}", cell.name))?;
-    let output_n = cell.outputs.iter().find(|o| !o.positive).ok_or_else(|| format!("{}: no output follows !{input}", cell.name))?;
+    let output = cell.outputs.iter().find(|o| o.follows() == Some((0, true))).ok_or_else(|| format!("{}: no output follows {input}", cell.name))?;
+    let output_n =
+        cell.outputs.iter().find(|o| o.follows() == Some((0, false))).ok_or_else(|| format!("{}: no output follows !{input}", cell.name))?;
     Ok(Roles { input: input.clone(), input_n: input_n.clone(), output: output.pin.clone(), output_n: output_n.pin.clone() })
 }
 

@@ -4,6 +4,7 @@
 
 use std::fmt::Write;
 
+use crate::arcs;
 use crate::corner::Corner;
 use crate::library::{Cell, Library};
 
@@ -24,24 +25,28 @@ pub struct Point {
     pub load_pf: f64,
 }
 
-/// Times of the two input edges of an arc deck, in ns.
-#[derive(Debug, Clone, Copy, PartialEq)]
+/// Times of the input edges of an arc deck, in ns.
+#[derive(Debug, Clone, PartialEq)]
 pub struct Timing {
     pub ramp: f64,
-    pub t1: f64,
-    pub t2: f64,
+    /// the start of each step's ramp
+    pub starts: Vec<f64>,
     pub stop: f64,
 }
 
 /// The input ramps from rail to rail of the FSCL levels in slew / 0.6, so
 /// that 20 to 80% takes the slew. Each edge is followed by a window long
 /// enough for the output to settle at the largest load.
-pub fn timing(point: Point) -> Timing {
+pub fn timing(point: Point, steps: usize) -> Timing {
     let ramp = point.slew_ns / 0.6;
     let window = 8.0 + 3.0 * ramp + 300.0 * point.load_pf;
-    let t1 = 1.0;
-    let t2 = t1 + ramp + window;
-    Timing { ramp, t1, t2, stop: t2 + ramp + window }
+    let mut starts = vec![1.0];
+    for _ in 1..steps {
+        let last = starts[starts.len() - 1];
+        starts.push(last + ramp + window);
+    }
+    let stop = starts[starts.len() - 1] + ramp + window;
+    Timing { ramp, starts, stop }
 }
 
 fn fixture(s: &mut String, library: &Library, net: &Netlists, dut_is_bias: bool) {
@@ -85,36 +90,52 @@ fn instance(s: &mut String, cell: &Cell, net: &Netlists, probes: &[String]) {
     let _ = writeln!(s, "Xdut {} {}", pins.join(" "), cell.name);
 }
 
-fn pwl(levels: [f64; 2], t: &Timing) -> String {
-    let [a, b] = levels;
-    format!(
-        "pwl(0 {a} {t1}n {a} {t1r}n {b} {t2}n {b} {t2r}n {a})",
-        t1 = t.t1,
-        t1r = t.t1 + t.ramp,
-        t2 = t.t2,
-        t2r = t.t2 + t.ramp
-    )
+/// The source of one pin: its level in the walk's first state, and a ramp
+/// at each step that moves it.
+fn pwl(high_first: bool, moves: &[f64], levels: [f64; 2], t: &Timing) -> String {
+    let level = |high: bool| if high { levels[1] } else { levels[0] };
+    let mut high = high_first;
+    let mut words = vec![format!("0 {}", level(high))];
+    for &start in moves {
+        words.push(format!("{start}n {}", level(high)));
+        high = !high;
+        words.push(format!("{}n {}", start + t.ramp, level(high)));
+    }
+    format!("pwl({})", words.join(" "))
 }
 
-/// The arc deck of a cell with one input pair at one table point. The pair
-/// rises at t1 and falls at t2, and every output is measured on both edges
-/// at thresholds taken from its own levels before each edge.
+/// The arc deck of a cell at one table point. The input pairs make the
+/// steps of the cell's walk, each followed by a window in which the
+/// outputs settle. Every output that switches on a step is measured at
+/// thresholds taken from its own levels before that step and before the
+/// next (the walk is closed, so the last step ends at the first state).
 pub fn arc(library: &Library, corner: &Corner, header: &str, cell: &Cell, net: &Netlists, point: Point) -> Result<String, String> {
-    let [(pin, pin_n)] = cell.pairs.as_slice() else {
-        return Err(format!("{}: the characteriser handles cells of one input pair so far", cell.name));
-    };
-    let t = timing(point);
+    let walk = arcs::walk(cell);
+    if walk.is_empty() {
+        return Err(format!("{}: no input step switches an output", cell.name));
+    }
+    let t = timing(point, walk.len());
     let vin = (corner.vh + corner.vl) / 2.0;
+    let n = walk.len();
     let mut s = String::new();
+    let inputs: Vec<&str> = cell.pairs.iter().map(|(p, _)| p.as_str()).collect();
     let _ = writeln!(
         s,
-        "* fsclchar arc of {} from {pin} at {}, slew {} ns, load {} pF",
-        cell.name, corner.name, point.slew_ns, point.load_pf
+        "* fsclchar arc of {} from {} at {}, slew {} ns, load {} pF",
+        cell.name,
+        inputs.join(", "),
+        corner.name,
+        point.slew_ns,
+        point.load_pf
     );
     s.push_str(header);
     fixture(&mut s, library, net, false);
-    let _ = writeln!(s, "V{pin} {pin} 0 {}", pwl([corner.vl, corner.vh], &t));
-    let _ = writeln!(s, "V{pin_n} {pin_n} 0 {}", pwl([corner.vh, corner.vl], &t));
+    for (index, (pin, pin_n)) in cell.pairs.iter().enumerate() {
+        let moves: Vec<f64> = walk.iter().zip(&t.starts).filter(|(step, _)| step.pair == index).map(|(_, &start)| start).collect();
+        let high = walk[0].from >> index & 1 == 1;
+        let _ = writeln!(s, "V{pin} {pin} 0 {}", pwl(high, &moves, [corner.vl, corner.vh], &t));
+        let _ = writeln!(s, "V{pin_n} {pin_n} 0 {}", pwl(!high, &moves, [corner.vl, corner.vh], &t));
+    }
     for out in &cell.outputs {
         let _ = writeln!(s, "C{o} {o} 0 {}p", point.load_pf, o = out.pin);
     }
@@ -123,79 +144,93 @@ pub fn arc(library: &Library, corner: &Corner, header: &str, cell: &Cell, net: &
     let _ = writeln!(s, ".control");
     let _ = writeln!(s, "set num_threads=1");
     let _ = writeln!(s, "tran 5p {}n 0 20p", t.stop);
-    let (t1, t2, stop) = (format!("{}n", t.t1), format!("{}n", t.t2), format!("{}n", t.stop));
-    for out in &cell.outputs {
-        let o = &out.pin;
-        let _ = writeln!(s, "meas tran lvl1_{o} find v({o}) at={t1}");
-        let _ = writeln!(s, "meas tran lvl2_{o} find v({o}) at={t2}");
-        let (lo, hi) = if out.positive { ("lvl1", "lvl2") } else { ("lvl2", "lvl1") };
-        let _ = writeln!(s, "let lo_{o} = {lo}_{o}");
-        let _ = writeln!(s, "let sw_{o} = {hi}_{o} - {lo}_{o}");
-        for pct in [20, 50, 80] {
-            let _ = writeln!(s, "let p{pct}_{o} = lo_{o} + {} * sw_{o}", pct as f64 / 100.0);
+    let at = |k: usize| format!("{}n", if k < n { t.starts[k] } else { t.stop });
+    for (o, out) in cell.outputs.iter().enumerate() {
+        let o_pin = &out.pin;
+        for k in 0..n {
+            let _ = writeln!(s, "meas tran lvl{}_{o_pin} find v({o_pin}) at={}", k + 1, at(k));
         }
-        // the output rises on the input's rising edge when it is positive
-        for (edge, input_dir) in [(1, "rise"), (2, "fall")] {
-            let out_dir = if (input_dir == "rise") == out.positive { "rise" } else { "fall" };
-            let (from, to) = if out_dir == "rise" { ("p20", "p80") } else { ("p80", "p20") };
+        for (k, step) in walk.iter().enumerate() {
+            let Some(rises) = arcs::edge(cell, o, step).filter(|_| step.measured) else {
+                continue;
+            };
+            let (pin, k1) = (&cell.pairs[step.pair].0, k + 1);
+            let (before, after) = (format!("lvl{k1}_{o_pin}"), format!("lvl{}_{o_pin}", (k + 1) % n + 1));
+            let (lo, hi) = if rises { (&before, &after) } else { (&after, &before) };
+            let _ = writeln!(s, "let lo{k1}_{o_pin} = {lo}");
+            let _ = writeln!(s, "let sw{k1}_{o_pin} = {hi} - {lo}");
+            for pct in [20, 50, 80] {
+                let _ = writeln!(s, "let p{pct}_{k1}_{o_pin} = lo{k1}_{o_pin} + {} * sw{k1}_{o_pin}", pct as f64 / 100.0);
+            }
+            let (input_dir, out_dir) = (direction(step.rises()), direction(rises));
+            let (from, to) = if rises { ("p20", "p80") } else { ("p80", "p20") };
+            let td = at(k);
             let _ = writeln!(
                 s,
-                "meas tran delay_{o}_{out_dir} trig v({pin}) val={vin} {input_dir}=1 targ v({o}) val=$&p50_{o} {out_dir}=1"
+                "meas tran delay{k1}_{o_pin} trig v({pin}) val={vin} td={td} {input_dir}=1 targ v({o_pin}) val=$&p50_{k1}_{o_pin} td={td} {out_dir}=1"
             );
             let _ = writeln!(
                 s,
-                "meas tran slew_{o}_{out_dir} trig v({o}) val=$&{from}_{o} {out_dir}=1 targ v({o}) val=$&{to}_{o} {out_dir}=1"
+                "meas tran slew{k1}_{o_pin} trig v({o_pin}) val=$&{from}_{k1}_{o_pin} td={td} {out_dir}=1 targ v({o_pin}) val=$&{to}_{k1}_{o_pin} td={td} {out_dir}=1"
             );
-            let _ = edge;
-        }
-        let _ = writeln!(s, "echo \"result swing_{o} $&sw_{o}\"");
-        for dir in ["rise", "fall"] {
-            let _ = writeln!(s, "echo \"result delay_{o}_{dir} $&delay_{o}_{dir}\"");
-            let _ = writeln!(s, "echo \"result slew_{o}_{dir} $&slew_{o}_{dir}\"");
+            let _ = writeln!(s, "echo \"result swing{k1}_{o_pin} $&sw{k1}_{o_pin}\"");
+            let _ = writeln!(s, "echo \"result delay{k1}_{o_pin} $&delay{k1}_{o_pin}\"");
+            let _ = writeln!(s, "echo \"result slew{k1}_{o_pin} $&slew{k1}_{o_pin}\"");
         }
     }
-    for p in [pin, pin_n] {
-        let _ = writeln!(s, "meas tran q1_{p} integ i(V{p}) from={t1} to={t2}");
-        let _ = writeln!(s, "meas tran q2_{p} integ i(V{p}) from={t2} to={stop}");
-        let _ = writeln!(s, "echo \"result charge1_{p} $&q1_{p}\"");
-        let _ = writeln!(s, "echo \"result charge2_{p} $&q2_{p}\"");
+    for (k, step) in walk.iter().enumerate().filter(|(_, step)| step.measured) {
+        let (pin, pin_n) = &cell.pairs[step.pair];
+        for p in [pin, pin_n] {
+            let _ = writeln!(s, "meas tran q{}_{p} integ i(V{p}) from={} to={}", k + 1, at(k), at(k + 1));
+            let _ = writeln!(s, "echo \"result charge{}_{p} $&q{}_{p}\"", k + 1, k + 1);
+        }
     }
-    // energy of each edge from the cell's own supply, less its static current
-    let _ = writeln!(s, "meas tran qc1 integ i(VCELL) from={t1} to={t2}");
-    let _ = writeln!(s, "meas tran qc2 integ i(VCELL) from={t2} to={stop}");
-    let _ = writeln!(s, "meas tran ic1 find i(VCELL) at={t1}");
-    let _ = writeln!(s, "meas tran ic2 find i(VCELL) at={t2}");
-    let _ = writeln!(s, "let e1 = {} * (qc1 - ic1 * {})", corner.vdd, (t.t2 - t.t1) * 1e-9);
-    let _ = writeln!(s, "let e2 = {} * (qc2 - ic2 * {})", corner.vdd, (t.stop - t.t2) * 1e-9);
+    // energy of each step from the cell's own supply, less its static current
+    for k in (0..n).filter(|&k| walk[k].measured) {
+        let k1 = k + 1;
+        let end = if k1 < n { t.starts[k1] } else { t.stop };
+        let _ = writeln!(s, "meas tran qc{k1} integ i(VCELL) from={} to={}", at(k), at(k1));
+        let _ = writeln!(s, "meas tran ic{k1} find i(VCELL) at={}", at(k));
+        let _ = writeln!(s, "let e{k1} = {} * (qc{k1} - ic{k1} * {})", corner.vdd, (end - t.starts[k]) * 1e-9);
+        let _ = writeln!(s, "echo \"result energy{k1} $&e{k1}\"");
+    }
     let _ = writeln!(s, "let end_time = time[length(time) - 1]");
     let _ = writeln!(s, "echo \"result end_time $&end_time\"");
-    let _ = writeln!(s, "echo \"result energy1 $&e1\"");
-    let _ = writeln!(s, "echo \"result energy2 $&e2\"");
     let _ = writeln!(s, "echo \"fsclchar end\"");
     let _ = writeln!(s, ".endc");
     let _ = writeln!(s, ".end");
     Ok(s)
 }
 
-/// Names that an arc deck prints, in order.
+fn direction(rises: bool) -> &'static str {
+    if rises {
+        "rise"
+    } else {
+        "fall"
+    }
+}
+
+/// Names that an arc deck prints.
 pub fn arc_results(cell: &Cell) -> Vec<String> {
+    let walk = arcs::walk(cell);
     let mut names = Vec::new();
-    for out in &cell.outputs {
-        names.push(format!("swing_{}", out.pin));
-        for dir in ["rise", "fall"] {
-            names.push(format!("delay_{}_{dir}", out.pin));
-            names.push(format!("slew_{}_{dir}", out.pin));
+    for (o, out) in cell.outputs.iter().enumerate() {
+        for (k, step) in walk.iter().enumerate().filter(|(_, step)| step.measured) {
+            if arcs::edge(cell, o, step).is_some() {
+                for figure in ["swing", "delay", "slew"] {
+                    names.push(format!("{figure}{}_{}", k + 1, out.pin));
+                }
+            }
         }
     }
-    for (p, n) in &cell.pairs {
-        for pin in [p, n] {
-            names.push(format!("charge1_{pin}"));
-            names.push(format!("charge2_{pin}"));
+    for (k, step) in walk.iter().enumerate().filter(|(_, step)| step.measured) {
+        let (pin, pin_n) = &cell.pairs[step.pair];
+        for p in [pin, pin_n] {
+            names.push(format!("charge{}_{p}", k + 1));
         }
+        names.push(format!("energy{}", k + 1));
     }
     names.push("end_time".into());
-    names.push("energy1".into());
-    names.push("energy2".into());
     names
 }
 
@@ -225,14 +260,16 @@ pub fn statics(library: &Library, corner: &Corner, header: &str, cell: &Cell, ne
     let _ = writeln!(s, "op");
     let _ = writeln!(s, "let p0 = {} * i(VCELL)", corner.vdd);
     let _ = writeln!(s, "echo \"result power0 $&p0\"");
-    if !cell.pairs.is_empty() {
-        for (p, n) in &cell.pairs {
-            let _ = writeln!(s, "alter V{p} dc = {}", corner.vh);
-            let _ = writeln!(s, "alter V{n} dc = {}", corner.vl);
+    // every other input state, pair i high in bit i
+    for state in 1..arcs::states(cell) {
+        for (index, (p, n)) in cell.pairs.iter().enumerate() {
+            let (true_level, complement) = if state >> index & 1 == 1 { (corner.vh, corner.vl) } else { (corner.vl, corner.vh) };
+            let _ = writeln!(s, "alter V{p} dc = {true_level}");
+            let _ = writeln!(s, "alter V{n} dc = {complement}");
         }
         let _ = writeln!(s, "op");
-        let _ = writeln!(s, "let p1 = {} * i(VCELL)", corner.vdd);
-        let _ = writeln!(s, "echo \"result power1 $&p1\"");
+        let _ = writeln!(s, "let p{state} = {} * i(VCELL)", corner.vdd);
+        let _ = writeln!(s, "echo \"result power{state} $&p{state}\"");
     }
     // one probe at a time at 1 MHz, where the bias cell's output is far
     // lower in impedance than the capacitance
@@ -256,10 +293,7 @@ pub fn statics(library: &Library, corner: &Corner, header: &str, cell: &Cell, ne
 }
 
 pub fn static_results(library: &Library, cell: &Cell) -> Vec<String> {
-    let mut names = vec!["power0".to_string()];
-    if !cell.pairs.is_empty() {
-        names.push("power1".into());
-    }
+    let mut names: Vec<String> = (0..arcs::states(cell)).map(|state| format!("power{state}")).collect();
     if cell.name == library.bias_cell {
         names.push("cap_IREF".into());
     }
@@ -297,8 +331,9 @@ mod tests {
 
     #[test]
     fn ramps_take_the_slew_over_60_percent() {
-        let t = timing(Point { slew_ns: 0.6, load_pf: 0.01 });
+        let t = timing(Point { slew_ns: 0.6, load_pf: 0.01 }, 2);
         assert!((t.ramp - 1.0).abs() < 1e-12);
-        assert!(t.t2 > t.t1 + t.ramp && t.stop > t.t2 + t.ramp);
+        assert_eq!(t.starts, vec![1.0, 16.0]);
+        assert_eq!(t.stop, 31.0);
     }
 }

@@ -1,9 +1,11 @@
 //! Characterisation of the ipfold cells: decks, runs, measurement reading,
 //! and the Liberty and Verilog views.
 
+pub mod arcs;
 pub mod corner;
 pub mod deck;
 pub mod library;
+pub mod logic;
 pub mod liberty;
 pub mod measure;
 pub mod netlist;

@@ -3,6 +3,7 @@
 use std::collections::BTreeMap;
 use std::fmt::Write;
 
+use crate::arcs::{self, Arc, Step};
 use crate::corner::Corner;
 use crate::library::{Cell, Library};
 
@@ -36,21 +37,10 @@ fn list(values: &[f64], scale: f64) -> String {
     values.iter().map(|v| format!("{:.6}", v * scale)).collect::<Vec<_>>().join(", ")
 }
 
-/// A table of figure `name` from every point, rows by slew, times `scale`
+/// Values of figure `name` at every point, rows by slew, times `scale`
 /// (1e9 for a time in ns, 1e12 for an energy in pJ).
-fn table(
-    s: &mut String,
-    group: &str,
-    template: &str,
-    library: &Library,
-    results: &Results,
-    name: &str,
-    scale: f64,
-) -> Result<(), String> {
+fn grid(library: &Library, results: &Results, name: &str, scale: f64) -> Result<Vec<Vec<f64>>, String> {
     let loads = library.loads_pf.len();
-    let _ = writeln!(s, "        {group} ({template}) {{");
-    let _ = writeln!(s, "          index_1 (\"{}\");", list(&library.slews_ns, 1.0));
-    let _ = writeln!(s, "          index_2 (\"{}\");", list(&library.loads_pf, 1.0));
     let mut rows = Vec::new();
     for i in 0..library.slews_ns.len() {
         let mut row = Vec::new();
@@ -59,22 +49,55 @@ fn table(
             let value = point.get(name).ok_or_else(|| format!("no {name} at table point {i},{j}"))?;
             row.push(value * scale);
         }
-        rows.push(format!("\"{}\"", list(&row, 1.0)));
+        rows.push(row);
     }
+    Ok(rows)
+}
+
+fn table(s: &mut String, group: &str, template: &str, library: &Library, rows: &[Vec<f64>]) {
+    let _ = writeln!(s, "        {group} ({template}) {{");
+    let _ = writeln!(s, "          index_1 (\"{}\");", list(&library.slews_ns, 1.0));
+    let _ = writeln!(s, "          index_2 (\"{}\");", list(&library.loads_pf, 1.0));
+    let rows: Vec<String> = rows.iter().map(|row| format!("\"{}\"", list(row, 1.0))).collect();
     let _ = writeln!(s, "          values ({});", rows.join(", \\\n            "));
     let _ = writeln!(s, "        }}");
-    Ok(())
+}
+
+/// Delay and slew of one output edge at every point, in ns.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Edge {
+    pub delay: Vec<Vec<f64>>,
+    pub slew: Vec<Vec<f64>>,
+}
+
+/// The edge of the slowest side state at each point: the greatest delay,
+/// with the slew of the same state. Of equal delays the first state's is
+/// taken.
+pub fn slowest(states: &[Edge]) -> Result<Edge, String> {
+    let first = states.first().ok_or("no side state")?;
+    let mut out = first.clone();
+    for (i, row) in first.delay.iter().enumerate() {
+        for j in 0..row.len() {
+            let delays: Vec<f64> = states.iter().map(|e| e.delay[i][j]).collect();
+            let worst = greatest(&delays).ok_or("no delay")?;
+            let state = delays.iter().position(|&d| d == worst).ok_or("no delay")?;
+            out.delay[i][j] = worst;
+            out.slew[i][j] = states[state].slew[i][j];
+        }
+    }
+    Ok(out)
 }
 
 /// Capacitance of an input pin in pF: the greatest charge over swing of
-/// its two edges at every point of the tables, each taken while both
+/// its edges (the measured steps of the walk that move it) at every point
+/// of the tables, each taken while both
 /// outputs switch into that point's load.
 ///
 /// Every window runs until the outputs have settled, so the pair's
 /// gate-to-drain charge is counted for the whole output swing at each
 /// load, and the charge varies by about 2% over the table. The greatest is
 /// taken so that the figure covers every load the tables allow.
-pub fn pin_capacitance(results: &Results, pin: &str, swing: f64, points: usize) -> Result<f64, String> {
+pub fn pin_capacitance(results: &Results, pin: &str, steps: &[usize], swing: f64, points: usize) -> Result<f64, String> {
     if results.arcs.len() != points {
         return Err(format!("{pin}: {} table points of {points}", results.arcs.len()));
     }
@@ -83,8 +106,8 @@ pub fn pin_capacitance(results: &Results, pin: &str, swing: f64, points: usize) 
     }
     let mut charges = Vec::new();
     for (index, point) in results.arcs.iter().enumerate() {
-        for edge in [1, 2] {
-            let name = format!("charge{edge}_{pin}");
+        for step in steps {
+            let name = format!("charge{step}_{pin}");
             charges.push(point.get(&name).ok_or_else(|| format!("no {name} at table point {index}"))?.abs());
         }
     }
@@ -95,13 +118,14 @@ pub fn pin_capacitance(results: &Results, pin: &str, swing: f64, points: usize) 
 pub fn leakage_states(cell: &Cell, results: &Results) -> Result<Vec<(String, f64)>, String> {
     let power = |key: &str| results.statics.get(key).copied().ok_or_else(|| format!("no {key}"));
     let mut states = Vec::new();
-    match cell.pairs.as_slice() {
-        [] => states.push((String::new(), power("power0")? * 1e9)),
-        [(p, n)] => {
-            states.push((format!("!{p} & {n}"), power("power0")? * 1e9));
-            states.push((format!("{p} & !{n}"), power("power1")? * 1e9));
-        }
-        _ => return Err(format!("{}: more than one input pair", cell.name)),
+    for state in 0..arcs::states(cell) {
+        let when: Vec<String> = cell
+            .pairs
+            .iter()
+            .enumerate()
+            .map(|(index, (p, n))| if state >> index & 1 == 1 { format!("{p} & !{n}") } else { format!("!{p} & {n}") })
+            .collect();
+        states.push((when.join(" & "), power(&format!("power{state}"))? * 1e9));
     }
     Ok(states)
 }
@@ -174,41 +198,7 @@ pub fn liberty(library: &Library, corner: &Corner, entries: &[Entry], generator_
         let _ = writeln!(s, "    pg_pin (VDD) {{\n      pg_type : primary_power;\n      voltage_name : VDD;\n    }}");
         let _ = writeln!(s, "    pg_pin (VSS) {{\n      pg_type : primary_ground;\n      voltage_name : VSS;\n    }}");
         if cell.has_logic() {
-            for (p, n) in &cell.pairs {
-                for pin in [p, n] {
-                    let cap = pin_capacitance(r, pin, swing, library.slews_ns.len() * library.loads_pf.len())?;
-                    let _ = writeln!(s, "    pin ({pin}) {{\n      direction : input;\n      capacitance : {cap:.6};\n    }}");
-                }
-            }
-            for bias in ["VBN", "VBP"] {
-                let _ = writeln!(s, "    pin ({bias}) {{\n      direction : input;\n    }}");
-            }
-            let switching = cell.outputs.len() as f64;
-            for out in &cell.outputs {
-                let function = if out.positive { out.input.clone() } else { format!("!{}", out.input) };
-                let _ = writeln!(s, "    pin ({}) {{\n      direction : output;\n      function : \"{function}\";", out.pin);
-                let o = &out.pin;
-                let _ = writeln!(s, "      timing () {{\n        related_pin : \"{}\";", out.input);
-                let sense = if out.positive { "positive_unate" } else { "negative_unate" };
-                let _ = writeln!(s, "        timing_sense : {sense};\n        timing_type : combinational;");
-                for (group, figure) in [
-                    ("cell_rise", "delay_{o}_rise"),
-                    ("rise_transition", "slew_{o}_rise"),
-                    ("cell_fall", "delay_{o}_fall"),
-                    ("fall_transition", "slew_{o}_fall"),
-                ] {
-                    table(&mut s, group, "fscl_grid", library, r, &figure.replace("{o}", o), 1e9)?;
-                }
-                let _ = writeln!(s, "      }}");
-                // the output rises on the input's rising edge (energy1) when positive
-                let (rise_edge, fall_edge) = if out.positive { ("energy1", "energy2") } else { ("energy2", "energy1") };
-                let _ = writeln!(s, "      internal_power () {{\n        related_pin : \"{}\";", out.input);
-                // each edge's energy is split evenly between the outputs that switch on it
-                table(&mut s, "rise_power", "fscl_energy", library, r, rise_edge, 1e12 / switching)?;
-                table(&mut s, "fall_power", "fscl_energy", library, r, fall_edge, 1e12 / switching)?;
-                let _ = writeln!(s, "      }}");
-                let _ = writeln!(s, "    }}");
-            }
+            logic_pins(&mut s, library, cell, r, swing)?;
         } else {
             // the bias lines of a cell without logic, which only abut
             for line in ["VBN", "VBP"] {
@@ -230,6 +220,138 @@ pub fn liberty(library: &Library, corner: &Corner, entries: &[Entry], generator_
     }
     let _ = writeln!(s, "}}");
     Ok(s)
+}
+
+/// One timing group of an output and its internal power.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Timed {
+    pub output: usize,
+    pub pair: usize,
+    /// Liberty's `when` and the same condition in Verilog, both empty for
+    /// the group that holds the slowest side state
+    pub when: String,
+    pub condition: String,
+    pub sense: &'static str,
+    pub rise: Edge,
+    pub fall: Edge,
+    /// energy of the output's rising and falling edge in pJ, each edge's
+    /// energy split evenly between the outputs that switch on it
+    pub power: Option<[Vec<Vec<f64>>; 2]>,
+}
+
+fn sense(positive: bool) -> &'static str {
+    if positive {
+        "positive_unate"
+    } else {
+        "negative_unate"
+    }
+}
+
+/// The timing groups of a cell: for each output and input pair, one for
+/// each side state in which the pair switches the output. A cell of more
+/// than one pair has one more group for each output and pair, without
+/// `when`, which holds the slowest side state at every point.
+pub fn timed(library: &Library, cell: &Cell, results: &Results) -> Result<Vec<Timed>, String> {
+    let walk = arcs::walk(cell);
+    let all = arcs::arcs(cell);
+    let switching = |step: &Step| (0..cell.outputs.len()).filter(|&o| arcs::edge(cell, o, step).is_some()).count() as f64;
+    let mut groups = Vec::new();
+    for output in 0..cell.outputs.len() {
+        let pin = &cell.outputs[output].pin;
+        for pair in 0..cell.pairs.len() {
+            let list: Vec<&Arc> = all.iter().filter(|a| a.output == output && a.pair == pair).collect();
+            let mut states = Vec::new();
+            for arc in &list {
+                let (up, down) = arc.steps(&walk)?;
+                let edge = |k: usize| -> Result<Edge, String> {
+                    Ok(Edge {
+                        delay: grid(library, results, &format!("delay{}_{pin}", k + 1), 1e9)?,
+                        slew: grid(library, results, &format!("slew{}_{pin}", k + 1), 1e9)?,
+                    })
+                };
+                let energy = |k: usize| grid(library, results, &format!("energy{}", k + 1), 1e12 / switching(&walk[k]));
+                groups.push(Timed {
+                    output,
+                    pair,
+                    when: arc.when(cell),
+                    condition: arc.condition(cell),
+                    sense: sense(arc.positive),
+                    rise: edge(up)?,
+                    fall: edge(down)?,
+                    power: Some([energy(up)?, energy(down)?]),
+                });
+                states.push(groups.len() - 1);
+            }
+            if cell.pairs.len() > 1 && !list.is_empty() {
+                let rises: Vec<Edge> = states.iter().map(|&g| groups[g].rise.clone()).collect();
+                let falls: Vec<Edge> = states.iter().map(|&g| groups[g].fall.clone()).collect();
+                let unate = if list.iter().all(|a| a.positive) {
+                    sense(true)
+                } else if list.iter().all(|a| !a.positive) {
+                    sense(false)
+                } else {
+                    "non_unate"
+                };
+                groups.push(Timed {
+                    output,
+                    pair,
+                    when: String::new(),
+                    condition: String::new(),
+                    sense: unate,
+                    rise: slowest(&rises)?,
+                    fall: slowest(&falls)?,
+                    power: None,
+                });
+            }
+        }
+    }
+    Ok(groups)
+}
+
+/// The input, bias and output pins of a cell with logic.
+fn logic_pins(s: &mut String, library: &Library, cell: &Cell, r: &Results, swing: f64) -> Result<(), String> {
+    let walk = arcs::walk(cell);
+    let points = library.slews_ns.len() * library.loads_pf.len();
+    for (index, (p, n)) in cell.pairs.iter().enumerate() {
+        let steps: Vec<usize> = walk.iter().enumerate().filter(|(_, st)| st.measured && st.pair == index).map(|(k, _)| k + 1).collect();
+        for pin in [p, n] {
+            let cap = pin_capacitance(r, pin, &steps, swing, points)?;
+            let _ = writeln!(s, "    pin ({pin}) {{\n      direction : input;\n      capacitance : {cap:.6};\n    }}");
+        }
+    }
+    for bias in ["VBN", "VBP"] {
+        let _ = writeln!(s, "    pin ({bias}) {{\n      direction : input;\n    }}");
+    }
+    let groups = timed(library, cell, r)?;
+    for (o, out) in cell.outputs.iter().enumerate() {
+        let _ = writeln!(s, "    pin ({}) {{\n      direction : output;\n      function : \"{}\";", out.pin, out.function);
+        for g in groups.iter().filter(|g| g.output == o) {
+            let _ = writeln!(s, "      timing () {{\n        related_pin : \"{}\";", cell.pairs[g.pair].0);
+            if !g.when.is_empty() {
+                let _ = writeln!(s, "        when : \"{}\";\n        sdf_cond : \"({})\";", g.when, g.condition);
+            }
+            let _ = writeln!(s, "        timing_sense : {};\n        timing_type : combinational;", g.sense);
+            table(s, "cell_rise", "fscl_grid", library, &g.rise.delay);
+            table(s, "rise_transition", "fscl_grid", library, &g.rise.slew);
+            table(s, "cell_fall", "fscl_grid", library, &g.fall.delay);
+            table(s, "fall_transition", "fscl_grid", library, &g.fall.slew);
+            let _ = writeln!(s, "      }}");
+        }
+        for g in groups.iter().filter(|g| g.output == o) {
+            let Some([rise, fall]) = &g.power else {
+                continue;
+            };
+            let _ = writeln!(s, "      internal_power () {{\n        related_pin : \"{}\";", cell.pairs[g.pair].0);
+            if !g.when.is_empty() {
+                let _ = writeln!(s, "        when : \"{}\";", g.when);
+            }
+            table(s, "rise_power", "fscl_energy", library, rise);
+            table(s, "fall_power", "fscl_energy", library, fall);
+            let _ = writeln!(s, "      }}");
+        }
+        let _ = writeln!(s, "    }}");
+    }
+    Ok(())
 }
 
 /// The Verilog model of a cell, with specify delays from the middle point
@@ -260,18 +382,20 @@ pub fn verilog(library: &Library, cell: &Cell, reference: &Results, generator_li
         let _ = writeln!(s, "  output {};", outputs.join(", "));
     }
     for out in &cell.outputs {
-        let not = if out.positive { "" } else { "!" };
-        let _ = writeln!(s, "  assign {} = {not}{};", out.pin, out.input);
+        let _ = writeln!(s, "  assign {} = {};", out.pin, out.function);
     }
     if cell.has_logic() {
-        let middle = (library.slews_ns.len() / 2) * library.loads_pf.len() + library.loads_pf.len() / 2;
-        let point = reference.arcs.get(middle).ok_or("no middle table point")?;
+        let (i, j) = (library.slews_ns.len() / 2, library.loads_pf.len() / 2);
         let _ = writeln!(s, "  specify");
-        for out in &cell.outputs {
-            let get = |k: String| point.get(&k).copied().ok_or(format!("no {k}"));
-            let rise = get(format!("delay_{}_rise", out.pin))? * 1e9;
-            let fall = get(format!("delay_{}_fall", out.pin))? * 1e9;
-            let _ = writeln!(s, "    ({} => {}) = ({rise:.4}, {fall:.4});", out.input, out.pin);
+        for g in timed(library, cell, reference)? {
+            let path = format!("({} => {})", cell.pairs[g.pair].0, cell.outputs[g.output].pin);
+            let (rise, fall) = (g.rise.delay[i][j], g.fall.delay[i][j]);
+            let head = match (cell.pairs.len(), g.condition.is_empty()) {
+                (1, _) => String::new(),
+                (_, true) => "ifnone ".to_string(),
+                (_, false) => format!("if ({}) ", g.condition),
+            };
+            let _ = writeln!(s, "    {head}{path} = ({rise:.4}, {fall:.4});");
         }
         let _ = writeln!(s, "  endspecify");
     }
@@ -282,6 +406,72 @@ pub fn verilog(library: &Library, cell: &Cell, reference: &Results, generator_li
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn edge(delays: [f64; 2], slews: [f64; 2]) -> Edge {
+        Edge { delay: vec![delays.to_vec()], slew: vec![slews.to_vec()] }
+    }
+
+    #[test]
+    fn the_slowest_side_state_in_both_orders() {
+        // the first state is slower at the first point, the second at the second
+        let first = edge([0.52, 0.40], [0.90, 0.70]);
+        let second = edge([0.47, 0.45], [0.80, 0.95]);
+        for states in [[first.clone(), second.clone()], [second, first]] {
+            assert_eq!(slowest(&states).unwrap(), edge([0.52, 0.45], [0.90, 0.95]));
+        }
+        assert!(slowest(&[]).is_err());
+    }
+
+    /// Results of a 2 by 2 grid in which step k of the walk takes k / 10 ns.
+    fn walked(cell: &Cell) -> (Library, Results) {
+        let library = Library {
+            bias_cell: "fscl_bias_1".into(),
+            iref_ua: 15.0,
+            slews_ns: vec![0.1, 0.3],
+            loads_pf: vec![0.001, 0.004],
+            cells: Vec::new(),
+        };
+        let mut point = BTreeMap::new();
+        for name in crate::deck::arc_results(cell) {
+            let step: f64 = name.trim_start_matches(char::is_alphabetic).split('_').next().unwrap().parse().unwrap_or(0.0);
+            point.insert(name, step * 1e-10);
+        }
+        let statics = (0..arcs::states(cell)).map(|state| (format!("power{state}"), 1e-4)).collect();
+        (library, Results { statics, arcs: vec![point; 4] })
+    }
+
+    #[test]
+    fn xor2_has_an_arc_for_each_side_state_and_the_slowest() {
+        let xor2 = arcs::tests::cell(&["A", "B"], "A ^ B");
+        let (library, results) = walked(&xor2);
+        let groups = timed(&library, &xor2, &results).unwrap();
+        let of_a: Vec<(&str, &str)> = groups.iter().filter(|g| g.output == 0 && g.pair == 0).map(|g| (g.when.as_str(), g.sense)).collect();
+        assert_eq!(of_a, vec![("!B", "positive_unate"), ("B", "negative_unate"), ("", "non_unate")]);
+        let [low, high, slow] = [&groups[0], &groups[1], &groups[2]];
+        assert_eq!(slow.rise.delay[0][0], low.rise.delay[0][0].max(high.rise.delay[0][0]));
+        assert_eq!(slow.fall.delay[1][1], low.fall.delay[1][1].max(high.fall.delay[1][1]));
+        assert!(slow.power.is_none());
+
+        let text = liberty(&library, &Corner::example(), &[Entry { cell: &xor2, area_um2: 1.0, results: results.clone() }], "test").unwrap();
+        assert!(text.contains("function : \"A ^ B\";"));
+        assert!(text.contains("when : \"!B\";\n        sdf_cond : \"(B == 1'b0)\";\n        timing_sense : positive_unate;"));
+        assert!(text.contains("when : \"A & !A_N & B & !B_N\";"));
+        assert!(crate::lookup::Liberty::read(&text).is_ok());
+        let model = verilog(&library, &xor2, &results, "test").unwrap();
+        assert!(model.contains("assign Y_N = !(A ^ B);"));
+        assert!(model.contains("    if (B == 1'b0) (A => Y) = ("));
+        assert!(model.contains("    ifnone (A => Y) = ("));
+    }
+
+    #[test]
+    fn a_missing_measure_fails() {
+        let maj3 = arcs::tests::cell(&["A", "B", "C"], "(A & B) | (C & (A ^ B))");
+        let names = crate::deck::arc_results(&maj3);
+        let out: String = names.iter().map(|n| format!("result {n} 1e-10\n")).collect::<String>() + "fsclchar end\n";
+        assert!(crate::measure::parse(&out, &names).is_ok());
+        let lost = out.replace("result delay7_Y 1e-10\n", "");
+        assert!(crate::measure::parse(&lost, &names).unwrap_err().contains("no figure delay7_Y"));
+    }
 
     #[test]
     fn greatest_in_both_orders() {
@@ -305,11 +495,11 @@ mod tests {
     #[test]
     fn pin_capacitance_takes_the_greater_edge_in_both_orders() {
         // 1.4 fC on one edge and -1.2 fC on the other over 0.45 V
-        let a = pin_capacitance(&results(&[(-1.4e-15, 1.2e-15)]), "A", 0.45, 1).unwrap();
-        let b = pin_capacitance(&results(&[(1.2e-15, -1.4e-15)]), "A", 0.45, 1).unwrap();
+        let a = pin_capacitance(&results(&[(-1.4e-15, 1.2e-15)]), "A", &[1, 2], 0.45, 1).unwrap();
+        let b = pin_capacitance(&results(&[(1.2e-15, -1.4e-15)]), "A", &[1, 2], 0.45, 1).unwrap();
         assert!((a - 1.4e-15 / 0.45 * 1e12).abs() < 1e-9, "{a}");
         assert_eq!(a, b);
-        assert!(pin_capacitance(&results(&[(1.0, 1.0)]), "B", 0.45, 1).unwrap_err().contains("no charge1_B"));
+        assert!(pin_capacitance(&results(&[(1.0, 1.0)]), "B", &[1, 2], 0.45, 1).unwrap_err().contains("no charge1_B"));
     }
 
     #[test]
@@ -318,7 +508,7 @@ mod tests {
         let small = (-1.38e-15, 1.36e-15);
         let large = (-1.37e-15, 1.39e-15);
         for order in [[small, large, small], [large, small, small], [small, small, large]] {
-            let c = pin_capacitance(&results(&order), "A", 0.447, 3).unwrap();
+            let c = pin_capacitance(&results(&order), "A", &[1, 2], 0.447, 3).unwrap();
             assert!((c - 1.39e-15 / 0.447 * 1e12).abs() < 1e-9, "{c}");
         }
     }
@@ -326,13 +516,13 @@ mod tests {
     #[test]
     fn pin_capacitance_needs_every_point_and_a_swing() {
         let r = results(&[(-1.38e-15, 1.36e-15), (-1.37e-15, 1.39e-15)]);
-        assert!(pin_capacitance(&r, "A", 0.447, 3).unwrap_err().contains("2 table points of 3"));
-        assert!(pin_capacitance(&r, "A", 0.447, 1).is_err());
+        assert!(pin_capacitance(&r, "A", &[1, 2], 0.447, 3).unwrap_err().contains("2 table points of 3"));
+        assert!(pin_capacitance(&r, "A", &[1, 2], 0.447, 1).is_err());
         let mut gap = r.clone();
         gap.arcs[1].remove("charge2_A");
-        assert!(pin_capacitance(&gap, "A", 0.447, 2).unwrap_err().contains("no charge2_A at table point 1"));
+        assert!(pin_capacitance(&gap, "A", &[1, 2], 0.447, 2).unwrap_err().contains("no charge2_A at table point 1"));
         for swing in [0.0, -0.447, f64::NAN] {
-            assert!(pin_capacitance(&r, "A", swing, 2).unwrap_err().contains("swing"), "{swing}");
+            assert!(pin_capacitance(&r, "A", &[1, 2], swing, 2).unwrap_err().contains("swing"), "{swing}");
         }
     }
 

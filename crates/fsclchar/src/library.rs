@@ -6,6 +6,8 @@ use std::collections::BTreeMap;
 
 use serde::Deserialize;
 
+use crate::logic::{self, Expr};
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct File {
@@ -28,13 +30,19 @@ struct CellFile {
     analog: BTreeMap<String, String>,
 }
 
-/// An output as a function of one input pair: the pair's true pin, or its
-/// complement.
+/// An output and its function over the true pins of the input pairs.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Output {
     pub pin: String,
-    pub input: String,
-    pub positive: bool,
+    pub function: Expr,
+}
+
+impl Output {
+    /// The input pair whose true pin the output follows, and whether it
+    /// follows it or its complement, for an output of one pin.
+    pub fn follows(&self) -> Option<(usize, bool)> {
+        self.function.single()
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -61,6 +69,10 @@ pub struct Library {
     pub loads_pf: Vec<f64>,
     pub cells: Vec<Cell>,
 }
+
+/// Input pairs of one cell, so that a state fits in a word and the arc
+/// deck stays short.
+pub const MOST_PAIRS: usize = 4;
 
 /// At least two positive values in ascending order.
 pub fn ascending(what: &str, values: &[f64]) -> Result<(), String> {
@@ -90,19 +102,14 @@ impl Library {
                 return Err(format!("library: cell {} is listed twice", c.name));
             }
             let pairs: Vec<(String, String)> = c.pairs.iter().map(|[a, b]| (a.clone(), b.clone())).collect();
+            let true_pins: Vec<String> = pairs.iter().map(|(p, _)| p.clone()).collect();
             let mut outputs = Vec::new();
-            for (pin, function) in &c.outputs {
-                let (positive, input) = match function.strip_prefix('!') {
-                    Some(rest) => (false, rest.trim()),
-                    None => (true, function.trim()),
-                };
-                if !pairs.iter().any(|(p, _)| p == input) {
-                    return Err(format!(
-                        "library: {}: {pin} = {function:?} is not a true pin of an input pair",
-                        c.name
-                    ));
-                }
-                outputs.push(Output { pin: pin.clone(), input: input.to_string(), positive });
+            for (pin, text) in &c.outputs {
+                let function = logic::parse(text, &true_pins).map_err(|e| format!("library: {}: {pin} = {text:?}: {e}", c.name))?;
+                outputs.push(Output { pin: pin.clone(), function });
+            }
+            if pairs.len() > MOST_PAIRS {
+                return Err(format!("library: {} has more than {MOST_PAIRS} input pairs", c.name));
             }
             if !pairs.is_empty() && outputs.is_empty() {
                 return Err(format!("library: {} has input pairs but no outputs", c.name));
@@ -141,7 +148,7 @@ mod tests {
         let buf = lib.cells.iter().find(|c| c.name == "fscl_buf_1").unwrap();
         assert_eq!(buf.pairs, vec![("A".to_string(), "A_N".to_string())]);
         assert_eq!(buf.outputs.len(), 2);
-        assert!(buf.outputs.iter().any(|o| o.pin == "Y_N" && !o.positive));
+        assert!(buf.outputs.iter().any(|o| o.pin == "Y_N" && o.follows() == Some((0, false))));
         assert_eq!(lib.slews_ns.len(), 5);
         assert!(!lib.cells.iter().find(|c| c.name == "fscl_fill_1").unwrap().has_logic());
     }
@@ -150,7 +157,8 @@ mod tests {
     fn bad_libraries_fail() {
         let text = project();
         for (from, to, says) in [
-            ("Y_N = \"!A\"", "Y_N = \"!B\"", "not a true pin"),
+            ("Y_N = \"!A\"", "Y_N = \"!B\"", "Y_N = \"!B\": B is not the true pin"),
+            ("Y_N = \"!A\"", "Y_N = \"!(A\"", "closing parenthesis"),
             ("slews_ns = [0.1, 0.3", "slews_ns = [0.3, 0.1", "ascend"),
             ("loads_pf = [0.001,", "loads_pf = [-0.001,", "positive"),
             ("bias_cell = \"fscl_bias_1\"", "bias_cell = \"nokit_bias\"", "not listed"),

@@ -6,6 +6,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use fsclchar::arcs;
 use fsclchar::corner::{self, Corner};
 use fsclchar::deck::{self, Netlists, Point};
 use fsclchar::library::Library;
@@ -124,12 +125,13 @@ fn run() -> Result<(), String> {
             });
             keys.push((corner.name.clone(), cell.name.clone(), None));
             if cell.has_logic() {
+                let walk = arcs::walk(cell);
                 for (index, point) in points.iter().enumerate() {
                     job_list.push(Job {
                         folder: folder.join(format!("arc{index:02}")),
                         deck: deck::arc(&library, corner, &header, cell, &net, *point)?,
                         expected: deck::arc_results(cell),
-                        stop: Some(deck::timing(*point).stop * 1e-9),
+                        stop: Some(deck::timing(*point, walk.len()).stop * 1e-9),
                     });
                     keys.push((corner.name.clone(), cell.name.clone(), Some(index)));
                 }
@@ -169,7 +171,7 @@ fn run() -> Result<(), String> {
         let c = corners.iter().find(|c| &c.name == corner).ok_or("no corner")?;
         for point in &r.arcs {
             for (name, value) in point {
-                if let Some(pin) = name.strip_prefix("swing_") {
+                if let Some(pin) = name.strip_prefix("swing").and_then(|rest| rest.split_once('_')).map(|(_, pin)| pin) {
                     if let Err(e) = fsclchar::deck::check_swing(*value, c) {
                         failures.push(format!("{cell} at {corner}: {pin} {e}"));
                     }
