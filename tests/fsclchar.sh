@@ -67,13 +67,18 @@ expect early "the analysis stopped early"
 netlists measure
 awk '/^\.ends fscl_buf_1/ { print "Vhold Y_N VSS 2.3" } { print }' "$out/measure/net/fscl_buf_1.spice" >"$out/measure/net/b.spice"
 mv "$out/measure/net/b.spice" "$out/measure/net/fscl_buf_1.spice"
-expect measure "delay_Y_N|not a number|failed"
+expect measure "delay1_y_n .* failed|no figure delay1_Y_N|not a number"
 
 # Y_N held low through 1 Ohm moves by microvolts, far under half a swing
 netlists swing
 awk '/^\.ends fscl_buf_1/ { print "Rhold Y_N VSS 1" } { print }' "$out/swing/net/fscl_buf_1.spice" >"$out/swing/net/b.spice"
 mv "$out/swing/net/b.spice" "$out/swing/net/fscl_buf_1.spice"
 expect swing "Y_N swings .* less than half"
+
+# an output function that names a pin of no input pair
+netlists function
+sed 's/^outputs = { Y = "A", Y_N = "!A" }$/outputs = { Y = "A", Y_N = "!(A ^ B)" }/' "$library" >"$out/function/library.toml"
+library=$out/function/library.toml expect function 'Y_N = "!\(A \^ B\)": B is not the true pin'
 
 # a corner of a kit that is not the project's
 netlists nokit
