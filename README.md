@@ -31,7 +31,7 @@ doc/cells.rst gives their sizes and the bias figures. The cells still to come ar
 
 ## Characterisation
 
-`make char` extracts every cell with `signoff extract` and runs fsclchar on those netlists at the corners of signoff/ipfold.limits.toml. Each arc is simulated on a grid of five input slews by five loads, with the extracted fscl_bias_1 and its nominal reference current as the bias. Each output is measured on its own, at 20, 50 and 80% of its own levels. Both outputs carry the same load in every table, and an input's capacitance is the greatest charge over swing of its two edges over every point of the tables. The Liberty files go to build/lib and the Verilog models to build/verilog, and `make views` copies them to views/ for a commit.
+`make char` extracts every cell with `signoff extract` and runs fsclchar on those netlists at the corners of signoff/ipfold.limits.toml. At each point of a grid of five input slews by five loads, one transient takes the input pairs through every step that switches an output, each way once, with the other pairs held at the corner's levels, so one run gives every arc of a cell at that point. The extracted fscl_bias_1 with its nominal reference current is the bias. Each output is measured on its own, at 20, 50 and 80% of its own levels. Both outputs carry the same load in every table, and an input's capacitance is the greatest charge over swing of its edges over every point of the tables. In a cell of more than one pair, each arc has a `when` on the other pairs and its own unate sense, and one more arc without `when` holds the slowest of them at every point. The Liberty files go to build/lib and the Verilog models to build/verilog, and `make views` copies them to views/ for a commit.
 
 ## Sign-off
 
