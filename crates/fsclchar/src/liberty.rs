@@ -132,7 +132,7 @@ pub fn leakage_states(cell: &Cell, results: &Results) -> Result<Vec<(String, f64
 
 /// What the header of every Liberty file says of the loads.
 pub const LOAD_NOTE: &str = "Both outputs of a cell carry the same load in every table. An input's capacitance is the greatest \
-charge over swing of its two edges at every point of the tables, each taken while both outputs switch into that point's load.";
+charge over swing of its edges at every point of the tables, each taken while both outputs switch into that point's load.";
 
 pub fn library_name(corner: &Corner) -> String {
     format!("ipfold_fscl_{}", corner.name)
