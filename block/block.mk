@@ -25,7 +25,8 @@ BLOCK_HOT_LIBERTY := views/lib/ipfold_fscl_slow_3p0V_125C.lib
 
 block: $(BLOCK_OUT)/$(BLOCK_DESIGN).gds $(BLOCK_OUT)/$(BLOCK_DESIGN).spef
 
-$(BLOCK_OUT)/$(BLOCK_DESIGN).v $(BLOCK_OUT)/settings.tcl &: $(BLOCK_DESCRIPTION) block/netlist.py
+# the logic cells' pins are read from their symbols
+$(BLOCK_OUT)/$(BLOCK_DESIGN).v $(BLOCK_OUT)/settings.tcl &: $(BLOCK_DESCRIPTION) block/netlist.py $(wildcard cells/*/*.sym)
 	python3 block/netlist.py $(BLOCK_DESCRIPTION) $(BLOCK_OUT)
 
 # block_step STEP: one OpenROAD step with its log and time, and its own
