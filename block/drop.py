@@ -81,10 +81,14 @@ def read_currents(path):
     voltage = re.search(r"nom_voltage\s*:\s*([\d.]+)\s*;", text)
     if not voltage:
         raise Failure(f"{path}: no nom_voltage")
+    # each cell's own text runs to the next cell, so a cell without the
+    # attribute never takes its neighbour's
     currents = {}
-    for cell, power in re.findall(r"cell\s*\(\s*(\w+)\s*\)\s*\{.*?cell_leakage_power\s*:\s*(-?[\d.eE+-]+)\s*;",
-                                  text, flags=re.S):
-        currents[cell] = max(0.0, float(power)) * scales[unit.group(1)] / float(voltage.group(1))
+    heads = list(re.finditer(r"\bcell\s*\(\s*(\w+)\s*\)\s*\{", text))
+    for head, after in zip(heads, heads[1:] + [None]):
+        body = text[head.end():after.start() if after else len(text)]
+        if power := re.search(r"cell_leakage_power\s*:\s*(-?[\d.eE+-]+)\s*;", body):
+            currents[head.group(1)] = max(0.0, float(power.group(1))) * scales[unit.group(1)] / float(voltage.group(1))
     if not currents:
         raise Failure(f"{path}: no cell_leakage_power")
     return currents, float(voltage.group(1))
@@ -375,13 +379,15 @@ def loads_of(components, sizes, currents, wires, full_rows):
     for name, master, x, y in components:
         if master not in sizes:
             raise Failure(f"{name} is a {master}, which has no LEF")
+        if master not in currents:
+            raise Failure(f"{name} is a {master}, which the Liberty file gives no cell_leakage_power for")
         width, height = sizes[master]
         placed.append((name, master, x, y, width, height))
     if full_rows:
         placed = [cell for cell in placed if currents.get(cell[1], 0.0) == 0.0] + fill_rows(placed, sizes, currents)
     points = []
     for name, master, x, y, width, height in placed:
-        amps = currents.get(master, 0.0)
+        amps = currents[master]
         if amps <= 0:
             continue
         centre = x + width / 2

@@ -95,5 +95,15 @@ expect_failure no_pin "$out/no_pin.def" "VSS has no block pins"
 sed 's/^    - stage1 fscl_buf_1 /    - stage1 fscl_buf_9 /' "$cases/one_row.def" >"$out/no_lef.def"
 expect_failure no_lef "$out/no_lef.def" "stage1 is a fscl_buf_9, which has no LEF"
 
+# A placed cell that the Liberty file lists without a supply current, or not
+# at all, fails rather than drawing nothing. Without its own line the buffer
+# must not take the bias cell's, which follows it.
+sed '/^  cell (fscl_buf_1) {$/,/^  }$/ { /cell_leakage_power/d }' "$cases/case.lib" >"$out/no_leakage.lib"
+expect_failure no_leakage "$cases/one_row.def" "stage1 is a fscl_buf_1, which the Liberty file gives no cell_leakage_power for" \
+    --liberty "$out/no_leakage.lib"
+sed '/^  cell (fscl_buf_1) {$/,/^  }$/d' "$cases/case.lib" >"$out/no_cell.lib"
+expect_failure no_liberty_cell "$cases/one_row.def" "stage1 is a fscl_buf_1, which the Liberty file gives no cell_leakage_power for" \
+    --liberty "$out/no_cell.lib"
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
