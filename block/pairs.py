@@ -251,6 +251,9 @@ def load(name, net, driver, cells):
         capacitance = cells.get(cell, {}).get(pin, {}).get("capacitance")
         if capacitance is None:
             raise Failure(f"the Liberty file gives no capacitance for {cell}/{pin}, a load of {name}")
+        if capacitance <= 0:
+            raise Failure(f"the Liberty file gives {cell}/{pin}, a load of {name}, a capacitance of"
+                          f" {capacitance:g} fF")
         pins += capacitance
     return net["total"] + pins
 

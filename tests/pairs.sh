@@ -105,6 +105,14 @@ sed 's/^\*I \*5:Y O \*D fscl_buf_1$/*I *6:Y O *D fscl_buf_1/' "$cases/past.spef"
 expect_failure wrong_driver "$out/driver.spef" none "the SPEF's net n1 is not driven by stage1:Y"
 sed '/^    pin (A_N) {$/,/^    }$/ { /capacitance/d }' "$cases/case.lib" >"$out/nocap.lib"
 expect_failure no_pin_capacitance "$cases/past.spef" none "gives no capacitance for fscl_buf_1/A_N, a load of n1_n" "$out/nocap.lib"
+sed '/^    pin (A_N) {$/,/^    }$/ { s/capacitance : 0.003000;/capacitance : 0.000000;/ }' "$cases/case.lib" >"$out/zerocap.lib"
+expect_failure zero_pin_capacitance "$cases/past.spef" none "gives fscl_buf_1/A_N, a load of n1_n, a capacitance of 0 fF" \
+    "$out/zerocap.lib"
+
+# a cell of the netlist that the Liberty file does not hold
+sed '/^  cell (fscl_bias_1) {$/,/^  }$/d' "$cases/case.lib" >"$out/nocell.lib"
+expect_failure no_liberty_cell "$cases/past.spef" none "bias is a fscl_bias_1, which the Liberty file has no cell for" \
+    "$out/nocell.lib"
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
