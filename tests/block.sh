@@ -17,7 +17,8 @@ missing=""
 for tool in python3 openroad make; do
     command -v "$tool" >/dev/null || missing="$missing $tool"
 done
-for file in build/lef/fscl_site.lef build/lef/fscl_buf_1.lef build/lef/fscl_bias_1.lef build/lef/fscl_biasend_1.lef; do
+for file in build/lef/fscl_site.lef build/lef/fscl_buf_1.lef build/lef/fscl_bias_1.lef build/lef/fscl_biasend_1.lef \
+    build/lef/fscl_xor2_1.lef build/lef/fscl_maj3_1.lef; do
     [ -f "$file" ] || missing="$missing $file"
 done
 if [ -n "$missing" ]; then
@@ -66,6 +67,37 @@ else
     pass "missing_description"
 fi
 
+# logic cells on the chain
+expect_failure logic_missing_key "$cases/logic_missing_key.toml" settings.tcl "missing key output in \[\[logic\]\] 1"
+expect_failure logic_unknown_key "$cases/logic_unknown_key.toml" settings.tcl "unknown key drive in \[\[logic\]\] 1"
+expect_failure logic_unknown_node "$cases/logic_unknown_node.toml" settings.tcl \
+    "sum: input 5 is no chain node \(0 to 4\) and no logic cell above it"
+expect_failure logic_not_row_cell "$cases/logic_not_row_cell.toml" settings.tcl \
+    "fscl_and2_1 is not a row cell, there is no symbol cells/fscl_and2_1/fscl_and2_1.sym"
+sed 's/"sum"\]/"carry"]/; $a rows = 2' "$cases/logic.toml" >"$out/logic_below.toml"
+expect_failure logic_below "$out/logic_below.toml" settings.tcl \
+    "carry: input 'carry' is no chain node \(0 to 4\) and no logic cell above it"
+sed 's/"fscl_xor2_1"/"fscl_bias_1"/; $a rows = 2' "$cases/logic.toml" >"$out/logic_bias.toml"
+expect_failure logic_not_logic_cell "$out/logic_bias.toml" settings.tcl "sum: fscl_bias_1 is not a logic cell"
+sed 's/^inputs = \[1, 3\]$/inputs = [1, 3, 2]/; $a rows = 2' "$cases/logic.toml" >"$out/logic_inputs.toml"
+expect_failure logic_inputs "$out/logic_inputs.toml" settings.tcl \
+    "sum: fscl_xor2_1 takes 2 input pairs \(A B\), not \[1, 3, 2\]"
+sed 's/^output = "S"$/output = "Y"/; $a rows = 2' "$cases/logic.toml" >"$out/logic_clash.toml"
+expect_failure logic_clash "$out/logic_clash.toml" settings.tcl "sum: Y is already a name in the block"
+
+# The carry's C pair is the sum's output, and both outputs are block outputs.
+sed '$a rows = 2' "$cases/logic.toml" >"$out/logic.toml"
+carry="  fscl_maj3_1 carry (.A(n1), .A_N(n1_n), .B(n3), .B_N(n3_n), .C(S), .C_N(S_N), .Y(CO), .Y_N(CO_N));"
+if ! run logic_netlist "$out/logic.toml" fscl_case.v; then
+    fail "logic_netlist: $(tail -1 "$out/logic_netlist.log")"
+elif ! grep -qxF -- "$carry" "$out/logic_netlist/fscl_case.v"; then
+    fail "logic_netlist: no carry on n1, n3 and S in $out/logic_netlist/fscl_case.v"
+elif ! grep -qxF "  output Y, Y_N, S, S_N, CO, CO_N;" "$out/logic_netlist/fscl_case.v"; then
+    fail "logic_netlist: the outputs of sum and carry are not block outputs"
+else
+    pass logic_netlist
+fi
+
 # a netlist naming a cell that has no LEF
 expect_failure no_lef "$cases/no_lef.toml" 1_floorplan.odb \
     "block: fscl_case: fscl_nolef_1 has no LEF, build/lef/fscl_nolef_1.lef is missing"
@@ -76,7 +108,8 @@ expect_failure utilisation_80 "$cases/utilisation_80.toml" 1_floorplan.odb \
 expect_success utilisation_79 "$cases/utilisation_79.toml" 1_floorplan.odb "^floorplan: 2 rows of [0-9]+ sites .* utilisation [0-9.]+%"
 
 # Rows one site short of two end cells and the widest cell, and rows just
-# wide enough. The limit is read from the cells' LEF.
+# wide enough. The widest cell is the carry, and the limit is read from the
+# cells' LEF.
 sites() {
     awk -v cell="$1" '$1 == "MACRO" { inside = ($2 == cell) } inside && $1 == "SIZE" { printf "%d\n", $2 / 0.48 + 0.5; exit }' \
         "build/lef/$1.lef"
@@ -84,15 +117,18 @@ sites() {
 endcap=$(sites fscl_biasend_1)
 buffer=$(sites fscl_buf_1)
 bias=$(sites fscl_bias_1)
-if [ -z "$endcap" ] || [ -z "$buffer" ] || [ -z "$bias" ]; then
+xor2=$(sites fscl_xor2_1)
+maj3=$(sites fscl_maj3_1)
+if [ -z "$endcap" ] || [ -z "$buffer" ] || [ -z "$bias" ] || [ -z "$xor2" ] || [ -z "$maj3" ]; then
     fail "row_sites: cannot read the cell widths from build/lef"
+elif [ "$maj3" -le "$buffer" ] || [ "$maj3" -le "$bias" ] || [ "$maj3" -le "$xor2" ]; then
+    fail "row_sites: fscl_maj3_1 is no longer the widest cell"
 else
-    widest=$((buffer > bias ? buffer : bias))
-    limit=$((2 * endcap + widest))
-    sed "\$a row_sites = $((limit - 1))" "$cases/base.toml" >"$out/narrow.toml"
-    sed "\$a row_sites = $limit" "$cases/base.toml" >"$out/wide_enough.toml"
+    limit=$((2 * endcap + maj3))
+    sed "\$a row_sites = $((limit - 1))" "$cases/logic.toml" >"$out/narrow.toml"
+    sed "\$a row_sites = $limit" "$cases/logic.toml" >"$out/wide_enough.toml"
     expect_failure narrow_row "$out/narrow.toml" 2_endcaps.odb \
-        "block: fscl_case: ROW_0 has $((limit - 1)) sites, no room for its end cells: two fscl_biasend_1 and the widest cell fscl_\w+ need $limit"
+        "block: fscl_case: ROW_0 has $((limit - 1)) sites, no room for its end cells: two fscl_biasend_1 and the widest cell fscl_maj3_1 need $limit"
     expect_success row_at_limit "$out/wide_enough.toml" 2_endcaps.odb "^endcaps: [0-9]+ rows closed by fscl_biasend_1 at both ends"
 fi
 
