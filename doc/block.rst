@@ -1,7 +1,31 @@
 The FSCL test block
 ===================
 
-The test block is the first FSCL design placed and routed by OpenROAD. It is a differential chain of fscl_buf_1, each stage's Y and Y_N on the next stage's A and A_N, with one fscl_bias_1 whose IREF is a block input. It uses every row cell of the first release (fscl_buf_1, fscl_bias_1, fscl_biasend_1 and the four fillers), and ``signoff``'s routed check judges its GDS with the kit's DRC and LVS.
+The test block is the first FSCL design placed and routed by OpenROAD. It is a differential chain of 40 fscl_buf_1, each stage's Y and Y_N on the next stage's A and A_N, with one fscl_bias_1 whose IREF is a block input. Logic cells sit on taps of the chain: an fscl_xor2_1 (sum) of the outputs of stages 10 and 20, and an fscl_maj3_1 (carry) of the outputs of stages 20 and 30 with the sum as its C pair. The outputs of both are block outputs (S and S_N, CO and CO_N). The block uses every row cell as now drawn (fscl_buf_1, fscl_xor2_1, fscl_maj3_1, fscl_bias_1, fscl_biasend_1 and the four fillers), and ``signoff``'s routed check judges its GDS with the kit's DRC and LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - signal
+   * - A, A_N
+     - input
+     - the chain's input pair
+   * - IREF
+     - input
+     - reference current of fscl_bias_1
+   * - Y, Y_N
+     - output
+     - the output of the last stage
+   * - S, S_N
+     - output
+     - sum, the exclusive or of the outputs of stages 10 and 20
+   * - CO, CO_N
+     - output
+     - carry, the majority of the outputs of stages 20 and 30 and of the sum
+
+The chain is the block of the first release, so its figures stay comparable with the earlier rows of the tables below. The taps load the outputs of stages 10, 20 and 30 with more pins than the other stages.
 
 ``make block`` builds it from the repository's root into build/block/, from the cells' views in build/lef and build/gds, and extracts its parasitics. ``make block-pairs`` runs the pair check on the extracted block and ``make block-drop`` prints the estimate of its supply drop. ``make check`` runs both before ``signoff``. ``make block-test`` runs tests/block.sh, tests/pairs.sh and tests/drop.sh, the cases of bad input and of each limit.
 
@@ -9,6 +33,10 @@ Description
 -----------
 
 block/chain.toml describes the block, and block/netlist.py writes from it the structural Verilog netlist (build/block/DESIGN.v) and the settings that the steps read (build/block/settings.tcl). VBN, VBP, VDD and VSS are not nets of the netlist. The flow joins them with add_global_connection, and it places the end cells and fillers itself.
+
+Every input of a logic cell is a differential pair, either a node of the chain or the output of a logic cell above it, so no logic cell can take a single net of a pair. netlist.py fails on a logic cell that has no symbol in cells/, on one without differential inputs and one differential output, on a wrong number of inputs, on a node that is not in the chain, and on a name that the block already uses.
+
+The block holds 1435 sites of netlist cells on 7 rows of 362 sites at 70% utilisation with the end cells (die 189.12 by 68.04 um). The widest cell, fscl_maj3_1 (133 sites), and the two end cells (24 sites each) take 181 sites, half a row. Seven rows keep a row about as wide as the six rows of the chain alone (355 sites), so the grid and the drop figures stay comparable.
 
 .. list-table::
    :header-rows: 1
@@ -25,6 +53,16 @@ block/chain.toml describes the block, and block/netlist.py writes from it the st
      - the end cell placed at both ends of every row
    * - cells.fillers
      - the fillers, largest first
+   * - logic
+     - the logic cells on the chain, an array of tables ([[logic]]), none if absent
+   * - logic.name
+     - instance name of the logic cell
+   * - logic.cell
+     - a row cell with differential input pairs and one differential output pair, read from its symbol (cells/CELL/CELL.sym)
+   * - logic.inputs
+     - one node for each input pair of the cell, in the order of the symbol's pins (A, B, C), each the number of the stage that drives it (0 for A and A_N) or the name of a logic cell above
+   * - logic.output
+     - the block output pair that the cell drives, OUTPUT and OUTPUT_N
    * - floorplan.utilisation
      - share of the core taken by the netlist cells and the end cells, in percent, below 80
    * - floorplan.rows or floorplan.row_sites
@@ -107,13 +145,13 @@ The cells' LEF gives each cell's Via1, Via2 and Via3 as well as its metal, so th
 Differential pairs
 ------------------
 
-Every output pair X and X_N of an instance is a differential pair, so the chain has one pair for each stage (40). block/pairs.py finds the pairs in the netlist and the cells' Liberty, and reads their loads from the block's SPEF. The load of a net is the load its driving output sees: the net's extracted capacitance (to ground and coupled) and the pin capacitances of its sinks in views/lib/ipfold_fscl_typ_3p3V_25C.lib. The imbalance of a pair is the difference of its two loads over their mean, and it may be at most 10%. The check prints the imbalance of every pair beside the imbalance of the wire alone, their median and largest, and a histogram in bins of 2.5%.
+Every output pair X and X_N of an instance is a differential pair, so the block has one pair for each stage (40) and one for each logic cell (42 in all). block/pairs.py finds the pairs in the netlist and the cells' Liberty, and reads their loads from the block's SPEF. The load of a net is the load its driving output sees: the net's extracted capacitance (to ground and coupled) and the pin capacitances of its sinks in views/lib/ipfold_fscl_typ_3p3V_25C.lib. The imbalance of a pair is the difference of its two loads over their mean, and it may be at most 10%. The check prints the imbalance of every pair beside the imbalance of the wire alone, their median and largest, and a histogram in bins of 2.5%.
 
 A pair over the limit stands in signoff/pending as a row keyed ``plan:pair:DESIGN/INSTANCE`` that gives its imbalance as measured. The check fails when a pair misses without such a row, when a row gives another figure than the one measured, and when a row names a pair that no longer misses or does not exist. For a row that is missing or stale the check prints the row as it should read.
 
 OpenROAD has no pair constraint. Its global router takes one layer range for signal nets and one for clock nets, and no range for a single net (OpenROAD documentation, "Global Routing", section "Set Routing Layers"). The route step therefore checks that both nets of every pair are plain signal nets, so that both take the signal range, Metal3 to Metal5. The placers take no weight for a single net either. All nets of the chain but IREF are pair nets, so improve_placement, which shortens the wire of every net after detailed placement, keeps the pairs short.
 
-The imbalance, each figure from block/pairs.py on the block that the flow of its row built and extracted. The first three rows are on the first fscl_buf_1, whose input pins sat 10.35 um apart at the two ends of the cell. The last is ``make block-pairs`` on the committed flow and the cells as now drawn, with X and X_N pins side by side on the router's grid (doc/cells.rst).
+The imbalance, each figure from block/pairs.py on the block that the flow of its row built and extracted. The first three rows are on the first fscl_buf_1, whose input pins sat 10.35 um apart at the two ends of the cell. The fourth is the chain alone on the cells as now drawn, with X and X_N pins side by side on the router's grid (doc/cells.rst). The last is ``make block-pairs`` on the committed block with its logic cells.
 
 .. list-table::
    :header-rows: 1
@@ -138,15 +176,22 @@ The imbalance, each figure from block/pairs.py on the block that the flow of its
      - 40.9%
      - 17 of 40
      - 17, 6, 6, 6, 1, 0, 0, 3, 1, 0
-   * - as committed, cells as now drawn
+   * - chain alone on six rows, cells as now drawn
      - 3.1%
      - 43.6%
      - 6 of 40
      - 27, 7, 4, 0, 1, 0, 0, 0, 1, 0
+   * - as committed, with the logic cells on seven rows
+     - 3.7%
+     - 14.5%
+     - 4 of 42
+     - 24, 14, 4, 0, 0, 0, 0, 0, 0, 0
 
-The wire alone is less balanced (median 15.4%, largest 82.3% as committed), because a net's wire carries about 1 to 2 fF beside the four pin capacitances of its sinks. Five pairs miss by 11 to 21% (stage18, stage19, stage36, stage37 and stage39). The sixth is the last stage, whose Y and Y_N run to the block's output pins (43.6%), which the pin placer puts apart. The six stand in signoff/pending. Bundle routing of each pair, with its two nets on neighbouring tracks and one twist, is the next step of the flow if the limit is to hold for every pair.
+The wire alone is less balanced (median 14.9%, largest 59.6% as committed), because a net's wire carries about 1 to 2 fF beside the four pin capacitances of its sinks. Four pairs miss by 11.6 to 14.5% (stage01, stage17, stage23 and stage28), and they stand in signoff/pending. The logic cells changed the placement, so the misses are other stages than in the chain alone. The last stage's Y and Y_N now sit 3.9% apart, and the logic cells' own pairs 0.9% (sum) and 8.5% (carry, whose wire runs to the block's output pins). The tapped stages drive two or three cells and are within 3.1%. Bundle routing of each pair, with its two nets on neighbouring tracks and one twist, is the next step of the flow if the limit is to hold for every pair.
 
-The extraction was compared once with a hand figure on the committed block. Its 83 signal nets hold 116.2 fF on 1188.1 um of wire (0.098 fF/um), and the technology LEF gives 0.092 fF/um for a 0.20 um Metal3 wire from its area and edge capacitances (the platform's technology LEF, LAYER Metal3). The extraction is 6% above it.
+The pin capacitances of fscl_xor2_1 and fscl_maj3_1 are not yet in views/lib, and the check fails on a netlist cell that the Liberty does not hold. The committed figures were taken with a copy of the Liberty to which both cells were added with fscl_buf_1's input capacitance (3.96 fF). Only the tapped stages (stage10, stage20 and stage30) and the sum feed those pins, so the four misses do not depend on it.
+
+The extraction was compared once with a hand figure on the chain alone. Its 83 signal nets hold 116.2 fF on 1188.1 um of wire (0.098 fF/um), and the technology LEF gives 0.092 fF/um for a 0.20 um Metal3 wire from its area and edge capacitances (the platform's technology LEF, LAYER Metal3). The extraction is 6% above it.
 
 Supply drop
 -----------
@@ -187,9 +232,9 @@ The resistances are the technology LEF's, raised to 125 C by the temperature coe
 
 The via stacks set the drop. The first grid reached each 0.48 um rail through one row of five cuts on each of Via1 to Via4 and two TopVia1 cuts, 24.2 ohm at 125 C (8.3 ohm with the specification's typical values), from straps 2.2 um wide every 36 um. The grid now draws the rails 1.0 um wide, which gives two rows of cuts while the stacks' Metal2 keeps 0.27 um from the bias lines, and the straps 3.2 um wide every 18 um. Each stack then holds 14 cuts on each of Via1 to Via4 and three on TopVia1, 9.49 ohm at 125 C, and each rail has twice the stacks.
 
-A hand calculation for rows full of buffers checks the network. A row of the first cells held 11 buffers (543 uA), an interior VDD rail fed two rows through 8 stacks, so each stack carried 136 uA and dropped 1.29 mV, and 18 um of rail between stacks added 0.06 mV at mid-span. The end stacks carried about 156 uA and reached about 1.57 mV with their overhanging rail. The network gave 1.22 to 1.46 mV on those rails. With the cells as now drawn a row holds 10 buffers (493 uA) and each rail has 9 stacks, so an interior stack carries 110 uA and drops 1.04 mV. The end stacks carry more with their overhanging rail, and the network gives 1.33 mV on the interior VDD rails.
+A hand calculation for rows full of buffers checks the network. A row of the first cells held 11 buffers (543 uA), an interior VDD rail fed two rows through 8 stacks, so each stack carried 136 uA and dropped 1.29 mV, and 18 um of rail between stacks added 0.06 mV at mid-span. The end stacks carried about 156 uA and reached about 1.57 mV with their overhanging rail. The network gave 1.22 to 1.46 mV on those rails. With the cells as now drawn and rows of 362 sites a row holds 11 buffers (543 uA) and each rail has 9 stacks, so an interior stack carries 121 uA and drops 1.14 mV. The end stacks carry more with their overhanging rail, and the network gives 1.40 mV on the interior VDD rails.
 
-The estimate from ``make block-drop`` on the committed block (the drop from the pins to a cell, and its spread over the cells):
+The estimate from ``make block-drop`` on the committed block (the drop from the pins to a cell, and its spread over the cells). The slow Liberty does not yet hold the logic cells, and drop.py fails on a placed cell without a supply current. Their currents were taken as fscl_buf_1's (49.3 uA) and the shifter currents of cells/headroom/report.md (30.4 uA for fscl_xor2_1 and 45.6 uA for fscl_maj3_1), 79.7 and 94.9 uA.
 
 .. list-table::
    :header-rows: 1
@@ -199,25 +244,25 @@ The estimate from ``make block-drop`` on the committed block (the drop from the 
      - largest
      - spread over the cells
      - from the bias cell to any cell
-   * - as placed (2.02 mA)
+   * - as placed (2.19 mA)
      - VDD
-     - 1.15 mV
-     - 0.53 mV
-     - 0.31 mV
+     - 0.98 mV
+     - 0.77 mV
+     - 0.44 mV
    * - as placed
      - VSS
-     - 1.01 mV
-     - 0.63 mV
-     - 0.38 mV
-   * - rows full of buffers (2.96 mA)
+     - 0.90 mV
+     - 0.56 mV
+     - 0.37 mV
+   * - rows full of buffers (3.80 mA)
      - VDD
-     - 1.33 mV
-     - 0.44 mV
+     - 1.40 mV
+     - 0.92 mV
      - at most the spread
    * - rows full of buffers
      - VSS
-     - 1.24 mV
-     - 0.79 mV
+     - 1.27 mV
+     - 0.71 mV
      - at most the spread
 
-The drop from the bias cell to any cell is at most the spread, and even the largest drop from the pins stays under half of the 3 mV limit on each rail. VSS spreads more than VDD because its outer rails carry one row and its inner rails two. Fed from the top end of each strap instead of over the pins, the figures rise by at most 0.1 mV. The same network on the first grid gave 7.38 mV (VDD) and a spread of 3.67 mV (VSS) for full rows, and 2.61 mV from the bias cell on VSS as placed, past the limit.
+The drop from the bias cell to any cell is at most the spread, and even the largest drop from the pins stays under half of the 3 mV limit on each rail. Each supply has one outer rail, which carries one row, and inner rails that carry two, so the outer rail sets the least drop and with it the spread. Fed from the top end of each strap instead of over the pins, the figures rise by at most 0.11 mV. The chain alone on six rows gave 1.15 mV (VDD) and 1.01 mV (VSS) as placed, and 1.33 and 1.24 mV for full rows. The same network on the first grid gave 7.38 mV (VDD) and a spread of 3.67 mV (VSS) for full rows, and 2.61 mV from the bias cell on VSS as placed, past the limit.
