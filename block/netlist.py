@@ -128,8 +128,8 @@ def logic(entries, stages):
 
         pins, pairs_out = pairs_of_symbol(cell)
         if not pins or len(pairs_out) != 1:
-            raise BadDescription(f"{name}: {cell} is not a logic cell, it has no differential inputs"
-                                 f" and one differential output")
+            raise BadDescription(f"{name}: {cell} is not a logic cell, which needs differential input pairs"
+                                 f" and one differential output pair")
         inputs = entry["inputs"]
         if not isinstance(inputs, list) or len(inputs) != len(pins):
             raise BadDescription(f"{name}: {cell} takes {len(pins)} input pairs ({' '.join(pins)}),"
