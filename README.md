@@ -23,6 +23,8 @@ Build output goes to build/, which is never committed.
 | cell | function |
 |---|---|
 | fscl_buf_1 | buffer with both outputs (Y = A, Y_N = !A) |
+| fscl_xor2_1 | exclusive or (Y = A ^ B), B through a shifter with a diode |
+| fscl_maj3_1 | carry of a full adder (Y = AB + C(A ^ B)), B and C through shifters |
 | fscl_bias_1 | bias reference, IREF in, VBN and VBP out |
 | fscl_biasend_1 | end cell of every row, with decoupling on VBN and VBP and Metal4 landings |
 | fscl_fill_1, _2, _4, _8 | fillers |
@@ -31,7 +33,7 @@ doc/cells.rst gives their sizes and the bias figures. The cells still to come ar
 
 ## Characterisation
 
-`make char` extracts every cell with `signoff extract` and runs fsclchar on those netlists at the corners of signoff/ipfold.limits.toml. Each arc is simulated on a grid of five input slews by five loads, with the extracted fscl_bias_1 and its nominal reference current as the bias. Each output is measured on its own, at 20, 50 and 80% of its own levels. Both outputs carry the same load in every table, and an input's capacitance is the greatest charge over swing of its two edges over every point of the tables. The Liberty files go to build/lib and the Verilog models to build/verilog, and `make views` copies them to views/ for a commit.
+`make char` extracts every cell with `signoff extract` and runs fsclchar on those netlists at the corners of signoff/ipfold.limits.toml. At each point of a grid of five input slews by five loads, one transient takes the input pairs through every step that switches an output, each way once, with the other pairs held at the corner's levels, so one run gives every arc of a cell at that point. The extracted fscl_bias_1 with its nominal reference current is the bias. Each output is measured on its own, at 20, 50 and 80% of its own levels. Both outputs carry the same load in every table, and an input's capacitance is the greatest charge over swing of its edges over every point of the tables. In a cell of more than one pair, each arc has a `when` on the other pairs and its own unate sense, and one more arc without `when` holds the slowest of them at every point. The Liberty files go to build/lib and the Verilog models to build/verilog, and `make views` copies them to views/ for a commit.
 
 ## Sign-off
 
