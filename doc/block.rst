@@ -182,14 +182,14 @@ The imbalance, each figure from block/pairs.py on the block that the flow of its
      - 6 of 40
      - 27, 7, 4, 0, 1, 0, 0, 0, 1, 0
    * - as committed, with the logic cells on seven rows
-     - 3.7%
+     - 5.0%
      - 14.5%
      - 4 of 42
-     - 24, 14, 4, 0, 0, 0, 0, 0, 0, 0
+     - 21, 17, 4, 0, 0, 0, 0, 0, 0, 0
 
-The wire alone is less balanced (median 14.9%, largest 59.6% as committed), because a net's wire carries about 1 to 2 fF beside the four pin capacitances of its sinks. Four pairs miss by 11.6 to 14.5% (stage01, stage17, stage23 and stage28), and they stand in signoff/pending. The logic cells changed the placement, so the misses are other stages than in the chain alone. The last stage's Y and Y_N now sit 3.9% apart, and the logic cells' own pairs 0.9% (sum) and 8.5% (carry, whose wire runs to the block's output pins). The tapped stages drive two or three cells and are within 3.1%. Bundle routing of each pair, with its two nets on neighbouring tracks and one twist, is the next step of the flow if the limit is to hold for every pair.
+The wire alone is less balanced (median 14.9%, largest 59.6% as committed), because a net's wire carries about 1 to 2 fF beside the four pin capacitances of its sinks. Four pairs miss by 11.6 to 14.5% (stage01, stage17, stage23 and stage28), and they stand in signoff/pending. The logic cells changed the placement, so the misses are other stages than in the chain alone. The last stage's Y and Y_N now sit 3.9% apart, and the logic cells' own pairs 0.2% (sum) and 8.5% (carry, whose wire runs to the block's output pins). The tapped stages are 6.1% (stage30) to 7.0% (stage10 and stage20) off, mostly from the logic cells' own inputs, whose two pins differ by 8 to 13% (10.90 and 11.82 fF on A_N and A of fscl_xor2_1, 12.26 and 10.83 fF on A_N and A of fscl_maj3_1). Bundle routing of each pair, with its two nets on neighbouring tracks and one twist, is the next step of the flow if the limit is to hold for every pair.
 
-The pin capacitances of fscl_xor2_1 and fscl_maj3_1 are not yet in views/lib, and the check fails on a netlist cell that the Liberty does not hold. The committed figures were taken with a copy of the Liberty to which both cells were added with fscl_buf_1's input capacitance (3.96 fF). Only the tapped stages (stage10, stage20 and stage30) and the sum feed those pins, so the four misses do not depend on it.
+The check fails on a netlist cell that the Liberty does not hold and on a pin capacitance of zero, so a cell is never taken as no load.
 
 The extraction was compared once with a hand figure on the chain alone. Its 83 signal nets hold 116.2 fF on 1188.1 um of wire (0.098 fF/um), and the technology LEF gives 0.092 fF/um for a 0.20 um Metal3 wire from its area and edge capacitances (the platform's technology LEF, LAYER Metal3). The extraction is 6% above it.
 
@@ -234,7 +234,7 @@ The via stacks set the drop. The first grid reached each 0.48 um rail through on
 
 A hand calculation for rows full of buffers checks the network. A row of the first cells held 11 buffers (543 uA), an interior VDD rail fed two rows through 8 stacks, so each stack carried 136 uA and dropped 1.29 mV, and 18 um of rail between stacks added 0.06 mV at mid-span. The end stacks carried about 156 uA and reached about 1.57 mV with their overhanging rail. The network gave 1.22 to 1.46 mV on those rails. With the cells as now drawn and rows of 362 sites a row holds 11 buffers (543 uA) and each rail has 9 stacks, so an interior stack carries 121 uA and drops 1.14 mV. The end stacks carry more with their overhanging rail, and the network gives 1.40 mV on the interior VDD rails.
 
-The estimate from ``make block-drop`` on the committed block (the drop from the pins to a cell, and its spread over the cells). The slow Liberty does not yet hold the logic cells, and drop.py fails on a placed cell without a supply current. Their currents were taken as fscl_buf_1's (49.3 uA) and the shifter currents of cells/headroom/report.md (30.4 uA for fscl_xor2_1 and 45.6 uA for fscl_maj3_1), 79.7 and 94.9 uA.
+The estimate from ``make block-drop`` on the committed block (the drop from the pins to a cell, and its spread over the cells). The slow Liberty gives 80.5 uA for fscl_xor2_1 and 96.1 uA for fscl_maj3_1, and drop.py fails on a placed cell that it gives no supply current for.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,7 @@ The estimate from ``make block-drop`` on the committed block (the drop from the 
      - largest
      - spread over the cells
      - from the bias cell to any cell
-   * - as placed (2.19 mA)
+   * - as placed (2.20 mA)
      - VDD
      - 0.98 mV
      - 0.77 mV
