@@ -64,7 +64,7 @@ width=$(sed -n 's/^width = \([0-9]*\)$/\1/p' "$record" | head -1)
 # At a small rlimit the xor2 tree's routing questions run out of effort
 # on the lower rungs; they stand in the record as unknown and leave the
 # width undecided.
-if make --no-print-directory width-of RLIMIT=6000000 WIDTH_CELL=fscl_xor2_1 WIDTH_CDL=tests/cases/fsclgen/xor2_mos.cdl \
+if make --no-print-directory width-of RLIMIT=12000000 WIDTH_CELL=fscl_xor2_1 WIDTH_CDL=tests/cases/fsclgen/xor2.cdl \
     WIDTH_OUT="$out/xor2_small.toml" >"$out/xor2_small.log" 2>&1 \
     && grep -q '^minimal = "undecided"$' "$out/xor2_small.toml" \
     && grep -q '^routing = "unknown' "$out/xor2_small.toml"; then

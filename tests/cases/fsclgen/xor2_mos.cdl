@@ -1,19 +1,0 @@
-* the MOS devices of a two-level xor2 tree, Y = A ^ B with A on the top level and B on the second through the
-* follower and sink of its shifter, for a placement trial of the width ladder (15 devices)
-.subckt fscl_xor2_1 A A_N B B_N Y Y_N VBN VBP VDD VSS
-MQP1 Y VBP VDD VDD sg13_hv_pmos w=8u l=0.45u ng=4 m=1
-MQP2 Y_N VBP VDD VDD sg13_hv_pmos w=8u l=0.45u ng=4 m=1
-MQB1 VSS VSS Y VDD sg13_hv_pmos w=1u l=1.5u ng=1 m=1
-MQB2 VSS VSS Y_N VDD sg13_hv_pmos w=1u l=1.5u ng=1 m=1
-MB1 n1 b3 tail VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-MB0 n0 b3_N tail VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-MA11 Y_N A n1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-MA10 Y A_N n1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-MA01 Y A n0 VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-MA00 Y_N A_N n0 VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-MT tail VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=4 m=1
-MFB VDD B b3 VSS sg13_hv_nmos w=2u l=1.5u ng=1 m=1
-MSB b3 VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=4 m=1
-MFBN VDD B_N b3_N VSS sg13_hv_nmos w=2u l=1.5u ng=1 m=1
-MSBN b3_N VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=4 m=1
-.ends
