@@ -85,7 +85,7 @@ A width is proven minimal when it equals the bound, or when every rung below it 
      - none
      - proven
 
-A proof holds for the encoded problem. It keeps interchangeable units in netlist order, and it draws a differential cell symmetric as described below, which is what takes fscl_buf_1 two sites past its bound. The rungs of fscl_maj3_1 below 133 sites ran out of the project's rlimit (2e8) before an answer, so its width is undecided. The generator's tests also run the ladder on fscl_xor2_1's netlist (tests/cases/fsclgen/xor2.cdl) at an rlimit of 1.2e7, where its routing rungs run out of effort and its width is recorded as undecided.
+A proof holds for the encoded problem. It keeps interchangeable units in netlist order, and it draws a differential cell symmetric as described below, which is what takes fscl_buf_1 two sites past its bound. The rungs of fscl_maj3_1 below 133 sites ran out of the project's rlimit (2e8) before an answer, so its width is undecided. The generator's tests also run the ladder on fscl_xor2_1's netlist (tests/cases/fsclgen/xor2.cdl) at an rlimit of 6e6, where the placement rung at 99 sites runs out of effort and the width is recorded as undecided.
 
 Layout
 ------
@@ -94,7 +94,7 @@ Each device's fingers share every inner diffusion. The two devices of a matched 
 
 A differential cell whose rows allow it is drawn mirror-symmetric about its vertical centre line. Each row holds at most one mirror pair, which sits on the line, and every other unit is split into two halves that reflect each other: a common-centroid pair into A^k B^k and B^k A^k, and a single device of an even finger count into two halves of its fingers. The reflection maps every net onto itself or its complement. In fscl_buf_1 the input pair and the two Qb sit on the centre line, with the tail device and the two Qp in halves on either side, and the NMOS row's halves start at the template's least distance from the side edges. A cell whose rows cannot be split so is drawn freely, with interchangeable units in netlist order and one of its two mirror images.
 
-Nets that join more than one device run on horizontal Metal2 tracks between the bias lines, on the router's Metal3 grid (every 0.42 um from the cell's bottom edge). The two nets of a differential pair take neighbouring tracks over one extent and swap tracks once: X jogs across on Metal2 and X_N crosses over it on Metal3 between two Via2. In a symmetric cell the swap lies on the centre line and the tracks beyond the pair are kept free over it, and a pair whose reflection maps every object of X onto one of X_N (the inputs of fscl_buf_1) instead takes one track, X on one side of the line and X_N on the other. A cell drawn freely pairs only the tracks of its ports so. Its inner complementary nets (the shifter taps b2 and b2_N, for example) take any tracks, because X and X_N swing in opposite senses and the coupling of two neighbouring tracks counts twice in every edge: in fscl_xor2_1 the pair of taps coupled 7.0 fF side by side, and B to Y took 2.39 ns (rise) and 2.24 ns (fall) into 12 fF at typical, against 1.62 and 1.61 ns once the taps were apart (tests/cases/review/xor2_b_step.sp on the extracted cell of each drawing, the cell alone with the extracted fscl_bias_1). The risers of the two drains or gates of a mirror pair are drawn to one length. The gates of PMOS devices that are not on VBP are contacted beside the VBP line, away from the channel between the rows.
+Nets that join more than one device run on horizontal Metal2 tracks between the bias lines, on the router's Metal3 grid (every 0.42 um from the cell's bottom edge). The two nets of a differential pair take neighbouring tracks over one extent and swap tracks once: X jogs across on Metal2 and X_N crosses over it on Metal3 between two Via2. In a symmetric cell the swap lies on the centre line and the tracks beyond the pair are kept free over it, and a pair whose reflection maps every object of X onto one of X_N (the inputs of fscl_buf_1) instead takes one track, X on one side of the line and X_N on the other. A cell drawn freely pairs no tracks, because X and X_N swing in opposite senses and the coupling of two neighbouring tracks counts twice in every edge, while the twist gives such a cell no symmetry. In fscl_xor2_1 with its tracks paired, A drew 15.7 fF of wiring (7.4 fF of it to A_N) and B to Y took 2.39 ns (rise) and 2.24 ns (fall) into 12 fF at typical, from the coupling of the shifter taps b2 and b2_N side by side (tests/cases/review/xor2_b_step.sp on the extracted cell alone, with the extracted fscl_bias_1). The figures of the cells as now drawn are in the datasheet. The risers of the two drains or gates of a mirror pair are drawn to one length. The gates of PMOS devices that are not on VBP are contacted beside the VBP line, away from the channel between the rows.
 
 Pins
 ----

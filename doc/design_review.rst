@@ -149,7 +149,7 @@ Four reviewers looked at the first landed library and its routed block, and a fi
    * - U2
      - The generator minimised the width with an optimize call, which answered unknown at the project's rlimit (2e8) from 15 devices up: a two-level xor2 tree after 60 s, and the 25 MOS devices of fscl_maj3_1 even at 2e9. fscl_buf_1 was widened from 26 to 27 sites after its routing answered unsat.
      - A lower bound from the devices, and ``make widths``, a ladder of plain sat questions (placement, then routing of the placement found) from the bound upward at the project's rlimit. Each cell's width is committed in cells/NAME/width.toml with the bound, every rung's answer and the netlist's hash. The optimize call and the widening are gone.
-     - The CI stage ``widths`` asks the ladder of every cell again and compares it with the committed record: fscl_xor2_1 at 100 sites against a bound of 98 (proven) and fscl_maj3_1 at 133 against 130 (undecided, its three lower rungs answered unknown). In tests/fsclgen.sh, at an rlimit of 1.2e7 the ladder of fscl_xor2_1 records routing rungs as unknown and its width as undecided.
+     - The CI stage ``widths`` asks the ladder of every cell again and compares it with the committed record: fscl_xor2_1 at 100 sites against a bound of 98 (proven) and fscl_maj3_1 at 133 against 130 (undecided, its three lower rungs answered unknown). In tests/fsclgen.sh, at an rlimit of 6e6 the ladder of fscl_xor2_1 records a placement rung as unknown and its width as undecided.
    * - U3
      - In fscl_buf_1, Y coupled 0.472 fF to VBP and Y_N 0.188 fF, and Y 0.025 fF to VBN against 0.172 fF, because the two outputs ran over different gates. The two Qp were placed AAAA BBBB (centroids 3.3 um apart) and the input pair at both ends of the row, 10.35 um apart.
      - The devices of a matched pair form one unit, a mirror pair or a common-centroid pattern. A differential cell is drawn mirror-symmetric about its centre line, with the mirror pairs on the line and the other units in halves, and X and X_N run on neighbouring tracks that swap once on the line (doc/cells.rst, Layout).

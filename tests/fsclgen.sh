@@ -61,13 +61,13 @@ else
 fi
 width=$(sed -n 's/^width = \([0-9]*\)$/\1/p' "$record" | head -1)
 
-# At a small rlimit the xor2 tree's routing questions run out of effort
-# on the lower rungs; they stand in the record as unknown and leave the
+# At a small rlimit a question of the xor2's ladder runs out of effort
+# on a lower rung; it stands in the record as unknown and leaves the
 # width undecided.
-if make --no-print-directory width-of RLIMIT=12000000 WIDTH_CELL=fscl_xor2_1 WIDTH_CDL=tests/cases/fsclgen/xor2.cdl \
+if make --no-print-directory width-of RLIMIT=6000000 WIDTH_CELL=fscl_xor2_1 WIDTH_CDL=tests/cases/fsclgen/xor2.cdl \
     WIDTH_OUT="$out/xor2_small.toml" >"$out/xor2_small.log" 2>&1 \
     && grep -q '^minimal = "undecided"$' "$out/xor2_small.toml" \
-    && grep -q '^routing = "unknown' "$out/xor2_small.toml"; then
+    && grep -Eq '^(placement|routing) = "unknown' "$out/xor2_small.toml"; then
     pass "undecided rung"
 else
     fail "undecided rung: $(tail -3 "$out/xor2_small.log")"

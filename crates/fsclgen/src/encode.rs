@@ -262,17 +262,17 @@ pub fn placement(problem: &Problem, template: &Template, seed: u64, width: i64) 
 
 /// Complementary pairs of tracked nets, split into those whose tracks
 /// twist and those that a symmetric cell draws one-sided. A cell drawn
-/// freely pairs the tracks of its ports only: its inner nets X and X_N
-/// swing in opposite senses, so side by side their coupling counts twice
-/// in every edge (a shifter tap of fscl_xor2_1 took 2.4 ns instead of 1.6).
+/// freely pairs no tracks. Its X and X_N swing in opposite senses, so side
+/// by side their coupling counts twice in every edge, and the twist gives
+/// such a cell no symmetry (fscl_xor2_1's A drew 15.7 fF of wiring with
+/// its tracks paired and 4.6 fF without).
 fn tracked_pairs(problem: &Problem) -> (Vec<(usize, usize)>, Vec<(usize, usize)>) {
-    let port = |net: &usize| problem.inputs.contains(net) || problem.outputs.contains(net);
     problem
         .complements
         .iter()
         .copied()
         .filter(|(a, b)| problem.tracked.contains(a) && problem.tracked.contains(b))
-        .filter(|(a, _)| problem.symmetry.is_some() || port(a))
+        .filter(|_| problem.symmetry.is_some())
         .partition(|p| !problem.symmetry.as_ref().is_some_and(|sym| sym.one_sided.contains(p)))
 }
 
