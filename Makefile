@@ -123,12 +123,16 @@ views: cells char
 	cp build/lib/*.lib views/lib/
 	cp build/verilog/*.v views/verilog/
 
-# signoff's levels and bias replicas, then the datasheet's own benches
+# signoff's levels and bias replicas, then the datasheet's own benches. A
+# missed row fails signoff sim but still writes the values, which is all
+# that the datasheet reads, so stale values are removed first and the
+# status of the sims is not taken.
 LEVELS_BENCHES := buf_levels xor2_levels maj3_levels
 LEVELS_VALUES := $(LEVELS_BENCHES:%=build/signoff/ipfold.sim.%/spec/values.csv)
 BIAS_VALUES := build/signoff/ipfold.sim.bias_levels/spec/values.csv
 datasheet: char $(DATASHEET)
-	for bench in $(LEVELS_BENCHES) bias_levels; do signoff sim signoff/ipfold.toml $$bench || exit 1; done
+	rm -f $(LEVELS_VALUES) $(BIAS_VALUES)
+	for bench in $(LEVELS_BENCHES) bias_levels; do signoff sim signoff/ipfold.toml $$bench || true; done
 	$(DATASHEET) --library cells/library.toml --settings cells/datasheet.toml \
 	    --limits signoff/ipfold.limits.toml --limits signoff/ipfold.cells.toml \
 	    --netlists build/extracted --lib views/lib --lef views/lef \

@@ -38,7 +38,7 @@ done
 prepare() {
     mkdir -p "$out/$1/net"
     cp build/extracted/fscl_buf_1.spice build/extracted/fscl_xor2_1.spice build/extracted/fscl_bias_1.spice "$out/$1/net/"
-    cp "$cases/limits.toml" "$buf_values" "$out/$1/"
+    cp "$cases/limits.toml" "$buf_values" cells/library.toml "$out/$1/"
     cp "$cases/${2:-settings}.toml" "$out/$1/settings.toml"
 }
 
@@ -48,7 +48,7 @@ expect() {
     local name=$1 pattern=$2 libs=${3:-$lib}
     local dir=$out/$name
     echo stale >"$dir/figures.csv"
-    if "$sheet" --library cells/library.toml --settings "$dir/settings.toml" --limits "$dir/limits.toml" \
+    if "$sheet" --library "$dir/library.toml" --settings "$dir/settings.toml" --limits "$dir/limits.toml" \
         --netlists "$dir/net" --lib "$libs" --lef "$lef" --levels "$dir/values.csv" --levels "$xor2_values" --replicas "$bias_values" \
         --out "$dir/runs" --doc "$dir/datasheet.rst" --figures "$dir/figures.csv" --jobs 2 >"$dir/log" 2>&1; then
         fail "$name: exited 0"
@@ -129,9 +129,16 @@ prepare unswitched xor2
 sed -i -e '0,/^held = { A = "low" }$/{//d}' -e '/^held = { B = "low" }$/d' "$out/unswitched/settings.toml"
 expect unswitched "A of fscl_xor2_1 is neither switched nor held when B is switched"
 
-# with A held high, Y follows B_N and not B
+# with A held high, Y follows B_N and not B, by the library's function
+prepare logic xor2
+sed -i '0,/^held = { A = "low" }$/s//held = { A = "high" }/' "$out/logic/settings.toml"
+expect logic "settings: Y of fscl_xor2_1 does not follow B with A high by cells/library.toml"
+
+# the library gives Y and Y_N the other's function, so only the static
+# bench finds that Y follows B_N with A high
 prepare sense xor2
 sed -i '0,/^held = { A = "low" }$/s//held = { A = "high" }/' "$out/sense/settings.toml"
+sed -i 's/^outputs = { Y = "A ^ B", Y_N = "!(A ^ B)" }$/outputs = { Y = "!(A ^ B)", Y_N = "A ^ B" }/' "$out/sense/library.toml"
 expect sense "fscl_xor2_1 at typ_3p3V_25C: Y does not follow B with A high"
 
 # A, the faster input, is switched in place of B

@@ -12,7 +12,7 @@ use crate::deck;
 use crate::document;
 use crate::figures::{self, Figure, KitSquare, Square, Sweep, Value};
 use crate::liberty;
-use crate::library::Library;
+use crate::library::{Cell, Library};
 use crate::lookup::{fo4, Fo4, Liberty};
 use crate::mapping::Mapping;
 use crate::netlist;
@@ -197,6 +197,37 @@ fn check_roles(cell: &str, ports: &[String], roles: &Roles) -> Result<(), String
     for port in ports {
         if !named.contains(port) && !["VBN", "VBP", "VDD", "VSS"].contains(&port.as_str()) {
             return Err(format!("settings: {port} of {cell} is neither switched nor held when {} is switched", roles.input));
+        }
+    }
+    Ok(())
+}
+
+/// The output and its complement must follow the switched input with the
+/// other inputs at their levels, by the functions of cells/library.toml.
+fn check_logic(cell: &Cell, roles: &Roles) -> Result<(), String> {
+    let index = |pin: &str| {
+        cell.pairs.iter().position(|(p, _)| p == pin).ok_or_else(|| format!("library: {pin} is not an input pair of {}", cell.name))
+    };
+    let input = index(&roles.input)?;
+    let mut base = 0u32;
+    for (pin, high) in &roles.held {
+        if *high {
+            base |= 1 << index(pin)?;
+        }
+    }
+    for (pin, positive) in [(&roles.output, true), (&roles.output_n, false)] {
+        let output =
+            cell.outputs.iter().find(|o| o.pin == *pin).ok_or_else(|| format!("library: {pin} is not an output of {}", cell.name))?;
+        for level in [false, true] {
+            if output.function.value(base | (level as u32) << input) != (level == positive) {
+                return Err(format!(
+                    "settings: {pin} of {} does not follow {}{}{} by cells/library.toml",
+                    cell.name,
+                    if positive { "" } else { "the complement of " },
+                    roles.input,
+                    if roles.held.is_empty() { String::new() } else { format!(" with {}", held_text(&roles.held)) },
+                ));
+            }
         }
     }
     Ok(())
@@ -428,11 +459,17 @@ pub fn generate(inputs: &Inputs) -> Result<Sheet, String> {
     let fanout = settings.fanout as f64;
     let mut cell_inputs = Vec::new();
     for cs in &settings.cells {
+        let logic = library
+            .cells
+            .iter()
+            .find(|c| c.name == cs.name && c.has_logic())
+            .ok_or_else(|| format!("library: {} is not listed with its logic", cs.name))?;
         let path = inputs.netlists.join(format!("{}.spice", cs.name));
         let text = read(&path)?;
         let ports = netlist::ports(&text, &cs.name).map_err(|e| format!("{}: {e}", path.display()))?;
         for roles in cs.arcs() {
             check_roles(&cs.name, &ports, roles)?;
+            check_logic(logic, roles)?;
         }
         let outputs = vec![cs.roles.output.clone(), cs.roles.output_n.clone()];
         let logic_inputs: Vec<String> =
@@ -946,6 +983,42 @@ mod tests {
         assert!(check_roles("fscl_maj3_1", &ports, &open).unwrap_err().contains("B of fscl_maj3_1 is neither switched nor held"));
         let stray = Roles { held: vec![("A".into(), true), ("D".into(), false)], ..roles() };
         assert!(check_roles("fscl_maj3_1", &ports, &stray).unwrap_err().contains("no port D"));
+    }
+
+    fn project_cell(name: &str) -> Cell {
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/library.toml")).unwrap();
+        Library::parse(&text).unwrap().cells.into_iter().find(|c| c.name == name).unwrap()
+    }
+
+    #[test]
+    fn the_output_follows_the_input_by_the_library() {
+        let maj = project_cell("fscl_maj3_1");
+        let b = |held: Vec<(String, bool)>| Roles { input: "B".into(), input_n: "B_N".into(), held, ..roles() };
+        assert!(check_logic(&maj, &b(vec![("A".into(), true), ("C".into(), false)])).is_ok());
+        assert!(check_logic(&maj, &b(vec![("A".into(), false), ("C".into(), true)])).is_ok());
+        // with A and C both high, Y is high whatever B does
+        let e = check_logic(&maj, &b(vec![("A".into(), true), ("C".into(), true)])).unwrap_err();
+        assert!(e.contains("Y of fscl_maj3_1 does not follow B with A high, C high"), "{e}");
+        assert!(check_logic(&maj, &roles()).is_ok());
+        let both_high = Roles { held: vec![("A".into(), true), ("B".into(), true)], ..roles() };
+        assert!(check_logic(&maj, &both_high).unwrap_err().contains("does not follow C"));
+        let xor = project_cell("fscl_xor2_1");
+        let x = |high: bool| Roles {
+            input: "B".into(),
+            input_n: "B_N".into(),
+            output: "Y".into(),
+            output_n: "Y_N".into(),
+            held: vec![("A".into(), high)],
+        };
+        assert!(check_logic(&xor, &x(false)).is_ok());
+        assert!(check_logic(&xor, &x(true)).unwrap_err().contains("Y of fscl_xor2_1 does not follow B with A high"));
+        let stray = Roles { held: vec![("D".into(), true)], ..x(false) };
+        assert!(check_logic(&xor, &stray).unwrap_err().contains("D is not an input pair"));
+        let buf = project_cell("fscl_buf_1");
+        let a = Roles { input: "A".into(), input_n: "A_N".into(), output: "Y".into(), output_n: "Y_N".into(), held: vec![] };
+        assert!(check_logic(&buf, &a).is_ok());
+        let swapped = Roles { output: "Y_N".into(), output_n: "Y".into(), ..a };
+        assert!(check_logic(&buf, &swapped).unwrap_err().contains("Y_N of fscl_buf_1 does not follow A"));
     }
 
     #[test]
