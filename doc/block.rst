@@ -182,12 +182,12 @@ The imbalance, each figure from block/pairs.py on the block that the flow of its
      - 6 of 40
      - 27, 7, 4, 0, 1, 0, 0, 0, 1, 0
    * - as committed, with the logic cells on seven rows
-     - 5.0%
-     - 14.5%
-     - 4 of 42
-     - 21, 17, 4, 0, 0, 0, 0, 0, 0, 0
+     - 3.9%
+     - 13.7%
+     - 3 of 42
+     - 24, 15, 3, 0, 0, 0, 0, 0, 0, 0
 
-The wire alone is less balanced (median 14.9%, largest 59.6% as committed), because a net's wire carries about 1 to 2 fF beside the four pin capacitances of its sinks. Four pairs miss by 11.6 to 14.5% (stage01, stage17, stage23 and stage28), and they stand in signoff/pending. The logic cells changed the placement, so the misses are other stages than in the chain alone. The last stage's Y and Y_N now sit 3.9% apart, and the logic cells' own pairs 0.2% (sum) and 8.5% (carry, whose wire runs to the block's output pins). The tapped stages are 6.1% (stage30) to 7.0% (stage10 and stage20) off, mostly from the logic cells' own inputs, whose two pins differ by 8 to 13% (10.90 and 11.82 fF on A_N and A of fscl_xor2_1, 12.26 and 10.83 fF on A_N and A of fscl_maj3_1). Bundle routing of each pair, with its two nets on neighbouring tracks and one twist, is the next step of the flow if the limit is to hold for every pair.
+The wire alone is less balanced (median 10.6%, largest 62.9% as committed), because a net's wire carries about 1 to 2 fF beside the four pin capacitances of its sinks. Three pairs miss by 12.7 to 13.7% (stage10, stage20 and stage40), and they stand in signoff/pending. The logic cells changed the placement, so the misses are other stages than in the chain alone. Two of them are the stages that drive the logic cells, whose wire is balanced (5.8% and 0.1%) but whose loads are not, because the logic cells' own input pins differ: fscl_xor2_1 presents 9.76 fF on A and 7.87 fF on A_N, and fscl_maj3_1 7.53 and 5.82 fF, as the tracks of a cell drawn freely are not paired (doc/cells.rst). The third is the last stage, whose wire runs to the block's output pins (1.30 and 1.14 fF). The logic cells' own pairs are 1.9% (sum) and 5.7% (carry). Bundle routing of each pair, with its two nets on neighbouring tracks and one twist, is the next step of the flow if the limit is to hold for every pair.
 
 The check fails on a netlist cell that the Liberty does not hold and on a pin capacitance of zero, so a cell is never taken as no load.
 
@@ -246,14 +246,14 @@ The estimate from ``make block-drop`` on the committed block (the drop from the 
      - from the bias cell to any cell
    * - as placed (2.20 mA)
      - VDD
-     - 0.98 mV
-     - 0.77 mV
-     - 0.44 mV
+     - 1.09 mV
+     - 0.67 mV
+     - 0.49 mV
    * - as placed
      - VSS
-     - 0.90 mV
+     - 0.92 mV
      - 0.56 mV
-     - 0.37 mV
+     - 0.30 mV
    * - rows full of buffers (3.80 mA)
      - VDD
      - 1.40 mV

@@ -432,6 +432,28 @@ pub fn draw(
             }
             cell.access("Via1.drawing", centre - half, y - half, centre + half, y + half, name(net));
         }
+        // A riser that crosses the stripe to a contact just above or below
+        // it leaves a notch either side of the riser, narrower than
+        // M1.b, so the gap between stripe and contact is filled.
+        let fills: Vec<(i64, i64, i64, i64)> = cell
+            .rects
+            .iter()
+            .filter(|r| r.layer == "Metal1.drawing" && r.net.as_deref() == Some(name(net)))
+            .filter(|r| r.x0 < x1 && r.x1 > x0)
+            .filter_map(|r| {
+                let (a, b) = (r.x0.max(x0), r.x1.min(x1));
+                if r.y0 > y1 && r.y0 - y1 < geo.m1_space {
+                    Some((a, y1, b, r.y0))
+                } else if r.y1 < y0 && y0 - r.y1 < geo.m1_space {
+                    Some((a, r.y1, b, y0))
+                } else {
+                    None
+                }
+            })
+            .collect();
+        for (a, lo, b, hi) in fills {
+            cell.rect("Metal1.drawing", a, lo, b, hi, Some(name(net)));
+        }
         stripes.insert(net, (x0, y0, x1, y1));
     }
 
