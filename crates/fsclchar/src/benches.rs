@@ -550,6 +550,15 @@ pub fn delay(corner: &Corner, header: &str, bench: &Fscl, roles: &Roles, chain: 
     let _ = writeln!(s, "meas tran edge_min min i(VCELL) from={} to={}", ns(t1), ns(stop));
     let _ = writeln!(s, "let edge_ripple = edge_max - edge_min");
     let _ = writeln!(s, "echo \"result edge_ripple $&edge_ripple\"");
+    // how far the chain moves the bias lines, which every cell's currents
+    // follow
+    for line in ["VBN", "VBP"] {
+        let l = line.to_ascii_lowercase();
+        let _ = writeln!(s, "meas tran {l}_max max v({line}) from={} to={}", ns(t1), ns(stop));
+        let _ = writeln!(s, "meas tran {l}_min min v({line}) from={} to={}", ns(t1), ns(stop));
+        let _ = writeln!(s, "let {l}_pp = {l}_max - {l}_min");
+        let _ = writeln!(s, "echo \"result {l}_pp $&{l}_pp\"");
+    }
     control_end(&mut s);
     Ok(s)
 }
@@ -569,7 +578,7 @@ pub fn delay_results(r: &Roles) -> Vec<String> {
         names.push(format!("charge1_{p}"));
         names.push(format!("charge2_{p}"));
     }
-    names.extend(["diff_rise", "diff_fall", "edge_ripple", "end_time"].iter().map(|n| n.to_string()));
+    names.extend(["diff_rise", "diff_fall", "edge_ripple", "vbn_pp", "vbp_pp", "end_time"].iter().map(|n| n.to_string()));
     names
 }
 
@@ -948,6 +957,7 @@ mod tests {
         assert!(deck.contains("meas tran diff_rise trig din val=0 rise=1 targ dout val=0 rise=1\n"));
         assert!(deck.contains("meas tran charge1_A integ i(Vprobe_A) from=2n to=12n\n"));
         assert!(deck.contains("meas tran charge2_A_N integ i(Vprobe_A_N) from=12n to=22n\n"));
+        assert!(deck.contains("meas tran vbp_min min v(VBP) from=2n to=22n\nlet vbp_pp = vbp_max - vbp_min\n"));
         for name in delay_results(&roles) {
             assert!(deck.contains(&format!("echo \"result {name} ")), "{name}");
         }

@@ -552,7 +552,7 @@ fn cell_section(s: &mut String, sheet: &Sheet, cell: &CellSheet) -> Result<(), S
             if overshoot.len() == 1 { (overshoot[0].clone(), "exceeds", "its") } else { (and(&overshoot), "exceed", "their") };
         let _ = writeln!(
             s,
-            "At the lowest rate the peak-to-peak of {pins} {verb} {own} static swing at every corner, because the outputs overshoot their \
+            "At the lowest rate the peak-to-peak of {pins} {verb} {own} static swing at every corner, because the outputs pass their \
              levels after each edge and settle over several nanoseconds.\n"
         );
     }
@@ -572,9 +572,12 @@ fn cell_section(s: &mut String, sheet: &Sheet, cell: &CellSheet) -> Result<(), S
     }
     let _ = writeln!(
         s,
-        "Beside {name} {} {}. The last column gives the kit's ripple over that of {name} at the corner beside it.\n",
+        "Beside {name} {} {}. The last column gives the kit's ripple over that of {name} at the corner beside it. In the delay bench \
+         the chain moves VBP by {} and VBN by {} peak to peak, which the supply current of every cell follows.\n",
         if beside.len() == 1 { "stands" } else { "stand" },
-        and(&beside)
+        and(&beside),
+        each(cs, |c| format!("{:.1} mV", c.delay["vbp_pp"] * 1e3)),
+        each(cs, |c| format!("{:.1} mV", c.delay["vbn_pp"] * 1e3)),
     );
     let header: Vec<String> = ["Cell", "Corner", "Ripple (uA)", "Mean current (uA)", "Power (uW)", "Ripple over the FSCL cell's"]
         .iter()
@@ -866,11 +869,24 @@ fn cross_checks(s: &mut String, sheet: &Sheet) -> Result<(), String> {
         },
     );
     let mut reduced = Vec::new();
+    let mut ripple_misses = Vec::new();
     for cell in &sheet.cells {
         let corners: Vec<String> =
             cell.corners.iter().filter(|c| !holds_at_ripple(c, settings.ripple_mhz)).map(|c| c.corner.name.clone()).collect();
         if !corners.is_empty() {
             reduced.push(format!("{} at {}", cell.settings.name, and(&corners)));
+        }
+        for c in cell.corners.iter().filter(|c| holds_at_ripple(c, settings.ripple_mhz)) {
+            let edge = c.delay["edge_ripple"];
+            if !checks::within(c.square.ripple, edge, checks::RIPPLE_SHARE) {
+                ripple_misses.push(format!(
+                    "{} at {} ({} times, with VBP moving by {:.1} mV)",
+                    cell.settings.name,
+                    c.corner.name,
+                    f(edge / c.square.ripple, 1.0, 1),
+                    c.delay["vbp_pp"] * 1e3
+                ));
+            }
         }
     }
     let _ = writeln!(
@@ -878,8 +894,17 @@ fn cross_checks(s: &mut String, sheet: &Sheet) -> Result<(), String> {
         "The delay bench, a separate run with one edge each way and a window after each, gives a peak-to-peak of the cell's supply \
          current over both edges, and the ripple at {ripple_mhz} MHz is compared with it within {}, where the cell holds the stated swing \
          at that rate. The delay bench reads more where the supply current settles over several nanoseconds after each edge, which a \
-         half period of the square wave cuts short.{}\n",
+         half period of the square wave cuts short.{}{}\n",
         share(checks::RIPPLE_SHARE),
+        if ripple_misses.is_empty() {
+            String::new()
+        } else {
+            format!(
+                " The delay bench reads more than the share allows for {}. There the chain moves VBP by more after each edge, and the \
+                 supply current follows it for longer than a half period.",
+                and(&ripple_misses)
+            )
+        },
         if reduced.is_empty() {
             String::new()
         } else {

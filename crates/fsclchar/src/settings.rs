@@ -457,7 +457,7 @@ mod tests {
         assert_eq!(maj.roles.held, vec![("A".to_string(), true), ("C".to_string(), false)]);
         assert_eq!(maj.arcs().map(|r| r.input.as_str()).collect::<Vec<_>>(), ["B", "C", "A"]);
         assert!(!maj.steady);
-        assert_eq!(maj.window_ns, 30.0);
+        assert_eq!(maj.window_ns, 20.0);
         assert_eq!((maj.levels_bench.as_str(), maj.levels["Y_N"].low.as_str()), ("maj3_levels", "maj3_yn_low_level"));
         assert!(maj.description.starts_with("the carry of a full adder"));
         let mapped = &maj.kit[0];
@@ -507,11 +507,11 @@ mod tests {
             ),
             ("[cell.levels.Y_N]", "[cell.levels.Z]", "levels of Z"),
             ("levels_bench = \"xor2_levels\"\n", "", "missing field `levels_bench`"),
-            ("window_ns = 30\nlevels_bench = \"xor2", "window_ns = 5\nlevels_bench = \"xor2", "window_ns 5 is shorter than 10 ns"),
+            ("window_ns = 20\nlevels_bench = \"xor2", "window_ns = 5\nlevels_bench = \"xor2", "window_ns 5 is shorter than 10 ns"),
             ("input = \"b\"\nheld = { a = \"high\", c = \"low\" }\n", "", "needs its switched input"),
             ("sense = \"positive\"\n\n[[cell]]", "sense = \"sideways\"\n\n[[cell]]", "not positive or negative"),
             ("[[cell.kit]]\nname = \"sg13g2_xor2_1\"\ninput = \"B\"\n", "[[cell.kit]]\nname = \"sg13g2_xor2_1\"\n", "none is switched"),
-            ("rates_mhz = [63, 80, 100]", "rates_mhz = [63, 80]", "ripple_mhz 100 is not one of its rates"),
+            ("rates_mhz = [80, 100, 125, 160]", "rates_mhz = [80, 125, 160]", "ripple_mhz 100 is not one of its rates"),
             ("description = \"the library's", "describe = \"the library's", "unknown field"),
         ] {
             let changed = text.replacen(from, to, 1);

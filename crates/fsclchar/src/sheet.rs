@@ -851,9 +851,13 @@ fn push(list: &mut Vec<Figure>, cell: &str, name: &str, corner: &str, value: f64
 
 fn delay_figures(l: &mut Vec<Figure>, cell: &str, prefix: &str, corner: &str, delay: &BTreeMap<String, f64>) {
     for (name, value) in delay {
-        if name.starts_with("delay_") || name.starts_with("diff_") || name.starts_with("slew_") || name == "edge_ripple" {
-            push(l, cell, &format!("{prefix}{name}"), corner, *value, if name == "edge_ripple" { "A" } else { "s" });
-        }
+        let unit = match name.as_str() {
+            "edge_ripple" => "A",
+            "vbn_pp" | "vbp_pp" => "V",
+            n if n.starts_with("delay_") || n.starts_with("diff_") || n.starts_with("slew_") => "s",
+            _ => continue,
+        };
+        push(l, cell, &format!("{prefix}{name}"), corner, *value, unit);
     }
 }
 

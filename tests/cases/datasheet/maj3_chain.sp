@@ -28,10 +28,10 @@ Van a_lo 0 2.137
 Vc c_lo 0 2.137
 Vcn c_hi 0 2.584
 
-* 50 ps edges between vl and vh, up at 3 ns and down at 33 ns, so that the
-* chain settles for 30 ns after each
-Vp head 0 pwl(0 2.137 3n 2.137 3.05n 2.584 33n 2.584 33.05n 2.137)
-Vn head_n 0 pwl(0 2.584 3n 2.584 3.05n 2.137 33n 2.137 33.05n 2.584)
+* 50 ps edges between vl and vh, up at 3 ns and down at 23 ns, so that the
+* chain settles for 20 ns after each
+Vp head 0 pwl(0 2.137 3n 2.137 3.05n 2.584 23n 2.584 23.05n 2.137)
+Vn head_n 0 pwl(0 2.584 3n 2.584 3.05n 2.137 23n 2.137 23.05n 2.584)
 
 * row: first, second, measured, fourth, fifth
 Xr1 a_hi a_lo head head_n c_lo c_hi r1p r1n VBN VBP VDD VSS fscl_maj3_1
@@ -94,17 +94,17 @@ Cd5dn d5dn 0 TERM_BNf
 
 .control
 set num_threads=1
-tran 2p 63n 0 10p
+tran 2p 43n 0 10p
 
 * levels before each edge, low and high of each pin
 meas tran b_lo find v(inp) at=2.9n
-meas tran b_hi find v(inp) at=32.9n
+meas tran b_hi find v(inp) at=22.9n
 meas tran bn_hi find v(inn) at=2.9n
-meas tran bn_lo find v(inn) at=32.9n
+meas tran bn_lo find v(inn) at=22.9n
 meas tran y_lo find v(outp) at=2.9n
-meas tran y_hi find v(outp) at=32.9n
+meas tran y_hi find v(outp) at=22.9n
 meas tran yn_hi find v(outn) at=2.9n
-meas tran yn_lo find v(outn) at=32.9n
+meas tran yn_lo find v(outn) at=22.9n
 let b_mid = (b_lo + b_hi) / 2
 let y_mid = (y_lo + y_hi) / 2
 let yn_mid = (yn_lo + yn_hi) / 2
@@ -161,10 +161,10 @@ echo "result slew_Y_N_fall $&e_yn_down"
 
 * charge into each input of the measured cell over each edge, over the
 * pin's own swing; B rises on the first edge and B_N on the second
-meas tran qb_up integ i(Vin_p) from=3n to=33n
-meas tran qb_down integ i(Vin_p) from=33n to=63n
-meas tran qbn_down integ i(Vin_n) from=3n to=33n
-meas tran qbn_up integ i(Vin_n) from=33n to=63n
+meas tran qb_up integ i(Vin_p) from=3n to=23n
+meas tran qb_down integ i(Vin_p) from=23n to=43n
+meas tran qbn_down integ i(Vin_n) from=3n to=23n
+meas tran qbn_up integ i(Vin_n) from=23n to=43n
 let cb_up = qb_up / (b_hi - b_lo)
 let cb_down = -qb_down / (b_hi - b_lo)
 let cbn_up = qbn_up / (bn_hi - bn_lo)
