@@ -135,9 +135,10 @@ sed -i '0,/^held = { A = "low" }$/s//held = { A = "high" }/' "$out/logic/setting
 expect logic "settings: Y of fscl_xor2_1 does not follow B with A high by cells/library.toml"
 
 # the library gives Y and Y_N the other's function, so only the static
-# bench finds that Y follows B_N with A high
+# bench finds that Y follows B_N with A high; A is not measured apart
 prepare sense xor2
-sed -i '0,/^held = { A = "low" }$/s//held = { A = "high" }/' "$out/sense/settings.toml"
+sed -i -e '0,/^held = { A = "low" }$/s//held = { A = "high" }/' -e '/^\[\[cell.other\]\]$/,/^held = { B = "low" }$/d' \
+    "$out/sense/settings.toml"
 sed -i 's/^outputs = { Y = "A ^ B", Y_N = "!(A ^ B)" }$/outputs = { Y = "!(A ^ B)", Y_N = "A ^ B" }/' "$out/sense/library.toml"
 expect sense "fscl_xor2_1 at typ_3p3V_25C: Y does not follow B with A high"
 

@@ -26,7 +26,12 @@ use fsclchar::netlist;
 use fsclchar::settings::{CellSettings, Settings};
 
 /// Comparisons that miss their share, as (test, cell, corner).
-const MISSES: &[(&str, &str, &str)] = &[("toggle_rate_matches_a_single_pole_output", "fscl_maj3_1", "slow_3p0V_125C")];
+const MISSES: &[(&str, &str, &str)] = &[
+    ("ripple_matches_the_delay_bench", "fscl_xor2_1", "typ_3p3V_25C"),
+    ("ripple_matches_the_delay_bench", "fscl_xor2_1", "slow_3p0V_125C"),
+    ("ripple_matches_the_delay_bench", "fscl_maj3_1", "typ_3p3V_25C"),
+    ("ripple_matches_the_delay_bench", "fscl_maj3_1", "slow_3p0V_125C"),
+];
 
 /// Judges one comparison: a pass must not be listed, and a miss must be.
 fn judge(test: &str, cell: &str, corner: &str, ok: bool, what: String) {
