@@ -10,7 +10,7 @@ HEADROOM := target/release/headroom
 FSCLCHAR := target/release/fsclchar
 DATASHEET := target/release/datasheet
 COUPLING := target/release/coupling
-JOBS ?= 8
+JOBS ?= $(shell nproc)
 TEMPLATE := template/fscl_sg13g2.toml
 RULES := tech/sg13g2_rules.toml
 

@@ -9,7 +9,8 @@ Each cell is drawn as an xschem schematic. Its layout is generated from the netl
 ```
 make            # builds everything
 make widths     # the width ladder of every cell, which writes cells/NAME/width.toml (a design step)
-make datasheet  # measures fscl_buf_1 beside the kit's cells and writes doc/datasheet.rst
+make datasheet  # measures fscl_buf_1, fscl_xor2_1 and fscl_maj3_1 beside the kit's cells and writes doc/datasheet.rst
+make mapping    # the kit's cells that Yosys and abc map the majority function onto (cells/datasheet/maj3_kit.v)
 make symmetry   # centroids of matched pairs and couplings of complementary nets, misses held by signoff/pending
 make block-pairs  # load imbalance of every differential pair of the routed block, misses held by signoff/pending
 make block-drop   # estimate of the supply drop of the routed block at 125 C
@@ -56,6 +57,7 @@ On a fresh machine `make` installs what the build needs inside the work tree.
 | xschem | schematics, and CDL netlists written at make time with the kit's xschemrc |
 | KLayout | Python scripts for layout measurements, the device comparison with the kit's PCells, and streaming the block to GDS |
 | Magic, netgen | extraction and LVS, run through `signoff` |
+| Yosys with abc | mapping the majority function onto the kit's cells for the datasheet |
 | OpenROAD | placement and routing of the FSCL test block, with the technology LEF and layer map of the kit's platform in $FLOW_HOME/platforms/ihp-sg13g2 |
 | signoff | sign-off of the library |
 
