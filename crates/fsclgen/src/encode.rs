@@ -267,13 +267,15 @@ pub fn placement(problem: &Problem, template: &Template, seed: u64, width: i64) 
 /// such a cell no symmetry (fscl_xor2_1's A drew 15.7 fF of wiring with
 /// its tracks paired and 4.6 fF without).
 fn tracked_pairs(problem: &Problem) -> (Vec<(usize, usize)>, Vec<(usize, usize)>) {
+    let Some(sym) = &problem.symmetry else {
+        return (Vec::new(), Vec::new());
+    };
     problem
         .complements
         .iter()
         .copied()
         .filter(|(a, b)| problem.tracked.contains(a) && problem.tracked.contains(b))
-        .filter(|_| problem.symmetry.is_some())
-        .partition(|p| !problem.symmetry.as_ref().is_some_and(|sym| sym.one_sided.contains(p)))
+        .partition(|p| !sym.one_sided.contains(p))
 }
 
 pub fn twisted_pairs(problem: &Problem) -> Vec<(usize, usize)> {
@@ -418,18 +420,16 @@ fn wiring(s: &mut String, problem: &Problem, template: &Template, contact: (i64,
         }
     }
 
-    // X and X_N on neighbouring tracks over one extent. They swap tracks
-    // once, near the middle, so that each sees both neighbourhoods for half
-    // its length; in a symmetric cell the twist is on the centre line and
-    // the reflection makes the two alike.
+    // X and X_N on neighbouring tracks over one extent. Only a symmetric
+    // cell pairs tracks, and they swap once, on the centre line, so that each
+    // sees both neighbourhoods for half its length and the reflection makes
+    // the two alike.
     for &(x, xn) in &pairs {
         let _ = writeln!(s, "; {} and {} side by side, twisted", problem.nets[x], problem.nets[xn]);
         let _ = writeln!(s, "(assert (= t_{xn} (+ t_{x} 1)))");
         let _ = writeln!(s, "(assert (and (= lo_{x} lo_{xn}) (= hi_{x} hi_{xn})))");
         let _ = writeln!(s, "(declare-const tw_{x} Int)");
-        if problem.symmetry.is_some() {
-            let _ = writeln!(s, "(assert (= (* 2 tw_{x}) {}))", width * site);
-        }
+        let _ = writeln!(s, "(assert (= (* 2 tw_{x}) {}))", width * site);
         let end = g(geo.twist_reach);
         let _ = writeln!(s, "(assert (and (>= tw_{x} (+ lo_{x} {end})) (<= tw_{x} (- hi_{x} {end}))))");
         let _ = writeln!(
@@ -437,19 +437,15 @@ fn wiring(s: &mut String, problem: &Problem, template: &Template, contact: (i64,
             "(assert (let ((d (- (* 2 tw_{x}) lo_{x} hi_{x}))) (and (<= d {m}) (>= d (- {m})))))",
             m = g(template.grid_x)
         );
-        // In a symmetric cell the tracks beyond the pair are free over it,
-        // because the crossing itself is not a reflection. A cell drawn
-        // freely leaves them to the solver, as one with many pairs has no
-        // tracks to spare.
-        if problem.symmetry.is_some() {
-            for &m in &problem.tracked {
-                if m != x && m != xn {
-                    let _ = writeln!(
-                        s,
-                        "(assert (or (and (distinct t_{m} (- t_{x} 1)) (distinct t_{m} (+ t_{x} 2))) {}))",
-                        apart(x, m)
-                    );
-                }
+        // the tracks beyond the pair are free over it, because the crossing
+        // itself is not a reflection
+        for &m in &problem.tracked {
+            if m != x && m != xn {
+                let _ = writeln!(
+                    s,
+                    "(assert (or (and (distinct t_{m} (- t_{x} 1)) (distinct t_{m} (+ t_{x} 2))) {}))",
+                    apart(x, m)
+                );
             }
         }
         // the pair's own vias keep out of the crossing
@@ -499,7 +495,7 @@ fn wiring(s: &mut String, problem: &Problem, template: &Template, contact: (i64,
             let sp = g(geo.m1_space);
             let apart = format!("(or (>= {lm} (+ {rn} {sp})) (>= {ln} (+ {rm} {sp})))");
             let twisted = pairs.iter().any(|&(a, b)| (a, b) == (n, m) || (a, b) == (m, n));
-            if problem.complement(n) == Some(m) && problem.symmetry.is_some() && twisted {
+            if twisted {
                 // X and X_N reflect each other, either side of the twist
                 let _ = writeln!(s, "(assert (= (+ k_{n} k_{m} 1) {}))", width * site / gx);
                 let _ = writeln!(s, "(assert (let ((d (- k_{n} k_{m}))) (and (<= d 8) (>= d (- 8)))))");
