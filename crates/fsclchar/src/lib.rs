@@ -20,6 +20,7 @@ pub mod document;
 pub mod enable;
 pub mod figures;
 pub mod lookup;
+pub mod margin;
 pub mod mapping;
 pub mod settings;
 pub mod sheet;
