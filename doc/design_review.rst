@@ -190,6 +190,10 @@ Four reviewers looked at the first landed library and its routed block, and a fi
      - A uniform chain run costs about eight single-cell runs, so one run per toggle rate overran the budget of runs.
      - One transient per cell and corner with bursts at rising rates, each read in its own window, and every CI stage that simulates counts its simulated nanoseconds beside its runs.
      - .ci/run, which states and checks both counts for the characterisation and datasheet stages and prints them.
+   * - D1
+     - fscl_dlat_1's setups and least G pulse held only with 1 fF on Q and Q_N.
+     - Searched up to their max_capacitance (50 fF), the greatest taken.
+     - Spec bench ``dlat_fo4``.
 
 Rules for parts not built yet
 -----------------------------

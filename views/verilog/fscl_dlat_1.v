@@ -14,8 +14,8 @@ module fscl_dlat_1 (D, D_N, G, G_N, Q, Q_N);
     (posedge G => (Q +: D)) = (1.5988, 1.6423);
     (D => Q_N) = (0.5661, 0.5914);
     (posedge G => (Q_N -: D)) = (1.3560, 1.5380);
-    $setuphold(negedge G, posedge D, -0.3281, 0.4219);
-    $setuphold(negedge G, negedge D, -0.2578, 0.5234);
-    $width(posedge G, 1.1172);
+    $setuphold(negedge G, posedge D, 0.7734, 0.4219);
+    $setuphold(negedge G, negedge D, 0.9219, 0.5234);
+    $width(posedge G, 1.8594);
   endspecify
 endmodule

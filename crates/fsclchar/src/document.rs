@@ -395,8 +395,9 @@ fn benches_section(s: &mut String, sheet: &Sheet) -> Result<(), String> {
             "Setup, hold and the least pulse width of a latch are read from its library's Liberty files (views/lib, which fsclchar \
              characterises, for {fscl}, and the kit's files for the kit's latch). Setup and hold of the data input's rising and falling \
              edges are taken against the enable's falling edge, at the data input's slew in the chain and the enable's falling slew in \
-             the enable bench, and the least width of a high pulse on the enable at its rising slew there. Signoff's arcs check \
-             simulates the FSCL latch's constraints again, so this page does not.\n",
+             the enable bench, and the least width of a high pulse on the enable at its rising slew there. Each figure of {fscl} is the \
+             greatest over the loads of its outputs up to their max_capacitance in the Liberty. Signoff's arcs check simulates the FSCL \
+             latch's constraints again with 1 fF on each output, and its dlat_fo4 bench with four D pins on each, so this page does not.\n",
             fscl = and(&latches.iter().map(|c| c.settings.name.clone()).collect::<Vec<_>>()),
         );
     }

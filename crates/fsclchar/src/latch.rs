@@ -189,14 +189,16 @@ impl Kind {
 }
 
 /// One bisection: the figure of `kind` with the data going to `rises` (for
-/// a pulse, the level that the pulse stores), at enable slew index `g` and
-/// data slew index `d` (none for a pulse).
+/// a pulse, the level that the pulse stores), at enable slew index `g`,
+/// data slew index `d` (none for a pulse) and load index `load` on each
+/// output.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Search {
     pub kind: Kind,
     pub rises: bool,
     pub g: usize,
     pub d: Option<usize>,
+    pub load: usize,
 }
 
 impl Search {
@@ -204,8 +206,8 @@ impl Search {
     pub fn name(&self) -> String {
         let edge = if self.rises { "rise" } else { "fall" };
         match self.d {
-            Some(d) => format!("{}_{edge}_{}_{d}", self.kind.name(), self.g),
-            None => format!("{}_{edge}_{}", self.kind.name(), self.g),
+            Some(d) => format!("{}_{edge}_{}_{d}_l{}", self.kind.name(), self.g, self.load),
+            None => format!("{}_{edge}_{}_l{}", self.kind.name(), self.g, self.load),
         }
     }
 
@@ -238,25 +240,101 @@ impl Search {
     }
 }
 
-/// The sessions of a corner: for each enable slew, the setup and the hold
-/// of both data edges at every data slew; and one more with the pulse
-/// widths of every enable slew, storing each level.
-pub fn sessions(library: &Library) -> Vec<Vec<Search>> {
+/// The loads at which a figure is searched: the grid's first and the
+/// latch's largest at every point, and every load between them at the
+/// middle slews (the middle enable slew, and for setup and hold the middle
+/// data slew too), where `check_loads` holds the others to the two ends.
+pub fn loads_at(library: &Library, latch: &Latch, g: usize, d: Option<usize>) -> Vec<usize> {
+    let k = library.slews_ns.len() / 2;
+    if g == k && d.is_none_or(|d| d == k) {
+        (0..=latch.max_load).collect()
+    } else {
+        vec![0, latch.max_load]
+    }
+}
+
+/// The sessions of a corner: at each of the two end loads, one for each
+/// enable slew with the setup and the hold of both data edges at every
+/// data slew, and one with the pulse widths of every enable slew, storing
+/// each level; then, where there are loads between, one with their setups
+/// and holds at the middle slews and one with their pulse widths.
+pub fn sessions(library: &Library, latch: &Latch) -> Vec<Vec<Search>> {
     let slews = library.slews_ns.len();
+    let k = slews / 2;
     let mut sessions = Vec::new();
-    for g in 0..slews {
+    for load in [0, latch.max_load] {
+        for g in 0..slews {
+            let mut list = Vec::new();
+            for kind in [Kind::Setup, Kind::Hold] {
+                for rises in [true, false] {
+                    for d in 0..slews {
+                        list.push(Search { kind, rises, g, d: Some(d), load });
+                    }
+                }
+            }
+            sessions.push(list);
+        }
+        sessions.push((0..slews).flat_map(|g| [true, false].map(|rises| Search { kind: Kind::Pulse, rises, g, d: None, load })).collect());
+    }
+    let between = 1..latch.max_load;
+    if !between.is_empty() {
         let mut list = Vec::new();
-        for kind in [Kind::Setup, Kind::Hold] {
-            for rises in [true, false] {
-                for d in 0..slews {
-                    list.push(Search { kind, rises, g, d: Some(d) });
+        for load in between.clone() {
+            for kind in [Kind::Setup, Kind::Hold] {
+                for rises in [true, false] {
+                    list.push(Search { kind, rises, g: k, d: Some(k), load });
                 }
             }
         }
         sessions.push(list);
+        sessions.push(between.flat_map(|load| [true, false].map(|rises| Search { kind: Kind::Pulse, rises, g: k, d: None, load })).collect());
     }
-    sessions.push((0..slews).flat_map(|g| [true, false].map(|rises| Search { kind: Kind::Pulse, rises, g, d: None })).collect());
     sessions
+}
+
+/// A figure of the latch in s at enable slew `g` and data slew `d` (none
+/// for a pulse width): the greatest over the loads that `loads_at` gives
+/// there, each of which must have been searched.
+pub fn worst(library: &Library, latch: &Latch, constraints: &BTreeMap<String, f64>, kind: Kind, rises: bool, g: usize, d: Option<usize>) -> Result<f64, String> {
+    let mut values = Vec::new();
+    for load in loads_at(library, latch, g, d) {
+        let name = Search { kind, rises, g, d, load }.name();
+        values.push(*constraints.get(&name).ok_or_else(|| format!("no {name}"))?);
+    }
+    crate::liberty::greatest(&values).ok_or_else(|| "no loads".to_string())
+}
+
+/// At the middle slews, no load between the two ends may need more than
+/// the greater of the two ends by more than a bisection's resolution, so
+/// that the ends bound the loads between them at the other slews too.
+pub fn check_loads(library: &Library, latch: &Latch, constraints: &BTreeMap<String, f64>) -> Result<(), String> {
+    let k = library.slews_ns.len() / 2;
+    for kind in [Kind::Setup, Kind::Hold, Kind::Pulse] {
+        let d = if kind == Kind::Pulse { None } else { Some(k) };
+        for rises in [true, false] {
+            let figure = |load: usize| {
+                let name = Search { kind, rises, g: k, d, load }.name();
+                constraints.get(&name).copied().ok_or_else(|| format!("no {name}"))
+            };
+            let ends = crate::liberty::greatest(&[figure(0)?, figure(latch.max_load)?]).ok_or("no ends")?;
+            for load in 1..latch.max_load {
+                let search = Search { kind, rises, g: k, d, load };
+                let value = figure(load)?;
+                if value > ends + search.resolution() * 1e-9 {
+                    return Err(format!(
+                        "{} is {:.4} ns at {} pF, past {:.4} ns, the greater of its figures at {} and {} pF",
+                        search.name(),
+                        value * 1e9,
+                        library.loads_pf[load],
+                        ends * 1e9,
+                        library.loads_pf[0],
+                        library.loads_pf[latch.max_load]
+                    ));
+                }
+            }
+        }
+    }
+    Ok(())
 }
 
 /// 50% time of the pulse's rising edge: the quick closing edge at the
@@ -271,8 +349,8 @@ fn greater(a: &str, b: &str) -> String {
     format!("(({a}) + ({b}) + abs(({a}) - ({b}))) / 2")
 }
 
-/// A bisection session of one corner: the latch, with both outputs at the
-/// grid's first load, and each search of `searches` in turn. It prints
+/// A bisection session of one corner: the latch, with both outputs at
+/// each search's load, and each search of `searches` in turn. It prints
 /// each figure in s under its search's name, and the simulated time of
 /// all its transients as simulated_time.
 ///
@@ -317,8 +395,9 @@ pub fn session(library: &Library, corner: &Corner, header: &str, cell: &Cell, la
         let _ = writeln!(s, "V{g} {g} 0 pwl(0 {{vh}} {{tg-rg/2}} {{vh}} {{tg+rg/2}} {{vl}})");
         let _ = writeln!(s, "V{g_n} {g_n} 0 pwl(0 {{vl}} {{tg-rg/2}} {{vl}} {{tg+rg/2}} {{vh}})");
     }
+    let _ = writeln!(s, ".param cl={}p", library.loads_pf[searches[0].load]);
     for out in [q, q_n] {
-        let _ = writeln!(s, "C{out} {out} 0 {}p", library.loads_pf[0]);
+        let _ = writeln!(s, "C{out} {out} 0 {{cl}}");
     }
     deck::instance(&mut s, cell, net, &[]);
 
@@ -336,6 +415,7 @@ pub fn session(library: &Library, corner: &Corner, header: &str, cell: &Cell, la
         let (qn_old, qn_new) = (d1, d0);
         let _ = writeln!(s, "alterparam d0 = {d0}");
         let _ = writeln!(s, "alterparam d1 = {d1}");
+        let _ = writeln!(s, "alterparam cl = {}p", library.loads_pf[search.load]);
         let mut trial = String::new();
         match search.d {
             Some(di) => {
@@ -534,20 +614,108 @@ mod tests {
     }
 
     #[test]
-    fn the_sessions_search_every_figure_once() {
+    fn the_sessions_search_every_figure_once_at_its_loads() {
         let library = project();
-        let all = sessions(&library);
+        let (_, latch) = dlat(&library);
+        let all = sessions(&library, latch);
         let slews = library.slews_ns.len();
-        assert_eq!(all.len(), slews + 1);
-        let mut names: Vec<String> = all.iter().flatten().map(Search::name).collect();
-        assert_eq!(names.len(), 4 * slews * slews + 2 * slews);
-        names.sort();
+        let (k, top) = (slews / 2, latch.max_load);
+        assert_eq!(top, 4);
+        // five enable slews and the pulses at each end load, then the loads between
+        assert_eq!(all.len(), 2 * (slews + 1) + 2);
+        let mut found: Vec<Search> = all.iter().flatten().copied().collect();
+        let mut wanted = Vec::new();
+        for g in 0..slews {
+            for kind in [Kind::Setup, Kind::Hold, Kind::Pulse] {
+                let ds: Vec<Option<usize>> = if kind == Kind::Pulse { vec![None] } else { (0..slews).map(Some).collect() };
+                for d in ds {
+                    for rises in [true, false] {
+                        for load in loads_at(&library, latch, g, d) {
+                            wanted.push(Search { kind, rises, g, d, load });
+                        }
+                    }
+                }
+            }
+        }
+        let key = |s: &Search| s.name();
+        found.sort_by_key(key);
+        wanted.sort_by_key(key);
+        assert_eq!(found, wanted);
+        let mut names: Vec<String> = found.iter().map(Search::name).collect();
         names.dedup();
-        assert_eq!(names.len(), 4 * slews * slews + 2 * slews);
-        assert!(names.contains(&"setup_rise_0_4".to_string()) && names.contains(&"pulse_fall_4".to_string()));
+        assert_eq!(names.len(), 2 * (4 * slews * slews + 2 * slews) + (top - 1) * (4 + 2));
+        assert!(names.contains(&"setup_rise_0_4_l0".to_string()) && names.contains(&"pulse_fall_4_l4".to_string()));
+        assert!(names.contains(&"hold_fall_2_2_l3".to_string()) && !names.contains(&"hold_fall_2_1_l3".to_string()));
+        assert_eq!(loads_at(&library, latch, k, None), vec![0, 1, 2, 3, 4]);
+        assert_eq!(loads_at(&library, latch, k, Some(k + 1)), vec![0, 4]);
+        assert_eq!(loads_at(&library, latch, k + 1, None), vec![0, 4]);
         // a resolution of 4 ns over 2^9
         assert!((all[0][0].resolution() - 4.0 / 512.0).abs() < 1e-12);
         assert!((all[slews][0].resolution() - 4.0 / 512.0).abs() < 1e-12);
+    }
+
+    /// Every figure of the middle slews at each load, in s.
+    fn middle(library: &Library, latch: &Latch, value: impl Fn(Kind, bool, usize) -> f64) -> BTreeMap<String, f64> {
+        let k = library.slews_ns.len() / 2;
+        let mut map = BTreeMap::new();
+        for kind in [Kind::Setup, Kind::Hold, Kind::Pulse] {
+            let d = if kind == Kind::Pulse { None } else { Some(k) };
+            for rises in [true, false] {
+                for load in 0..=latch.max_load {
+                    map.insert(Search { kind, rises, g: k, d, load }.name(), value(kind, rises, load));
+                }
+            }
+        }
+        map
+    }
+
+    #[test]
+    fn the_worst_is_the_greatest_over_the_loads_in_either_order() {
+        let library = project();
+        let (_, latch) = dlat(&library);
+        let k = library.slews_ns.len() / 2;
+        // the greatest at the last load, then at the first, then at one between
+        for (at, expected) in [(4usize, 0.5e-9), (0, 0.5e-9), (2, 0.5e-9)] {
+            let map = middle(&library, latch, |_, _, load| if load == at { expected } else { 0.1e-9 * load as f64 / 10.0 });
+            for kind in [Kind::Setup, Kind::Hold, Kind::Pulse] {
+                let d = if kind == Kind::Pulse { None } else { Some(k) };
+                assert_eq!(worst(&library, latch, &map, kind, true, k, d).unwrap(), expected, "{at}");
+            }
+        }
+        // negative setups too: the greatest is the one nearest zero
+        let map = middle(&library, latch, |_, _, load| -0.4e-9 + load as f64 * 0.05e-9);
+        assert!((worst(&library, latch, &map, Kind::Setup, false, k, Some(k)).unwrap() - -0.2e-9).abs() < 1e-18);
+        let mut lost = map.clone();
+        lost.remove("setup_fall_2_2_l3");
+        assert!(worst(&library, latch, &lost, Kind::Setup, false, k, Some(k)).unwrap_err().contains("no setup_fall_2_2_l3"));
+    }
+
+    #[test]
+    fn a_load_between_may_exceed_the_ends_by_one_resolution_and_no_more() {
+        let library = project();
+        let (_, latch) = dlat(&library);
+        let step = 4.0 / 512.0 * 1e-9;
+        // the greater end at the first load and at the last
+        for (first, last) in [(0.3e-9, 0.1e-9), (0.1e-9, 0.3e-9)] {
+            let ends = |load: usize| if load == 0 { first } else { last };
+            let at = |between: f64| {
+                move |kind: Kind, rises: bool, load: usize| {
+                    if load == 0 || load == 4 {
+                        ends(load)
+                    } else if kind == Kind::Hold && !rises && load == 3 {
+                        between
+                    } else {
+                        0.2e-9
+                    }
+                }
+            };
+            assert!(check_loads(&library, latch, &middle(&library, latch, at(0.3e-9 + step))).is_ok());
+            let e = check_loads(&library, latch, &middle(&library, latch, at(0.3e-9 + step * 1.01))).unwrap_err();
+            assert!(e.contains("hold_fall_2_2_l3 is 0.3079 ns at 0.025 pF, past 0.3000 ns"), "{e}");
+        }
+        let mut lost = middle(&library, latch, |_, _, _| 0.1e-9);
+        lost.remove("pulse_rise_2_l0");
+        assert!(check_loads(&library, latch, &lost).unwrap_err().contains("no pulse_rise_2_l0"));
     }
 
     #[test]
@@ -556,14 +724,24 @@ mod tests {
         let (cell, latch) = dlat(&library);
         let net = Netlists { cell: "dlat.spice", ports: &[], bias: "bias.spice" };
         let corner = Corner::example();
-        let all = sessions(&library);
+        let all = sessions(&library, latch);
         let mixed = [all[0][0], all[library.slews_ns.len()][0]];
         assert!(session(&library, &corner, "", cell, latch, &net, &mixed).unwrap_err().contains("mixes"));
         assert!(session(&library, &corner, "", cell, latch, &net, &[]).is_err());
         let deck = session(&library, &corner, "", cell, latch, &net, &all[1]).unwrap();
         assert_eq!(deck.matches("\n  reset\n").count(), 20);
         assert_eq!(deck.matches(&format!("while bis_k lt {STEPS}")).count(), 20);
-        assert!(deck.contains("result setup_fall_1_3 $&bis_hi"));
+        assert!(deck.contains("result setup_fall_1_3_l0 $&bis_hi"));
+        assert!(deck.contains("CQ Q 0 {cl}") && deck.contains("CQ_N Q_N 0 {cl}"));
+        assert_eq!(deck.matches("alterparam cl = 0.001p\n").count(), 20);
+        // the last load's sessions and the session of the loads between set each search's load
+        let deck = session(&library, &corner, "", cell, latch, &net, &all[6]).unwrap();
+        assert_eq!(deck.matches("alterparam cl = 0.05p\n").count(), 20);
+        let between = all.iter().find(|s| s[0].load == 1 && s[0].kind != Kind::Pulse).unwrap();
+        let deck = session(&library, &corner, "", cell, latch, &net, between).unwrap();
+        for load in ["0.004", "0.012", "0.025"] {
+            assert_eq!(deck.matches(&format!("alterparam cl = {load}p\n")).count(), 4, "{load}");
+        }
         assert!(session_results(&all[1]).contains(&"simulated_time".to_string()));
     }
 

@@ -5,7 +5,7 @@ use std::fmt::Write;
 
 use crate::arcs::{self, Arc, Step};
 use crate::corner::Corner;
-use crate::latch::{self, Kind, Search};
+use crate::latch::{self, Kind};
 use crate::library::{Cell, Latch, Library};
 
 /// The figures of one cell at one corner.
@@ -441,6 +441,9 @@ fn input_capacitance(library: &Library, cell: &Cell, r: &Results, pair: usize, p
 /// power.
 fn output_pin(s: &mut String, library: &Library, cell: &Cell, pin: &str, function: &str, groups: &[Timed], o: usize) {
     let _ = writeln!(s, "    pin ({pin}) {{\n      direction : output;\n{}      function : \"{function}\";", related(cell, pin));
+    if let Some(l) = &cell.latch {
+        let _ = writeln!(s, "      max_capacitance : {:.6};", library.loads_pf[l.max_load]);
+    }
     for g in groups.iter().filter(|g| g.output == o) {
         let _ = writeln!(s, "      timing () {{\n        related_pin : \"{}\";", cell.pairs[g.pair].0);
         if !g.when.is_empty() {
@@ -512,30 +515,24 @@ pub fn latch_timed(library: &Library, cell: &Cell, latch: &Latch, results: &Resu
 }
 
 /// One constraint table in ns, rows by the enable's slew and columns by
-/// the data's, from the searches' figures.
-pub fn constraint_table(library: &Library, results: &Results, kind: Kind, rises: bool) -> Result<Vec<Vec<f64>>, String> {
+/// the data's, each the greatest of the searches' figures over the loads
+/// that `latch::loads_at` gives, up to the outputs' max_capacitance.
+pub fn constraint_table(library: &Library, latch: &Latch, results: &Results, kind: Kind, rises: bool) -> Result<Vec<Vec<f64>>, String> {
     let slews = library.slews_ns.len();
     (0..slews)
-        .map(|g| {
-            (0..slews)
-                .map(|d| {
-                    let name = Search { kind, rises, g, d: Some(d) }.name();
-                    results.constraints.get(&name).map(|v| v * 1e9).ok_or_else(|| format!("no {name}"))
-                })
-                .collect()
-        })
+        .map(|g| (0..slews).map(|d| latch::worst(library, latch, &results.constraints, kind, rises, g, Some(d)).map(|v| v * 1e9)).collect())
         .collect()
 }
 
 /// The least pulse width of the enable in ns at each of its slews: the
-/// greater of the widths that store either level.
-pub fn pulse_widths(library: &Library, results: &Results) -> Result<Vec<f64>, String> {
+/// greater of the widths that store either level, each the greatest over
+/// the loads as in `constraint_table`.
+pub fn pulse_widths(library: &Library, latch: &Latch, results: &Results) -> Result<Vec<f64>, String> {
     (0..library.slews_ns.len())
         .map(|g| {
             let mut both = Vec::new();
             for rises in [true, false] {
-                let name = Search { kind: Kind::Pulse, rises, g, d: None }.name();
-                both.push(results.constraints.get(&name).map(|v| v * 1e9).ok_or_else(|| format!("no {name}"))?);
+                both.push(latch::worst(library, latch, &results.constraints, Kind::Pulse, rises, g, None)? * 1e9);
             }
             greatest(&both).ok_or_else(|| "no pulse width".to_string())
         })
@@ -565,8 +562,8 @@ fn latch_pins(s: &mut String, library: &Library, cell: &Cell, latch: &Latch, r: 
         let _ = writeln!(s, "    pin ({pin}) {{\n      direction : input;\n      capacitance : {cap:.6};");
         for (kind, timing_type) in [(Kind::Setup, "setup_falling"), (Kind::Hold, "hold_falling")] {
             let _ = writeln!(s, "      timing () {{\n        related_pin : \"{enable}\";\n        timing_type : {timing_type};");
-            constraint(s, "rise_constraint", library, &constraint_table(library, r, kind, straight)?);
-            constraint(s, "fall_constraint", library, &constraint_table(library, r, kind, !straight)?);
+            constraint(s, "rise_constraint", library, &constraint_table(library, latch, r, kind, straight)?);
+            constraint(s, "fall_constraint", library, &constraint_table(library, latch, r, kind, !straight)?);
             let _ = writeln!(s, "      }}");
         }
         let _ = writeln!(s, "    }}");
@@ -577,7 +574,7 @@ fn latch_pins(s: &mut String, library: &Library, cell: &Cell, latch: &Latch, r: 
     let _ = writeln!(s, "      timing () {{\n        related_pin : \"{g}\";\n        timing_type : min_pulse_width;");
     let _ = writeln!(s, "        rise_constraint (fscl_width) {{");
     let _ = writeln!(s, "          index_1 (\"{}\");", list(&library.slews_ns, 1.0));
-    let _ = writeln!(s, "          values (\"{}\");\n        }}\n      }}\n    }}", list(&pulse_widths(library, r)?, 1.0));
+    let _ = writeln!(s, "          values (\"{}\");\n        }}\n      }}\n    }}", list(&pulse_widths(library, latch, r)?, 1.0));
     let cap = input_capacitance(library, cell, r, latch.enable, g_n, swing)?;
     let _ = writeln!(s, "    pin ({g_n}) {{\n      direction : input;\n      capacitance : {cap:.6};\n    }}");
     for bias in ["VBN", "VBP"] {
@@ -671,11 +668,11 @@ fn latch_verilog(library: &Library, cell: &Cell, latch: &Latch, reference: &Resu
     }
     let k = library.slews_ns.len() / 2;
     for (rises, edge) in [(true, "posedge"), (false, "negedge")] {
-        let setup = constraint_table(library, reference, Kind::Setup, rises)?[k][k];
-        let hold = constraint_table(library, reference, Kind::Hold, rises)?[k][k];
+        let setup = constraint_table(library, latch, reference, Kind::Setup, rises)?[k][k];
+        let hold = constraint_table(library, latch, reference, Kind::Hold, rises)?[k][k];
         let _ = writeln!(s, "    $setuphold(negedge {g}, {edge} {d}, {setup:.4}, {hold:.4});");
     }
-    let _ = writeln!(s, "    $width(posedge {g}, {:.4});", pulse_widths(library, reference)?[k]);
+    let _ = writeln!(s, "    $width(posedge {g}, {:.4});", pulse_widths(library, latch, reference)?[k]);
     let _ = writeln!(s, "  endspecify");
     let _ = writeln!(s, "endmodule");
     Ok(s)
@@ -741,15 +738,18 @@ mod tests {
         assert!(model.contains("    ifnone (A => Y) = ("));
     }
 
-    /// The project's latch with results on a 2 by 2 grid: each figure of
-    /// step k is k / 10 ns, and each constraint a value of its own.
+    /// The project's latch with results on a grid of 2 slews by 3 loads,
+    /// with the last load its max_capacitance: each figure of step k is
+    /// k / 10 ns, and each constraint a value of its own, its setup and
+    /// pulse widths greatest at the last load and its hold at the first.
     fn latched(pulse: [f64; 2]) -> (Library, Cell, Results) {
         let project = Library::parse(
             &std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells/library.toml")).unwrap(),
         )
         .unwrap();
-        let cell = project.cells.iter().find(|c| c.name == "fscl_dlat_1").unwrap().clone();
-        let library = Library { slews_ns: vec![0.1, 0.7], loads_pf: vec![0.001, 0.012], cells: Vec::new(), ..project };
+        let mut cell = project.cells.iter().find(|c| c.name == "fscl_dlat_1").unwrap().clone();
+        cell.latch.as_mut().unwrap().max_load = 2;
+        let library = Library { slews_ns: vec![0.1, 0.7], loads_pf: vec![0.001, 0.012, 0.05], cells: Vec::new(), ..project };
         let mut point = BTreeMap::new();
         for name in crate::deck::arc_results(&cell) {
             let step: f64 = name.trim_start_matches(char::is_alphabetic).split('_').next().unwrap().parse().unwrap_or(0.0);
@@ -757,15 +757,16 @@ mod tests {
         }
         let statics = (0..latch::HELD.len()).map(|k| (format!("power{k}"), 2.76e-4 + k as f64 * 1e-8)).collect();
         let mut constraints = BTreeMap::new();
-        for (index, search) in latch::sessions(&library).into_iter().flatten().enumerate() {
+        for (index, search) in latch::sessions(&library, cell.latch.as_ref().unwrap()).into_iter().flatten().enumerate() {
+            let (last, first) = (search.load == 2, search.load == 0);
             let value = match search.kind {
-                Kind::Pulse => pulse[usize::from(!search.rises)] + search.g as f64 * 0.1e-9,
-                Kind::Setup => -0.3e-9 + index as f64 * 1e-12,
-                Kind::Hold => 0.4e-9 + index as f64 * 1e-12,
+                Kind::Pulse => pulse[usize::from(!search.rises)] + search.g as f64 * 0.1e-9 + if last { 0.3e-9 } else { 0.0 },
+                Kind::Setup => -0.3e-9 + index as f64 * 1e-12 + if last { 0.5e-9 } else { 0.0 },
+                Kind::Hold => 0.4e-9 + index as f64 * 1e-12 + if first { 0.2e-9 } else { 0.0 },
             };
             constraints.insert(search.name(), value);
         }
-        (library, cell, Results { statics, arcs: vec![point; 4], constraints })
+        (library, cell, Results { statics, arcs: vec![point; 6], constraints })
     }
 
     #[test]
@@ -791,31 +792,43 @@ mod tests {
         assert_eq!(table("D_N", "setup_falling", "rise_constraint"), table("D", "setup_falling", "fall_constraint"));
         assert_eq!(table("D_N", "hold_falling", "fall_constraint"), table("D", "hold_falling", "rise_constraint"));
         assert_ne!(table("D", "setup_falling", "rise_constraint"), table("D", "setup_falling", "fall_constraint"));
-        // rows by the enable's slew, columns by the data's
-        let setup = constraint_table(&library, &results, Kind::Setup, true).unwrap();
-        let name = |g, d| latch::Search { kind: Kind::Setup, rises: true, g, d: Some(d) }.name();
-        assert_eq!(setup[1][0], results.constraints[&name(1, 0)] * 1e9);
-        assert_eq!(setup[0][1], results.constraints[&name(0, 1)] * 1e9);
+        // rows by the enable's slew, columns by the data's, the setup from
+        // the last load and the hold from the first
+        let latch = cell.latch.as_ref().unwrap();
+        let setup = constraint_table(&library, latch, &results, Kind::Setup, true).unwrap();
+        let hold = constraint_table(&library, latch, &results, Kind::Hold, true).unwrap();
+        let name = |kind, g, d, load| latch::Search { kind, rises: true, g, d: Some(d), load }.name();
+        assert_eq!(setup[1][0], results.constraints[&name(Kind::Setup, 1, 0, 2)] * 1e9);
+        assert_eq!(setup[0][1], results.constraints[&name(Kind::Setup, 0, 1, 2)] * 1e9);
+        assert_eq!(hold[0][1], results.constraints[&name(Kind::Hold, 0, 1, 0)] * 1e9);
+        assert!(setup[1][1] > results.constraints[&name(Kind::Setup, 1, 1, 1)] * 1e9);
         assert!(text.contains("timing_type : min_pulse_width;\n        rise_constraint (fscl_width) {"));
+        // each output may carry the latch's largest load, and no input says so
+        assert_eq!(text.matches("      max_capacitance : 0.050000;\n").count(), 2);
+        for name in ["Q", "Q_N"] {
+            assert_eq!(pin(name).attribute("max_capacitance"), Some("0.050000"), "{name}");
+        }
+        assert_eq!(pin("D").attribute("max_capacitance"), None);
     }
 
     #[test]
     fn the_pulse_width_is_the_greater_level_in_both_orders() {
         for pulse in [[1.1e-9, 1.0e-9], [1.0e-9, 1.1e-9]] {
-            let (library, _, results) = latched(pulse);
-            let widths = pulse_widths(&library, &results).unwrap();
-            assert!((widths[0] - 1.1).abs() < 1e-9 && (widths[1] - 1.2).abs() < 1e-9, "{widths:?}");
+            let (library, cell, results) = latched(pulse);
+            let widths = pulse_widths(&library, cell.latch.as_ref().unwrap(), &results).unwrap();
+            // the last load adds 0.3 ns in the helper
+            assert!((widths[0] - 1.4).abs() < 1e-9 && (widths[1] - 1.5).abs() < 1e-9, "{widths:?}");
         }
     }
 
     #[test]
     fn a_missing_constraint_fails() {
         let (library, cell, mut results) = latched([1.1e-9, 1.0e-9]);
-        results.constraints.remove("hold_fall_1_0");
+        results.constraints.remove("hold_fall_1_0_l2");
         let e = liberty(&library, &Corner::example(), &[Entry { cell: &cell, area_um2: 1.0, results: results.clone() }], "test").unwrap_err();
-        assert!(e.contains("no hold_fall_1_0"), "{e}");
-        results.constraints.remove("pulse_rise_1");
-        assert!(pulse_widths(&library, &results).unwrap_err().contains("no pulse_rise_1"));
+        assert!(e.contains("no hold_fall_1_0_l2"), "{e}");
+        results.constraints.remove("pulse_rise_1_l1");
+        assert!(pulse_widths(&library, cell.latch.as_ref().unwrap(), &results).unwrap_err().contains("no pulse_rise_1_l1"));
         let (library, cell, mut results) = latched([1.1e-9, 1.0e-9]);
         results.statics.remove("power5");
         assert!(liberty(&library, &Corner::example(), &[Entry { cell: &cell, area_um2: 1.0, results }], "test").unwrap_err().contains("no power5"));
@@ -833,10 +846,11 @@ mod tests {
         let g_q = groups.iter().find(|g| g.output == 0 && g.timing_type == "rising_edge").unwrap();
         assert!(model.contains(&format!("(posedge G => (Q +: D)) = ({:.4}, {:.4});", g_q.rise.delay[i][j], g_q.fall.delay[i][j])));
         assert!(model.contains("(posedge G => (Q_N -: D)) = ("));
-        let setup = constraint_table(&library, &results, Kind::Setup, false).unwrap()[1][1];
-        let hold = constraint_table(&library, &results, Kind::Hold, false).unwrap()[1][1];
+        let latch = cell.latch.as_ref().unwrap();
+        let setup = constraint_table(&library, latch, &results, Kind::Setup, false).unwrap()[1][1];
+        let hold = constraint_table(&library, latch, &results, Kind::Hold, false).unwrap()[1][1];
         assert!(model.contains(&format!("$setuphold(negedge G, negedge D, {setup:.4}, {hold:.4});")), "{model}");
-        assert!(model.contains("$width(posedge G, 1.2000);"), "{model}");
+        assert!(model.contains("$width(posedge G, 1.5000);"), "{model}");
     }
 
     #[test]

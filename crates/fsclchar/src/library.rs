@@ -51,6 +51,7 @@ struct LatchFile {
     enable: String,
     data: String,
     outputs: Vec<String>,
+    max_capacitance_pf: f64,
 }
 
 /// An output and its function over the true pins of the input pairs.
@@ -76,6 +77,9 @@ pub struct Latch {
     pub enable: usize,
     pub data: usize,
     pub outputs: [String; 2],
+    /// the index into the grid's loads of the largest load that each
+    /// output may carry, its Liberty max_capacitance
+    pub max_load: usize,
 }
 
 /// A supply of a cell besides VDD, whose value follows the corner's VDD:
@@ -202,8 +206,9 @@ fn supplies(cell: &str, file: &CellFile, outputs: &[Output]) -> Result<(Vec<Supp
 }
 
 /// Checks a latch entry against the cell's pairs: exactly the enable and
-/// the data pair, named by their true pins, and two new output names.
-fn latch(cell: &str, pairs: &[(String, String)], file: &LatchFile, functions: usize) -> Result<Latch, String> {
+/// the data pair, named by their true pins, two new output names, and a
+/// largest output load that is one of the grid's loads past its first.
+fn latch(cell: &str, pairs: &[(String, String)], file: &LatchFile, functions: usize, loads_pf: &[f64]) -> Result<Latch, String> {
     if functions > 0 {
         return Err(format!("library: {cell}: a latch takes its outputs from latch.outputs and has no output functions"));
     }
@@ -231,7 +236,13 @@ fn latch(cell: &str, pairs: &[(String, String)], file: &LatchFile, functions: us
             return Err(format!("library: {cell}: latch output {out} is also an input"));
         }
     }
-    Ok(Latch { enable, data, outputs: [q.clone(), q_n.clone()] })
+    let most = file.max_capacitance_pf;
+    let max_load = loads_pf
+        .iter()
+        .position(|&l| (l - most).abs() <= 1e-9 * l)
+        .filter(|&k| k > 0)
+        .ok_or_else(|| format!("library: {cell}: the latch's max_capacitance_pf {most} is not one of the grid's loads past its first"))?;
+    Ok(Latch { enable, data, outputs: [q.clone(), q_n.clone()], max_load })
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -295,7 +306,7 @@ impl Library {
                     return Err(format!("library: {}: {pin} is {direction:?}, not input, output or inout", c.name));
                 }
             }
-            let latch = c.latch.as_ref().map(|l| latch(&c.name, &pairs, l, outputs.len())).transpose()?;
+            let latch = c.latch.as_ref().map(|l| latch(&c.name, &pairs, l, outputs.len(), &file.loads_pf)).transpose()?;
             let (supplies, cmos) = supplies(&c.name, &c, &outputs)?;
             let settle_ns = c.settle_ns.unwrap_or(SETTLE_NS);
             if !(settle_ns.is_finite() && settle_ns >= SETTLE_NS) {
@@ -363,6 +374,7 @@ mod tests {
         let dlat = lib.cells.iter().find(|c| c.name == "fscl_dlat_1").unwrap();
         let latch = dlat.latch.as_ref().unwrap();
         assert_eq!((dlat.pairs[latch.enable].0.as_str(), dlat.pairs[latch.data].0.as_str()), ("G", "D"));
+        assert_eq!(lib.loads_pf[latch.max_load], 0.05);
         assert_eq!(dlat.output_pins(), vec!["Q".to_string(), "Q_N".to_string()]);
         assert!(dlat.has_logic() && dlat.outputs.is_empty());
         // the pairs in the other order name the same pins
@@ -375,19 +387,25 @@ mod tests {
     #[test]
     fn garbled_latches_fail() {
         let text = project();
-        let entry = r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q_N"] }"#;
+        let entry = r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q_N"], max_capacitance_pf = 0.05 }"#;
         assert!(text.contains(entry));
         for (to, says) in [
-            (r#"latch = { enable = "E", data = "D", outputs = ["Q", "Q_N"] }"#, "latch enable E is not the true pin"),
-            (r#"latch = { enable = "G_N", data = "D", outputs = ["Q", "Q_N"] }"#, "latch enable G_N is not the true pin"),
-            (r#"latch = { enable = "G", data = "X", outputs = ["Q", "Q_N"] }"#, "latch data X is not the true pin"),
-            (r#"latch = { enable = "G", data = "G", outputs = ["Q", "Q_N"] }"#, "the same pair"),
-            (r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q"] }"#, "both named Q"),
-            (r#"latch = { enable = "G", data = "D", outputs = ["Q", "D_N"] }"#, "latch output D_N is also an input"),
-            (r#"latch = { enable = "G", data = "D", outputs = ["Q"] }"#, "two outputs, the stored state and its complement, not 1"),
-            (r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q_N", "R"] }"#, "not 3"),
-            (r#"latch = { enable = "G", outputs = ["Q", "Q_N"] }"#, "missing field `data`"),
-            (r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q_N"], clock = "G" }"#, "unknown field `clock`"),
+            (r#"latch = { enable = "E", data = "D", outputs = ["Q", "Q_N"], max_capacitance_pf = 0.05 }"#, "latch enable E is not the true pin"),
+            (r#"latch = { enable = "G_N", data = "D", outputs = ["Q", "Q_N"], max_capacitance_pf = 0.05 }"#, "latch enable G_N is not the true pin"),
+            (r#"latch = { enable = "G", data = "X", outputs = ["Q", "Q_N"], max_capacitance_pf = 0.05 }"#, "latch data X is not the true pin"),
+            (r#"latch = { enable = "G", data = "G", outputs = ["Q", "Q_N"], max_capacitance_pf = 0.05 }"#, "the same pair"),
+            (r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q"], max_capacitance_pf = 0.05 }"#, "both named Q"),
+            (r#"latch = { enable = "G", data = "D", outputs = ["Q", "D_N"], max_capacitance_pf = 0.05 }"#, "latch output D_N is also an input"),
+            (r#"latch = { enable = "G", data = "D", outputs = ["Q"], max_capacitance_pf = 0.05 }"#, "two outputs, the stored state and its complement, not 1"),
+            (r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q_N", "R"], max_capacitance_pf = 0.05 }"#, "not 3"),
+            (r#"latch = { enable = "G", outputs = ["Q", "Q_N"], max_capacitance_pf = 0.05 }"#, "missing field `data`"),
+            (r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q_N"], max_capacitance_pf = 0.05, clock = "G" }"#, "unknown field `clock`"),
+            (r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q_N"] }"#, "missing field `max_capacitance_pf`"),
+            // the grid's first load, a load between the grid's, just past its last, and no number
+            (r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q_N"], max_capacitance_pf = 0.001 }"#, "not one of the grid's loads past its first"),
+            (r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q_N"], max_capacitance_pf = 0.03 }"#, "not one of the grid's loads past its first"),
+            (r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q_N"], max_capacitance_pf = 0.0501 }"#, "not one of the grid's loads past its first"),
+            (r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q_N"], max_capacitance_pf = "50f" }"#, "invalid type"),
             (r#"latch = "G""#, "invalid type"),
             (&format!("{entry}\noutputs = {{ Q = \"D\" }}"), "has no output functions"),
         ] {
@@ -480,7 +498,8 @@ mod tests {
         // the least settling time is allowed
         assert!(Library::parse(&text.replace("settle_ns = 20.0", "settle_ns = 8.0")).is_ok());
         // a latch with a second supply
-        let latch = r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q_N"] }"#;
+        let latch = r#"latch = { enable = "G", data = "D", outputs = ["Q", "Q_N"], max_capacitance_pf = 0.05 }"#;
+        assert!(text.contains(latch));
         let changed = text.replace(latch, &format!("{latch}\nsupplies = {{ VDDL = {{ volts = 1.2, at_vdd = 3.3, per_vdd = 0.4 }} }}"));
         assert!(Library::parse(&changed).unwrap_err().contains("fscl_dlat_1: a latch with a second supply is not characterised"));
     }

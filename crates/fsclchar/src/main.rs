@@ -152,7 +152,7 @@ fn run() -> Result<(), String> {
                 }
             }
             if let Some(l) = &cell.latch {
-                for (index, searches) in latch::sessions(&library).iter().enumerate() {
+                for (index, searches) in latch::sessions(&library, l).iter().enumerate() {
                     sessions.push((
                         key(Part::Session),
                         Job {
@@ -224,8 +224,13 @@ fn run() -> Result<(), String> {
                 }
             }
         }
-        if library.cells.iter().any(|l| &l.name == cell && l.latch.is_some()) && !r.statics.is_empty() {
-            if let Err(e) = latch::check_states(&r.statics, c) {
+        if let Some(l) = library.cells.iter().find(|l| &l.name == cell).and_then(|l| l.latch.as_ref()) {
+            if !r.statics.is_empty() {
+                if let Err(e) = latch::check_states(&r.statics, c) {
+                    failures.push(format!("{cell} at {corner}: {e}"));
+                }
+            }
+            if let Err(e) = latch::check_loads(&library, l, &r.constraints) {
                 failures.push(format!("{cell} at {corner}: {e}"));
             }
         }
