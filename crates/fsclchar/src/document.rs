@@ -454,7 +454,9 @@ fn benches_section(s: &mut String, sheet: &Sheet) -> Result<(), String> {
          delay bench and for the kit's cells from the first period read at {ripple_mhz} MHz, from the input at half the supply to the \
          output at half the supply. The delays from the Liberty tables, given for cells of one input, are read from each library's tables \
          (views/lib for the FSCL cells) at a load of {fanout} of the cell's own input pins, with each input edge equal to the cell's own \
-         output edge at that load. The static supply current of an FSCL cell is the static bench's, and that of a kit cell is its Liberty \
+         output edge at that load. The FSCL tables hold for an input pair driven by complementary linear ramps, so where the library's own \
+         cells drive a cell, whose two outputs switch at different times and slews, a delay can differ from them by more than 5%, as the \
+         rows of fscl_buf_1 below show. The static supply current of an FSCL cell is the static bench's, and that of a kit cell is its Liberty \
          leakage over VDD. Static power is the Liberty leakage, which for an FSCL cell is its constant supply current times VDD. Power and \
          ripple while toggling come from the ripple bench at {ripple_mhz} MHz.\n",
         fscl = sheet.cells[0].corners.iter().map(|c| c.corner.name.clone()).collect::<Vec<_>>().join(" and "),

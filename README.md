@@ -36,7 +36,7 @@ doc/cells.rst gives their sizes and the bias figures. The cells still to come ar
 
 ## Characterisation
 
-`make char` extracts every cell with `signoff extract` and runs fsclchar on those netlists at the corners of signoff/ipfold.limits.toml. At each point of a grid of five input slews by five loads, one transient takes the input pairs through every step that switches an output, each way once, with the other pairs held at the corner's levels, so one run gives every arc of a cell at that point. The extracted fscl_bias_1 with its nominal reference current is the bias. Each output is measured on its own, at 20, 50 and 80% of its own levels. Both outputs carry the same load in every table, and an input's capacitance is the greatest charge over swing of its edges over every point of the tables. In a cell of more than one pair, each arc has a `when` on the other pairs and its own unate sense, and one more arc without `when` holds the slowest of them at every point. The latch fscl_dlat_1 is taken through D's edges while G is high and through G's opening edges with D opposite the stored level, which gives its D and G arcs, and its leakage is read in every state that it holds. Its setup and hold of D against G's closing edge at every pair of slews, and the least high pulse of G at every slew, are found by bisections of nine halvings (7.8 ps) in fourteen ngspice sessions a corner, each figure being the last value at which both outputs settle within a quarter of the swing 4 ns after the last edge and, for a hold, neither output moves by 0.4 of it. Each is searched with Q and Q_N on the grid's first load and on their max_capacitance (the grid's 50 fF load, which covers four D_N pins and their wire), and at the middle slews on every load between them too. The Liberty takes the greatest of those figures at each point. fsclchar stops when a load between needs more than the greater end by over one resolution, since the two ends then would not bound the loads between at the other slews. Setup and the least pulse grow with the load and hold shrinks, so the tables hold at every load up to max_capacitance, and with 1 fF on its outputs the latch needs up to 1.8 ns less setup and 1.5 ns less pulse than they give (slow_3p0V_125C, from `make char` of this revision). The converter fscl_f2c_1 takes VDDL from a source of its own in every deck, at the value that cells/library.toml gives it from the corner's VDD, its Y is measured at 20, 50 and 80% of its swing from VSS to VDDL, and each edge is followed by a window of 20 ns or more, in which its reader settles at slow. Its leakage is given for each state once from VDD and once from VDDL, and the two add up to its static power in that state. Its internal power is the energy from both supplies less each state's static currents and, on Y's rising edge, the load's C VDDL^2. The Liberty files go to build/lib and the Verilog models to build/verilog, and `make views` copies them to views/ for a commit.
+`make char` extracts every cell with `signoff extract` and runs fsclchar on those netlists at the corners of signoff/ipfold.limits.toml. At each point of a grid of five input slews by five loads, one transient takes the input pairs through every step that switches an output, each way once, with the other pairs held at the corner's levels, so one run gives every arc of a cell at that point. The switched pair is driven by complementary linear ramps, and the tables hold for that drive. Driven by the library's own cells, whose two outputs switch at different times and slews, an arc's delay can differ from the tables by more than 5%, as the datasheet's fanout-of-four rows of fscl_buf_1 show (0.745 ns in the chain against 0.637 ns from the tables, rising, at slow), so a timing analysis with these files needs a margin for that. The extracted fscl_bias_1 with its nominal reference current is the bias. Each output is measured on its own, at 20, 50 and 80% of its own levels. Both outputs carry the same load in every table, and an input's capacitance is the greatest charge over swing of its edges over every point of the tables. In a cell of more than one pair, each arc has a `when` on the other pairs and its own unate sense, and one more arc without `when` holds the slowest of them at every point. The latch fscl_dlat_1 is taken through D's edges while G is high and through G's opening edges with D opposite the stored level, which gives its D and G arcs, and its leakage is read in every state that it holds. Its setup and hold of D against G's closing edge at every pair of slews, and the least high pulse of G at every slew, are found by bisections of nine halvings (7.8 ps) in fourteen ngspice sessions a corner, each figure being the last value at which both outputs settle within a quarter of the swing 4 ns after the last edge and, for a hold, neither output moves by 0.4 of it. Each is searched with Q and Q_N on the grid's first load and on their max_capacitance (the grid's 50 fF load, which covers four D_N pins and their wire), and at the middle slews on every load between them too. The Liberty takes the greatest of those figures at each point. fsclchar stops when a load between needs more than the greater end by over one resolution, since the two ends then would not bound the loads between at the other slews. Setup and the least pulse grow with the load and hold shrinks, so the tables hold at every load up to max_capacitance, and with 1 fF on its outputs the latch needs up to 1.8 ns less setup and 1.5 ns less pulse than they give (slow_3p0V_125C, from `make char` of this revision). The converter fscl_f2c_1 takes VDDL from a source of its own in every deck, at the value that cells/library.toml gives it from the corner's VDD, its Y is measured at 20, 50 and 80% of its swing from VSS to VDDL, and each edge is followed by a window of 20 ns or more, in which its reader settles at slow. Its leakage is given for each state once from VDD and once from VDDL, and the two add up to its static power in that state. Its internal power is the energy from both supplies less each state's static currents and, on Y's rising edge, the load's C VDDL^2. The Liberty files go to build/lib and the Verilog models to build/verilog, and `make views` copies them to views/ for a commit.
 
 ## Sign-off
 
